@@ -1,0 +1,56 @@
+PYTHON ?= python3
+CONFIG := signoff/corcdc.toml
+COSIM  := build/rtl/cdc_counter_cosim.vvp
+RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
+
+.PHONY: all setup rtl test logic convert short signoff check bench clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s cdc_counter_cosim -o $@ rtl/cdc_counter_cosim.sv rtl/cdc_counter.sv
+
+# TESTS
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/cdc_counter_tb.vvp tests/logic/cdc_counter_tb.sv rtl/cdc_counter.sv
+	vvp -n build/logic/cdc_counter_tb.vvp
+
+# CONVERSIONS
+# one 4 pF conversion at typical, transistor rings with the counter
+convert: setup rtl
+	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --out build/convert
+
+# a shorted sensor stops its ring, and the counter must end with overflow and done
+short: setup rtl
+	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --out build/short
+
+# one bench at one corner while working: make bench BENCH=frequency CORNER=typ
+BENCH ?= frequency
+CORNER ?= typ
+bench: setup rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
+
+# SIGN-OFF
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+# everything CI runs: build, unit tests, then sign-off on every configuration
+check: setup rtl
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

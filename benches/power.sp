@@ -1,0 +1,37 @@
+corcdc supply power with both rings running
+.include ../circuits/cdc_core.spice
+.include fixture.spice
+
+.param csens=10p
+.param tsettle={2u + 12*2.2e5*csens}
+.param tstop={tsettle + 12*2.2e5*csens}
+
+* SUPPLY AND HOST
+vsup  vs 0 pwl(0 0 1u {vdd})
+rsup  vs vdd 10
+ren   vs en 1k
+rt4   vs trim4 1k
+
+* CORE, SENSOR AND CLOCK LOADS
+* the clock loads have their own supply, so the figure is the core's
+xdut vdd 0 en 0 0 0 0 trim4 sdrv sx clk_sns clk_ref cdc_core
+xsen sdrv sx 0 sensor_model cs={csens}
+vld  vld 0 {vdd}
+xlds clk_sns vld 0 clock_load
+xldr clk_ref vld 0 clock_load
+
+.tran 2n {tstop}
+
+* AVERAGE OVER 10 SENSOR PERIODS
+.meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}
+.meas tran t_last when v(clk_sns)={vdd/2} rise=11 from={tsettle}
+
+.control
+save v(clk_sns) v(vdd) i(vsup)
+run
+let core_power = -v(vdd) * i(vsup)
+meas tran power_avg avg core_power from=$&t_first to=$&t_last
+let total_uw = power_avg * 1e6
+print total_uw
+.endc
+.end

@@ -1,0 +1,23 @@
+* Sensor and reference rings of the capacitance-to-digital converter
+.include cdc_ring.spice
+.include cdc_ref_trim.spice
+
+.subckt cdc_core vdd vss en trim0 trim1 trim2 trim3 trim4 sns_drv sns_x clk_sns clk_ref
+
+* SUPPLY DECOUPLING
+* 1.2 pF of gate holds vdd through each ring edge, which the 10 Ohm supply path cannot
+xdecv vss vdd vss vss sg13_lv_nmos w=20u l=8u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
+
+* SENSOR RING
+* the sensor sits off chip between sns_drv and sns_x
+xsns vdd vss en sns_drv sns_x clk_sns cdc_ring
+
+* REFERENCE RING
+xref vdd vss en ref_drv ref_x clk_ref cdc_ring
+xtrim ref_drv ref_x trim0 trim1 trim2 trim3 trim4 vdd vss cdc_ref_trim
+
+* WIRE LOADS
+* the sensor ring's x and drv run to their pads, the reference ring's stay local
+cwsx   sns_x vss 15f
+cwsd   sns_drv vss 15f
+.ends cdc_core
