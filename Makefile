@@ -32,7 +32,7 @@ convert: setup rtl
 
 # a shorted sensor stops its ring, and the counter must end with overflow and done
 short: setup rtl
-	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --out build/short
+	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=1.2e-3 --out build/short
 
 # one bench at one corner while working: make bench BENCH=frequency CORNER=typ
 BENCH ?= frequency

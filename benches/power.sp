@@ -4,7 +4,7 @@ corcdc supply power with both rings running
 
 .param csens=10p
 .param tsettle={2u + 12*2.2e5*csens}
-.param tstop={tsettle + 12*2.2e5*csens}
+.param tstop={tsettle + 14*2.2e5*csens}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})
@@ -20,16 +20,16 @@ vld  vld 0 {vdd}
 xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
-.tran 2n {tstop}
+.tran 1n {tstop}
 
 * AVERAGE OVER 10 SENSOR PERIODS
-.meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}
-.meas tran t_last when v(clk_sns)={vdd/2} rise=11 from={tsettle}
-
 .control
 save v(clk_sns) v(vdd) i(vsup)
 run
 let core_power = -v(vdd) * i(vsup)
+let half = v(vdd)[length(time) - 1] / 2
+meas tran t_first when v(clk_sns)=$&half rise=1 from=30u
+meas tran t_last when v(clk_sns)=$&half rise=11 from=30u
 meas tran power_avg avg core_power from=$&t_first to=$&t_last
 let total_uw = power_avg * 1e6
 print total_uw

@@ -44,7 +44,7 @@ vld  vld 0 {{vdd}}
 xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
-.tran 2n {stop:g}
+.tran 1n {stop:g}
 .control
 save v(clk_sns) v(clk_ref) v(vdd)
 run

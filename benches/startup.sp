@@ -23,6 +23,9 @@ xlds clk_sns vdd 0 clock_load
 xldr clk_ref vdd 0 clock_load
 
 .tran 2n {tstop}
+* Backward Euler here, because second-order gear stalled at U1's regenerative switch
+* during fast_hot start-ups; its 0.5 % timing error is far inside the 2 % settling window.
+.options maxord=1
 
 .control
 save v(clk_sns) v(clk_ref) v(vdd) v(en) v(sx) v(xdut.xsns.g1)

@@ -176,9 +176,11 @@ Cause
    interpolated late or early.
 
 Fix
-   Every simulation uses gear integration, reltol = 1e-4, trtol = 1 and a 2 ns
-   step ceiling. With a 5 ns ceiling the ratio already agreed with the reference
-   to 0.04 %, but such runs stalled (next note).
+   Every simulation uses gear integration, reltol = 1e-4 and a 1 ns step
+   ceiling. At fast_hot, 1 pF (linearity point, trim code 16, schematic) the
+   ratio with a 1 ns ceiling is within 0.006 % of a 0.25 ns run, where backward
+   Euler reads 0.1 to 0.36 % high and trapezoidal integration with a 2 ns
+   ceiling 0.8 % high.
 
 Time step stalls
 ----------------
@@ -192,22 +194,34 @@ Failure
 
 Cause
    Inside cdc_core the supply pin had almost no capacitance, only junctions,
-   behind the bench's 10 Ohm. Every ring edge then moved vdd within picoseconds,
-   in the same Newton step as the regenerative switching of U1 and U2. The state
-   dumped at one stall showed the sensor ring's U1 switching at that instant.
+   behind the bench's 10 Ohm. The state dumped at one stall showed the sensor
+   ring's U1 switching at that instant, and with decoupling on vdd the two runs
+   that stalled this way completed.
 
    A second kind of stall remained in the conversion runs. The state dumped at
    the stall showed the sensor ring's U1 switching, the regenerative moment when
    drv kicks x back onto the U1 gate, and Newton failed there at any step once
    the step before it had been 5 ns.
 
+   The corner runs still stalled at the same moment, U1's output crossing
+   mid-rail, in 9 of about 25 runs with a 2 ns ceiling. The kit's resistor
+   model then warned of voltages over its vmax of 9.9e9 V, so Newton's
+   iterates diverge there. Seven stalled runs were repeated with other
+   settings: gear with a 1 ns ceiling passed five, trapezoidal integration with
+   2 ns four, and backward Euler (gear, maxord = 1) six with 2 ns and all seven
+   with 1 ns. A lone sensor ring with ideal resistors, no
+   loads and no trim array still stalled, so no single part of the circuit is
+   the cause.
+
 Fix
    cdc_core carries 1.2 pF of NMOS gate from vdd to vss as its own supply
-   decoupling. The two runs that stalled (4 pF frequency, with kit and with ideal
-   resistors) then complete. Every bench caps the step at 2 ns, with which the
-   4 pF conversion that stalled at 6.3 us with 5 ns (and with any bridge delay)
-   runs through. The ring's own decoupling on its switched supply is an NMOS
-   gate too, and the clock load is the inverter pair below.
+   decoupling, which removed the stalls named on vdd in the typical runs. The
+   benches that need accuracy use gear with a 1 ns ceiling (previous note). The
+   start-up bench uses backward Euler with a 2 ns ceiling, whose 0.5 % timing
+   error is far inside the 2 % settling window. A run that still stalls is
+   listed as unmeasured in signoff/pending. The ring's own decoupling on its
+   switched supply is an NMOS gate too, and the clock load is the inverter pair
+   below.
 
 Clock load
 ----------
