@@ -15,7 +15,7 @@ def ring_period(capacitance):
     return 2.2 * R1_NOMINAL * capacitance
 
 
-def deck(csens, code, periods, vdd=None, temp=None):
+def deck(csens, code, periods, vdd=None, temp=None, euler=False):
     """One operating point of cdc_core. vdd and temp override the corner's own."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -26,6 +26,8 @@ def deck(csens, code, periods, vdd=None, temp=None):
         overrides.append(f".temp {temp}")
     if vdd is not None:
         overrides.append(f".param vdd={vdd}")
+    if euler:
+        overrides.append(".options maxord=1")
     trims = "\n".join(f"rt{bit} {'vs' if (code >> bit) & 1 else '0'} trim{bit} 1k" for bit in range(5))
     return f"""* cdc_core at csens={csens:g} trim code {code}
 .include {header}
@@ -54,17 +56,33 @@ wrdata rings.txt v(clk_sns) v(clk_ref) v(vdd)
 """, settle
 
 
+def simulate(folder, text):
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    # after a stall ngspice also reports an empty netlist, which is its follow-on
+    if "Timestep too small" in output:
+        return True
+    if done.returncode != 0 or "rror" in output:
+        raise MeasurementError(f"ngspice failed in {folder}, see run.log")
+    return False
+
+
 def frequencies(name, csens, code, periods=5, vdd=None, temp=None):
     """Run one point in its own folder and return (f_sensor, f_reference)."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     text, settle = deck(csens, code, periods, vdd, temp)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or "rror" in output or "too small" in output:
-        raise MeasurementError(f"ngspice failed in {folder}, see run.log")
+
+    # A gear run can stall at U1's regenerative switch. The point is then run
+    # again with backward Euler, which reads about 0.2 % high (design notes).
+    if simulate(folder, text):
+        (folder / "run.log").rename(folder / "gear.log")
+        text, settle = deck(csens, code, periods, vdd, temp, euler=True)
+        if simulate(folder, text):
+            raise MeasurementError(f"ngspice stalled with gear and with backward Euler in {folder}")
+        print(f"{name}: gear stalled, rerun with backward Euler")
 
     time, (sensor, reference, supply) = read_wrdata(folder / "rings.txt")
     level = 0.5 * supply[-1]
