@@ -91,7 +91,10 @@ the schematic unless a row says otherwise.
      - start is synchronised into both domains. 2047 reference edges without a
        closed gate raise overflow and done. en low clears the sequence.
      - Counter testbench cases with clk_sns held and stopped mid-gate (pass).
-       ``make short`` runs one conversion at typ with a 1 Ohm sensor.
+       ``make short`` runs one conversion at typ with a 1 Ohm sensor, which
+       needs about 1 ms of simulated time for the 2047-edge watchdog. Its
+       first run hit signoff's 30-minute limit, and its second was stopped
+       unfinished after 11 minutes of CPU. Not recorded yet.
    * - 10
      - Start-up counted from the ramp's start or end hides a slow start, and a
        bridge threshold at 0.9 V equals the slow_cold supply.
