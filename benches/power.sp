@@ -5,6 +5,7 @@ corcdc supply power with both rings running
 .param csens=10p
 .param tsettle={2u + 12*2.2e5*csens}
 .param tstop={tsettle + 14*2.2e5*csens}
+.csparam settle_time={tsettle}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})
@@ -28,8 +29,8 @@ save v(clk_sns) v(vdd) i(vsup)
 run
 let core_power = -v(vdd) * i(vsup)
 let half = v(vdd)[length(time) - 1] / 2
-meas tran t_first when v(clk_sns)=$&half rise=1 from=30u
-meas tran t_last when v(clk_sns)=$&half rise=11 from=30u
+meas tran t_first when v(clk_sns)=$&half rise=1 from=$&settle_time
+meas tran t_last when v(clk_sns)=$&half rise=11 from=$&settle_time
 meas tran power_avg avg core_power from=$&t_first to=$&t_last
 let total_uw = power_avg * 1e6
 print total_uw

@@ -76,7 +76,7 @@ def frequencies(name, csens, code, periods=5, vdd=None, temp=None):
     text, settle = deck(csens, code, periods, vdd, temp)
 
     # A gear run can stall at U1's regenerative switch. The point is then run
-    # again with backward Euler, which reads about 0.2 % high (design notes).
+    # again with backward Euler, whose ratio reads 0.1 to 0.4 % high (design notes).
     if simulate(folder, text):
         (folder / "run.log").rename(folder / "gear.log")
         text, settle = deck(csens, code, periods, vdd, temp, euler=True)

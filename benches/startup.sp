@@ -24,7 +24,7 @@ xldr clk_ref vdd 0 clock_load
 
 .tran 2n {tstop}
 * Backward Euler here, because second-order gear stalled at U1's regenerative switch
-* during fast_hot start-ups; its 0.5 % timing error is far inside the 2 % settling window.
+* during fast_hot start-ups; its period error, under 1 %, is inside the 2 % settling window.
 .options maxord=1
 
 .control

@@ -217,13 +217,13 @@ Fix
    cdc_core carries 1.2 pF of NMOS gate from vdd to vss as its own supply
    decoupling, which removed the stalls named on vdd in the typical runs. The
    benches that need accuracy use gear with a 1 ns ceiling (previous note). The
-   start-up bench uses backward Euler with a 2 ns ceiling, whose 0.5 % timing
-   error is far inside the 2 % settling window. In the first whole sign-off run
+   start-up bench uses backward Euler with a 2 ns ceiling, whose period error
+   (0.8 % at fast_hot, 1 pF) is inside the 2 % settling window. In the first whole sign-off run
    the start-up, frequency and conversion decks ran through, but 11 of the 22
    trim runs stalled in one of their eleven points. The trim and linearity
    benches therefore run a stalled point once more with backward Euler and a
-   1 ns ceiling, and print that they did. Such a point reads about 0.2 % high,
-   a fifth of a trim step. A run that still stalls is listed as unmeasured in
+   1 ns ceiling, and print that they did. Such a point's ratio reads 0.1 to
+   0.4 % high, up to 0.4 of a trim step. A run that still stalls is listed as unmeasured in
    signoff/pending. The ring's own decoupling on its
    switched supply is an NMOS gate too, and the clock load is the inverter pair
    below.

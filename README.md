@@ -59,7 +59,7 @@ The timing node swings beyond both rails. At fast_hot (1.3 V, 70 C) with a 10 pF
 
 The whole sign-off takes 38 minutes (260 CPU minutes) on 8 cores. The longest single run is the 10 pF conversion at typical, about 15 minutes. This is well over the 15 minutes planned, because the kit's transistor models cost about 1 ms a Newton iteration and the rings need a 1 ns step ceiling (see `doc/design_notes.rst`).
 
-The ratio error after trim misses its limit at slow_cold and 0.9 V. The delays that do not scale with the sensor act as an offset of 82 fF at typical and 167 fF at slow_cold, and a one-point gain trim leaves their drift in place. The row stays open on `signoff/pending`, with the attempt recorded in `doc/attempts.rst`. Where a trim or linearity point stalled in ngspice with gear integration, the bench ran it again with backward Euler and printed that it did so. Such a point reads about 0.2 % high.
+The ratio error after trim misses its limit at slow_cold and 0.9 V. The delays that do not scale with the sensor act as an offset of 82 fF at typical and 167 fF at slow_cold, and a one-point gain trim leaves their drift in place. The row stays open on `signoff/pending`, with the attempt recorded in `doc/attempts.rst`. Where a trim or linearity point stalled in ngspice with gear integration, the bench ran it again with backward Euler and printed that it did so. Such a point's ratio reads 0.1 to 0.4 % high.
 
 ## Use
 
