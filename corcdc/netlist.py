@@ -1,0 +1,68 @@
+import re
+
+from corcdc import MeasurementError
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
+
+
+def spice_value(token):
+    match = _VALUE.match(token.strip())
+    if not match:
+        raise MeasurementError(f"{token!r} is not a SPICE value")
+    number, suffix = match.groups()
+    return float(number) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
+def _lines(text):
+    """Logical lines: comments dropped, '+' continuations joined."""
+    logical = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not logical:
+                raise MeasurementError("netlist starts with a continuation line")
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    return logical
+
+
+def node_capacitance(text, subckt, node):
+    """Sum of the capacitors on `node` inside .subckt `subckt` of a flat netlist, in F.
+
+    A capacitor between the node and itself adds nothing. A node that no capacitor touches
+    is an error rather than zero, since the extractor names every net it keeps.
+    """
+    inside = False
+    seen = False
+    total = 0.0
+    touched = False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MeasurementError(f"garbled line {line!r}")
+            inside = words[1] == subckt
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"capacitor line {line!r} has no value")
+        a, b = words[1], words[2]
+        if node not in (a, b) or a == b:
+            continue
+        total += spice_value(words[3])
+        touched = True
+    if not seen:
+        raise MeasurementError(f"no .subckt {subckt} in the netlist")
+    if not touched:
+        raise MeasurementError(f"no capacitor on node {node} in {subckt}")
+    return total
