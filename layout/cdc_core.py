@@ -272,6 +272,8 @@ class Block:
         low, high = nmos.rail_y(tallest_n)
         self.vss_rail = (x0 - 0.5, low, self.right, high)
         rect(cell, METAL[1], *self.vss_rail)
+        if "vss" in channel.track:
+            rail_to_track(cell, channel, "vss", x0 - 0.3, (low, high), "n")
         for index in range(int((self.right - x0) // 6) + 1):
             well_tie(cell, x0 + 0.2 + index * 6, low - 0.25, "p")
         self.rails = {}
@@ -336,6 +338,11 @@ RES_WIDTH = 0.5
 RES_PITCH = 2.0
 # the last R1 unit's free end, where x and R2 join, is its top for an odd unit count
 R2_AT_TOP = (R1_UNITS - 1) % 2 == 0
+# each R1 unit lies on an n-well of its own, tied to its ring's n3 (the sensor ring's
+# through a tap above the row, the reference ring's below), so R1's own capacitance
+# hangs on the driven end rather than on x
+WELL_TAP = 1.6
+TAP_LINE = 2.6
 
 
 def resistor_row(cell, devices, x0, y0):
@@ -360,12 +367,28 @@ def resistor_row(cell, devices, x0, y0):
     bottom = y0 - 0.28
     top = {True: y0 + R1_LENGTH + 0.28, False: y0 + R2_LENGTH + 0.28}
     contacts = {}
+    lines = {}
     for position, item in enumerate(order):
         x = x0 + position * RES_PITCH
         long = item == "dummy" or item[1] != "r2"
         cell.add(gdstk.Reference(devices.cells[unit if long else short], (snap(x), snap(y0))))
         centre = x + RES_WIDTH / 2
         contacts[item] = (centre, bottom, top[long])
+        if item != "dummy" and item[1] != "r2":
+            ring = item[0]
+            if ring == "sns":
+                tap_y = top[True] + WELL_TAP
+                rect(cell, NWELL, centre - 0.65, bottom - 0.35, centre + 0.65, tap_y + 0.65)
+            else:
+                tap_y = bottom - WELL_TAP
+                rect(cell, NWELL, centre - 0.65, tap_y - 0.65, centre + 0.65, top[True] + 0.35)
+            well_tie(cell, centre, tap_y, "n")
+            line_y = top[True] + TAP_LINE if ring == "sns" else bottom - TAP_LINE
+            rect(cell, METAL[1], centre - 0.105, min(tap_y, line_y) - 0.15, centre + 0.105, max(tap_y, line_y) + 0.15)
+            rect(cell, VIA[1], centre - CUT / 2, line_y - CUT / 2, centre + CUT / 2, line_y + CUT / 2)
+            lines.setdefault(ring, [line_y, centre, centre])
+            lines[ring][1] = min(lines[ring][1], centre)
+            lines[ring][2] = max(lines[ring][2], centre)
         if item == "dummy":
             # both ends on vss, so LVS drops it as a shorted dummy
             rect(cell, METAL[1], centre - 0.23, bottom - 2.4, centre + 0.23, top[long])
@@ -395,7 +418,10 @@ def resistor_row(cell, devices, x0, y0):
             joint(ring, index, index + 1, at_top=(index % 2 == 0))
         joint(ring, R1_UNITS - 1, "r2", at_top=R2_AT_TOP)
 
-    ends = {"dummies": [value[:2] for key, value in contacts.items() if key[0] == "dummy"]}
+    for ring, (line_y, low, high) in lines.items():
+        rect(cell, METAL[2], low - 0.2, line_y - 0.1, high + 0.2, line_y + 0.1)
+    ends = {"dummies": [value[:2] for key, value in contacts.items() if key[0] == "dummy"],
+            "wells": {ring: value for ring, value in lines.items()}}
     for ring in ("sns", "ref"):
         first = contacts[(ring, 0)]
         last = contacts[(ring, R1_UNITS - 1)]
@@ -745,9 +771,10 @@ def core(cell, devices):
 
     # x of the reference ring: TopMetal1 from the contact down to the top row's x bar
     x_ref, y_contact = ends["x_ref"]
-    stack_y = y_contact - 3.2
-    rect(cell, METAL[2], x_ref - 0.1, stack_y, x_ref + 0.1, y_contact)
-    via(cell, x_ref, stack_y, 2, 6)
+    stack_y = y_contact - TAP_LINE - 1.2
+    via(cell, x_ref, y_contact, 1, 3)
+    rect(cell, METAL[3], x_ref - 0.1, stack_y, x_ref + 0.1, y_contact)
+    via(cell, x_ref, stack_y, 3, 6)
     rect(cell, METAL[6], x_ref - 0.82, array.bars[-1][1], x_ref + 0.82, stack_y + 0.82)
 
     # g1 of each ring from the R2 top to the ring's g1 track, outside the ring's edge
@@ -770,6 +797,10 @@ def core(cell, devices):
         path(cell, 5, [(x, lanes[key]), (up, lanes[key])])
         tx, ty = track_end(cell, ring.channel, "n3", up)
         path(cell, 4, [(up, lanes[key]), (tx, ty)])
+        line_y, low, high = ends["wells"][key[3:]]
+        if not low <= up <= high:
+            raise SystemExit(f"the {key} well line does not reach x = {up}")
+        via(cell, up, line_y, 2, 4)
 
     # drv of the reference ring: the array's drv spine up past the array, then over to the ring
     x_spine = array.spine["drv"]
@@ -832,7 +863,7 @@ def core(cell, devices):
     via(cell, vss_x, bottom_y, 4, 5)
     path(cell, 5, [(vss_x, bottom_y), (x + 0.4, bottom_y), (x + 0.4, y + 0.4)])
     (x_left, y_left), (x_right, _) = sorted(ends["dummies"])
-    over = res_y + R1_LENGTH + 2.0
+    over = res_y + R1_LENGTH + TAP_LINE + 1.0
     for x in (x_left, x_right):
         rect(cell, METAL[1], x - 0.23, res_y + R1_LENGTH, x + 0.23, over + 0.2)
     rect(cell, METAL[1], x_left - 0.23, over - 0.2, x_right + 0.23, over + 0.2)
