@@ -1,13 +1,15 @@
-trim_array: reference capacitor and trim array, C_eff by charge at every code
+trim_array: reference capacitor and trim array, C_ring by charge at every code
 .include ../circuits/cdc_ref_trim.spice
 
-* One transient walks the trim code from 0 to 31, one 100 ns slot a code.
+* One transient walks the trim code from 0 to 31, one slot a code.
 * The trim pins count in binary at the slot edges while drv and x sit low,
 * so no charge moves on x as the bits change. In each slot drv steps with
 * x held (C_dx), then x steps by vdd with drv held (C_dx + C_xg), each edge
 * up and down so that any offset cancels.
 .param slot=100n
+.param tceil=1n
 .csparam slot_length={slot}
+.csparam ceiling={tceil}
 .param tedge=1n
 
 * SUPPLY AND TRIM PINS
@@ -32,19 +34,26 @@ rx   x_in   x   10
 
 xdut drv x trim0 trim1 trim2 trim3 trim4 vdd 0 cdc_ref_trim
 
-.save i(vx) v(drv) v(x) v(vdd)
+* CHARGE METER
+* The source current is integrated on a capacitor in the circuit, so the
+* charge follows the integration method's own currents. A trapezoid sum of
+* i(vx) after the run needed a 20 ps ceiling to resolve a step.
+fcharge 0 charge vx 1
+ccharge charge 0 1p
+rcharge charge 0 1e15
+
+.save v(charge) v(drv) v(x) v(vdd)
 .save v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3) v(xdut.bottom4)
 .save v(xdut.trim0_b) v(xdut.trim1_b) v(xdut.trim2_b) v(xdut.trim3_b) v(xdut.trim4_b)
 
 .control
 set num_threads=1
-* Keep the 20 ps step ceiling. At 100 ps the trapezoid sum of i(vx) misread
-* the 15 to 16 carry by 1.3% of a step, against 0.03% here.
 let stop_time = 32*slot_length
-tran 20p $&stop_time
+tran 0.1n $&stop_time 0 $&ceiling
+rusage totiter traniter tranpoints trancuts time
 
 * CHARGE INTO X, EVERY CODE
-* i(vx) is positive for charge pushed out of x into the source.
+* v(charge) is in volts a pF, positive for charge pushed out of x into the source.
 let cdx = vector(32)*0
 let ctot = vector(32)*0
 let code = 0
@@ -55,62 +64,78 @@ while code < 32
   let tc = t0 + 0.55*slot_length
   let td = t0 + 0.8*slot_length
   let te = t0 + 0.99*slot_length
-  meas tran q_drv_rise integ i(vx) from=$&ta to=$&tb
-  meas tran q_x_rise integ i(vx) from=$&tb to=$&tc
-  meas tran q_drv_fall integ i(vx) from=$&tc to=$&td
-  meas tran q_x_fall integ i(vx) from=$&td to=$&te
+  meas tran qa find v(charge) at=$&ta
+  meas tran qb find v(charge) at=$&tb
+  meas tran qc find v(charge) at=$&tc
+  meas tran qd find v(charge) at=$&td
+  meas tran qe find v(charge) at=$&te
   meas tran drv_low find v(drv) at=$&ta
   meas tran drv_high find v(drv) at=$&tb
   meas tran x_low find v(x) at=$&tb
   meas tran x_high find v(x) at=$&tc
-  let cdx[code] = (q_drv_rise - q_drv_fall)/(2*(drv_high - drv_low))
-  let ctot[code] = (q_x_fall - q_x_rise)/(2*(x_high - x_low))
+  let cdx[code] = 1e-12*((qb - qa) - (qd - qc))/(2*(drv_high - drv_low))
+  let ctot[code] = 1e-12*((qe - qd) - (qc - qb))/(2*(x_high - x_low))
   let code = code + 1
 end
 
-* EFFECTIVE CAPACITANCE
-* The ring weights the load from x to ground by 0.39 against the cap across
-* drv and x.
+* CAPACITANCE THE RING SEES
+* x jumps by vdd C_dx/(C_dx + C_xg) and relaxes through R1 (C_dx + C_xg),
+* so the half period goes with C_ring below, normalised to ln 3.
 let cxg = ctot - cdx
-let ceff = cdx + 0.39*cxg
-let cmid = (ceff[0] + ceff[31])/2
+let cring = ctot*ln(1 + 2*cdx/ctot)/ln(3)
+let cmid = (cring[0] + cring[31])/2
 let sides = vector(2)
-let sides[0] = (cmid - ceff[0])/cmid
-let sides[1] = (ceff[31] - cmid)/cmid
+let sides[0] = (cmid - cring[0])/cmid
+let sides[1] = (cring[31] - cmid)/cmid
 let range_pct = 100*vecmin(sides)
-let steps = ceff[1,31] - ceff[0,30]
+let steps = cring[1,31] - cring[0,30]
 let step_pct = 100*vecmax(abs(steps))/cmid
 let step_min_pct = 100*vecmin(steps)/cmid
 let carry_pct = 100*steps[15]/cmid
+let first_step_pct = 100*steps[0]/cmid
+let last_step_pct = 100*steps[30]/cmid
 let cmid_pf = 1e12*cmid
 let cdx_mid_pf = 1e12*(cdx[0] + cdx[31])/2
 let cxg_mid_pf = 1e12*(cxg[0] + cxg[31])/2
+let share_off = (cxg[0] - cxg[31])/(cdx[31] - cdx[0])
 
-* OFF-PLATE EXCURSION
-* A cleared bit holds its plates at vss while x swings.
+* OFF PLATES IN THIS BENCH
+* x moves between vdd/2 and 1.5 vdd here, less than in the ring, so a
+* floating plate that leaves the rails means the charge above is not linear.
 let vsup = mean(v(vdd))
-let off0 = v(xdut.trim0_b) gt vsup/2
-let off1 = v(xdut.trim1_b) gt vsup/2
-let off2 = v(xdut.trim2_b) gt vsup/2
-let off3 = v(xdut.trim3_b) gt vsup/2
-let off4 = v(xdut.trim4_b) gt vsup/2
-let peaks = vector(5)*0
-let peaks[0] = vecmax(abs(v(xdut.bottom0))*off0)
-let peaks[1] = vecmax(abs(v(xdut.bottom1))*off1)
-let peaks[2] = vecmax(abs(v(xdut.bottom2))*off2)
-let peaks[3] = vecmax(abs(v(xdut.bottom3))*off3)
-let peaks[4] = vecmax(abs(v(xdut.bottom4))*off4)
-let offplate_peak_mv = 1e3*vecmax(peaks)
+let peaks_high = vector(5)*0
+let peaks_low = vector(5)*0
+let off = v(xdut.trim0_b) gt vsup/2
+let peaks_high[0] = vecmax((v(xdut.bottom0) - vsup)*off)
+let peaks_low[0] = vecmax((0 - v(xdut.bottom0))*off)
+let off = v(xdut.trim1_b) gt vsup/2
+let peaks_high[1] = vecmax((v(xdut.bottom1) - vsup)*off)
+let peaks_low[1] = vecmax((0 - v(xdut.bottom1))*off)
+let off = v(xdut.trim2_b) gt vsup/2
+let peaks_high[2] = vecmax((v(xdut.bottom2) - vsup)*off)
+let peaks_low[2] = vecmax((0 - v(xdut.bottom2))*off)
+let off = v(xdut.trim3_b) gt vsup/2
+let peaks_high[3] = vecmax((v(xdut.bottom3) - vsup)*off)
+let peaks_low[3] = vecmax((0 - v(xdut.bottom3))*off)
+let off = v(xdut.trim4_b) gt vsup/2
+let peaks_high[4] = vecmax((v(xdut.bottom4) - vsup)*off)
+let peaks_low[4] = vecmax((0 - v(xdut.bottom4))*off)
+let bench_plate_above_mv = 1e3*vecmax(peaks_high)
+let bench_plate_below_mv = 1e3*vecmax(peaks_low)
 
-let ceff_pf = 1e12*ceff
-echo C_eff in pF for codes 0 to 31: $&ceff_pf
+let cring_pf = 1e12*cring
+echo C_ring in pF for codes 0 to 31: $&cring_pf
 echo "range_pct = $&range_pct"
 echo "step_pct = $&step_pct"
 echo "step_min_pct = $&step_min_pct"
 echo "carry_pct = $&carry_pct"
+echo "first_step_pct = $&first_step_pct"
+echo "last_step_pct = $&last_step_pct"
 echo "cmid_pf = $&cmid_pf"
 echo "cdx_mid_pf = $&cdx_mid_pf"
 echo "cxg_mid_pf = $&cxg_mid_pf"
-echo "offplate_peak_mv = $&offplate_peak_mv"
+echo "share_off = $&share_off"
+echo "bench_plate_above_mv = $&bench_plate_above_mv"
+echo "bench_plate_below_mv = $&bench_plate_below_mv"
 .endc
 .end

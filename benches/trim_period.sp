@@ -1,0 +1,212 @@
+trim_period: reference ring periods at six trim codes against C_ring by charge
+.include ../circuits/cdc_core.spice
+.include fixture.spice
+
+* The trim pins walk through codes 0, 1, 15, 16, 30 and 31, one window a code.
+* The first part of each window settles the ring after the change, the rest
+* is measured. A driven copy of the array on the same trim pins gives C_ring
+* by charge at the start of each window, as in trim_array.
+.param csens=10p
+.param ten=1.2u
+.param window=3.5u
+.param settle=1.2u
+.param tedge=1n
+.param t1={ten + window}
+.param t2={ten + 2*window}
+.param t3={ten + 3*window}
+.param t4={ten + 4*window}
+.param t5={ten + 5*window}
+.param tstop={ten + 6*window}
+.csparam enable_time={ten}
+.csparam window_length={window}
+.csparam settle_length={settle}
+
+* SUPPLY AND HOST
+vsup vs 0 pwl(0 0 1u {vdd})
+rsup vs vdd 10
+ven  en_s 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+ren  en_s en 1k
+
+* TRIM PINS
+* codes 0, 1, 15, 16, 30, 31 from ten on
+vt0 t0_s 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t5} 0 {t5+tedge} {vdd})
+vt1 t1_s 0 pwl(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+vt2 t2_s 0 pwl(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+vt3 t3_s 0 pwl(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+vt4 t4_s 0 pwl(0 0 {t3} 0 {t3+tedge} {vdd})
+rt0 t0_s trim0 1k
+rt1 t1_s trim1 1k
+rt2 t2_s trim2 1k
+rt3 t3_s trim3 1k
+rt4 t4_s trim4 1k
+
+* CORE, SENSOR AND CLOCK LOADS
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 sdrv sx clk_sns clk_ref cdc_core
+xsen sdrv sx 0 sensor_model cs={csens}
+vld  vld 0 {vdd}
+xlds clk_sns vld 0 clock_load
+xldr clk_ref vld 0 clock_load
+
+* DRIVEN COPY OF THE ARRAY
+* Its own supply, so its edges stay off the rings' supply. In each window drv
+* steps with x held and then x with drv held, up and down, as in trim_array.
+vcsup csup 0 {vdd}
+rcsup csup cvdd 10
+vcdrv cdrv_in 0 pulse(0 {vdd} {ten+200n} {tedge} {tedge} {400n-tedge} {window})
+vcx   cx_in   0 pulse({vdd/2} {1.5*vdd} {ten+400n} {tedge} {tedge} {400n-tedge} {window})
+rcdrv cdrv_in cdrv 10
+rcx   cx_in   cx   10
+xcopy cdrv cx trim0 trim1 trim2 trim3 trim4 cvdd 0 cdc_ref_trim
+
+* CHARGE METER
+fcharge 0 charge vcx 1
+ccharge charge 0 1p
+rcharge charge 0 1e15
+
+.tran 0.5n {tstop}
+* Gear with a 0.5 ns ceiling. With 1 ns it stalled at U1's switch at typical,
+* and backward Euler with 1 ns read every period 0.23 % long at 1.6 times the cost.
+
+.control
+set num_threads=1
+save v(clk_ref) v(vdd) v(charge) v(cdrv) v(cx)
+save v(xdut.xtrim.bottom0) v(xdut.xtrim.bottom1) v(xdut.xtrim.bottom2)
+save v(xdut.xtrim.bottom3) v(xdut.xtrim.bottom4)
+save @n.xdut.xtrim.xtn0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp0.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn1.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp1.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn2.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp2.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn3.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp3.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn4.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp4.nsg13_lv_pmos[ids]
+run
+rusage totiter traniter tranpoints trancuts time
+wrdata trim_period_clock.txt v(clk_ref)
+
+* C_RING BY CHARGE, EVERY WINDOW
+let codes = vector(6)
+let codes[1] = 1
+let codes[2] = 15
+let codes[3] = 16
+let codes[4] = 30
+let codes[5] = 31
+echo "code start measure stop c_ring" > trim_period_codes.txt
+let k = 0
+while k < 6
+  let t0 = enable_time + k*window_length
+  let ta = t0 + 100n
+  let tb = t0 + 300n
+  let tc = t0 + 500n
+  let td = t0 + 700n
+  let te = t0 + 900n
+  meas tran qa find v(charge) at=$&ta
+  meas tran qb find v(charge) at=$&tb
+  meas tran qc find v(charge) at=$&tc
+  meas tran qd find v(charge) at=$&td
+  meas tran qe find v(charge) at=$&te
+  meas tran drv_low find v(cdrv) at=$&ta
+  meas tran drv_high find v(cdrv) at=$&tb
+  meas tran x_low find v(cx) at=$&tb
+  meas tran x_high find v(cx) at=$&tc
+  let cdx = 1e-12*((qb - qa) - (qd - qc))/(2*(drv_high - drv_low))
+  let ctot = 1e-12*((qe - qd) - (qc - qb))/(2*(x_high - x_low))
+  let cring = ctot*ln(1 + 2*cdx/ctot)/ln(3)
+  let code = codes[k]
+  let tm = t0 + settle_length
+  let tz = t0 + window_length
+  echo "$&code $&t0 $&tm $&tz $&cring" >> trim_period_codes.txt
+  let k = k + 1
+end
+
+* OFF PLATES AND OFF SWITCHES
+* Each bit's plate above vdd and below vss, and the current of its two
+* switch devices, counted only while the bit is clear. Three spans: the
+* settling part after en rises (code 0), the settling part after the change
+* from 15 to 16, which clears four bits, and the measured part of every window.
+let above0 = v(xdut.xtrim.bottom0) - v(vdd)
+let above1 = v(xdut.xtrim.bottom1) - v(vdd)
+let above2 = v(xdut.xtrim.bottom2) - v(vdd)
+let above3 = v(xdut.xtrim.bottom3) - v(vdd)
+let above4 = v(xdut.xtrim.bottom4) - v(vdd)
+let below0 = 0 - v(xdut.xtrim.bottom0)
+let below1 = 0 - v(xdut.xtrim.bottom1)
+let below2 = 0 - v(xdut.xtrim.bottom2)
+let below3 = 0 - v(xdut.xtrim.bottom3)
+let below4 = 0 - v(xdut.xtrim.bottom4)
+let switch0 = abs(@n.xdut.xtrim.xtn0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp0.nsg13_lv_pmos[ids])
+let switch1 = abs(@n.xdut.xtrim.xtn1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp1.nsg13_lv_pmos[ids])
+let switch2 = abs(@n.xdut.xtrim.xtn2.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp2.nsg13_lv_pmos[ids])
+let switch3 = abs(@n.xdut.xtrim.xtn3.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp3.nsg13_lv_pmos[ids])
+let switch4 = abs(@n.xdut.xtrim.xtn4.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp4.nsg13_lv_pmos[ids])
+
+* span 0 after en, span 1 after the trim change, spans 2 to 7 the measured parts
+let span_from = vector(8)
+let span_to = vector(8)
+let span_code = vector(8)
+let span_from[0] = enable_time
+let span_to[0] = enable_time + settle_length
+let span_from[1] = enable_time + 3*window_length
+let span_to[1] = span_from[1] + settle_length
+let span_code[1] = 16
+let k = 0
+while k < 6
+  let span_from[k+2] = enable_time + k*window_length + settle_length
+  let span_to[k+2] = enable_time + (k+1)*window_length
+  let span_code[k+2] = codes[k]
+  let k = k + 1
+end
+
+let above_max = vector(8) - 10
+let below_max = vector(8) - 10
+let switch_peak = vector(8)*0
+let switch_mean = vector(8)*0
+let s = 0
+while s < 8
+  let ta = span_from[s]
+  let tb = span_to[s]
+  let rest = span_code[s]
+  foreach bit 0 1 2 3 4
+    let clear = 1 - (rest - 2*floor(rest/2))
+    let rest = floor(rest/2)
+    if clear > 0.5
+      meas tran peak_above max above$bit from=$&ta to=$&tb
+      meas tran peak_below max below$bit from=$&ta to=$&tb
+      meas tran peak_switch max switch$bit from=$&ta to=$&tb
+      meas tran mean_switch avg switch$bit from=$&ta to=$&tb
+      if peak_above > above_max[s]
+        let above_max[s] = peak_above
+      end
+      if peak_below > below_max[s]
+        let below_max[s] = peak_below
+      end
+      if peak_switch > switch_peak[s]
+        let switch_peak[s] = peak_switch
+      end
+      if mean_switch > switch_mean[s]
+        let switch_mean[s] = mean_switch
+      end
+    end
+  end
+  let s = s + 1
+end
+
+let plate_above_vdd_mv_en = 1e3*above_max[0]
+let plate_below_vss_mv_en = 1e3*below_max[0]
+let switch_peak_na_en = 1e9*switch_peak[0]
+let plate_above_vdd_mv_trim = 1e3*above_max[1]
+let plate_below_vss_mv_trim = 1e3*below_max[1]
+let switch_peak_na_trim = 1e9*switch_peak[1]
+let plate_above_vdd_mv_steady = 1e3*vecmax(above_max[2,7])
+let plate_below_vss_mv_steady = 1e3*vecmax(below_max[2,7])
+let switch_peak_na_steady = 1e9*vecmax(switch_peak[2,7])
+let switch_mean_na_steady = 1e9*vecmax(switch_mean[2,7])
+echo "plate_above_vdd_mv_en = $&plate_above_vdd_mv_en"
+echo "plate_below_vss_mv_en = $&plate_below_vss_mv_en"
+echo "switch_peak_na_en = $&switch_peak_na_en"
+echo "plate_above_vdd_mv_trim = $&plate_above_vdd_mv_trim"
+echo "plate_below_vss_mv_trim = $&plate_below_vss_mv_trim"
+echo "switch_peak_na_trim = $&switch_peak_na_trim"
+echo "plate_above_vdd_mv_steady = $&plate_above_vdd_mv_steady"
+echo "plate_below_vss_mv_steady = $&plate_below_vss_mv_steady"
+echo "switch_peak_na_steady = $&switch_peak_na_steady"
+echo "switch_mean_na_steady = $&switch_mean_na_steady"
+.endc
+.end
