@@ -65,7 +65,7 @@ rcharge charge 0 1e15
 
 .tran 0.5n {tstop}
 * Gear with a 0.5 ns ceiling. With 1 ns it stalled at U1's switch at typical,
-* and backward Euler with 1 ns read every period 0.23 % long at 1.6 times the cost.
+* and backward Euler with 1 ns read every period 0.25 % long at 1.6 times the cost.
 
 .control
 set num_threads=1
@@ -120,7 +120,8 @@ end
 * Each bit's plate above vdd and below vss, and the current of its two
 * switch devices, counted only while the bit is clear. Three spans: the
 * settling part after en rises (code 0), the settling part after the change
-* from 15 to 16, which clears four bits, and the measured part of every window.
+* from 15 to 16, which clears four bits, and the measured parts of codes 0, 1
+* and 15, which no bit has been cleared before.
 let above0 = v(xdut.xtrim.bottom0) - v(vdd)
 let above1 = v(xdut.xtrim.bottom1) - v(vdd)
 let above2 = v(xdut.xtrim.bottom2) - v(vdd)
@@ -137,29 +138,29 @@ let switch2 = abs(@n.xdut.xtrim.xtn2.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp
 let switch3 = abs(@n.xdut.xtrim.xtn3.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp3.nsg13_lv_pmos[ids])
 let switch4 = abs(@n.xdut.xtrim.xtn4.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp4.nsg13_lv_pmos[ids])
 
-* span 0 after en, span 1 after the trim change, spans 2 to 7 the measured parts
-let span_from = vector(8)
-let span_to = vector(8)
-let span_code = vector(8)
+* span 0 after en, span 1 after the trim change, spans 2 to 4 the measured parts
+let span_from = vector(5)
+let span_to = vector(5)
+let span_code = vector(5)
 let span_from[0] = enable_time
 let span_to[0] = enable_time + settle_length
 let span_from[1] = enable_time + 3*window_length
 let span_to[1] = span_from[1] + settle_length
 let span_code[1] = 16
 let k = 0
-while k < 6
+while k < 3
   let span_from[k+2] = enable_time + k*window_length + settle_length
   let span_to[k+2] = enable_time + (k+1)*window_length
   let span_code[k+2] = codes[k]
   let k = k + 1
 end
 
-let above_max = vector(8) - 10
-let below_max = vector(8) - 10
-let switch_peak = vector(8)*0
-let switch_mean = vector(8)*0
+let above_max = vector(5) - 10
+let below_max = vector(5) - 10
+let switch_peak = vector(5)*0
+let switch_mean = vector(5)*0
 let s = 0
-while s < 8
+while s < 5
   let ta = span_from[s]
   let tb = span_to[s]
   let rest = span_code[s]
@@ -191,19 +192,23 @@ end
 let plate_above_vdd_mv_en = 1e3*above_max[0]
 let plate_below_vss_mv_en = 1e3*below_max[0]
 let switch_peak_na_en = 1e9*switch_peak[0]
+let switch_mean_na_en = 1e9*switch_mean[0]
 let plate_above_vdd_mv_trim = 1e3*above_max[1]
 let plate_below_vss_mv_trim = 1e3*below_max[1]
 let switch_peak_na_trim = 1e9*switch_peak[1]
-let plate_above_vdd_mv_steady = 1e3*vecmax(above_max[2,7])
-let plate_below_vss_mv_steady = 1e3*vecmax(below_max[2,7])
-let switch_peak_na_steady = 1e9*vecmax(switch_peak[2,7])
-let switch_mean_na_steady = 1e9*vecmax(switch_mean[2,7])
+let switch_mean_na_trim = 1e9*switch_mean[1]
+let plate_above_vdd_mv_steady = 1e3*vecmax(above_max[2,4])
+let plate_below_vss_mv_steady = 1e3*vecmax(below_max[2,4])
+let switch_peak_na_steady = 1e9*vecmax(switch_peak[2,4])
+let switch_mean_na_steady = 1e9*vecmax(switch_mean[2,4])
 echo "plate_above_vdd_mv_en = $&plate_above_vdd_mv_en"
 echo "plate_below_vss_mv_en = $&plate_below_vss_mv_en"
 echo "switch_peak_na_en = $&switch_peak_na_en"
+echo "switch_mean_na_en = $&switch_mean_na_en"
 echo "plate_above_vdd_mv_trim = $&plate_above_vdd_mv_trim"
 echo "plate_below_vss_mv_trim = $&plate_below_vss_mv_trim"
 echo "switch_peak_na_trim = $&switch_peak_na_trim"
+echo "switch_mean_na_trim = $&switch_mean_na_trim"
 echo "plate_above_vdd_mv_steady = $&plate_above_vdd_mv_steady"
 echo "plate_below_vss_mv_steady = $&plate_below_vss_mv_steady"
 echo "switch_peak_na_steady = $&switch_peak_na_steady"

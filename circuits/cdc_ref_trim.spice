@@ -1,11 +1,11 @@
 .subckt cdc_ref_trim drv x trim0 trim1 trim2 trim3 trim4 vdd vss
-* Every capacitor is one cap_cmim cell, 11.2 fF. Top plates (PLUS) are on x,
-* so x carries top plates and wire only, never a junction.
-* A trim unit is two cells, and its shunt is one cell from the unit's bottom
-* plate to vss. An off unit floats behind its shunt and loads x by
-* 2c (c + 1.5 fF)/(3c + 1.5 fF), 0.36 of the unit, so the ring's step stays
-* within 3 % of itself from code 0 to 31. A smaller shunt would let the
-* floating plate swing its off NMOS on at fast_hot.
+* Every capacitor is one cap_cmim cell. Top plates (PLUS) are on x, so x
+* carries top plates and wire only, never a junction.
+* A trim unit is two cells on its bit's plate node, and one more cell shunts
+* that node to vss. A clear bit leaves the node floating, so an off unit loads
+* x by 0.38 of a unit with the junctions and strap, and the ring's step falls
+* by 3 % from code 0 to 31. A smaller shunt would let the floating plate swing
+* its off NMOS on at fast_hot.
 .param side=2.685u  $ 11.2 fF, 141 fixed cells put mid-code at 2.0 pF
 .param lsw=0.13u
 
