@@ -33,6 +33,13 @@ Fix
    by charge and prints range and step from C_ring. The ring's periods at six
    codes are checked against C_ring in the same run by trim_period.
 
+   The new bench run on the old array (``old_typ``) reads C_ring steps of
+   1.42 % at code 0, 1.19 % at the carry and 1.02 % at code 30 with mid-code
+   at 1.944 pF, in line with the ring's own steps above. The new array costs
+   0.30 ms of CPU an iteration in trim_array against 0.37 ms for the old one,
+   because the five pull-downs are gone, although the array holds 235 cells
+   instead of 111. The core's own benches were not rerun to compare.
+
 Bit 0 switch against the carries
 --------------------------------
 
