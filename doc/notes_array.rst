@@ -115,7 +115,11 @@ Fix
 
    The last two ran on the first sizing, with bit 0 on one finger. Gear at
    0.5 ns is within 0.013 % of 0.25 ns on the period and 0.001 step on the
-   figure. Backward Euler reads every period 0.25 % long, which the fitted
+   figure. At fast_hot the same pair (``p3_fast_hot``, ``tp_g025_fh``, 268 s
+   and 412 s of CPU) agrees within 0.004 step at every code but 16, which
+   reads -0.027 step at 0.5 ns and -0.044 step at 0.25 ns. That window
+   follows the trim change, whose phase against the ring moves with the step
+   (see the next note). Backward Euler reads every period 0.25 % long, which the fitted
    gain absorbs, at 1.6 times the cost. Its smaller residual at code 16 comes
    from a different phase of the trim change against the ring.
 
