@@ -43,7 +43,7 @@ ccharge charge 0 1p
 rcharge charge 0 1e15
 
 .save v(charge) v(drv) v(x) v(vdd)
-.save v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3) v(xdut.bottom4)
+.save v(xdut.bottom0_0) v(xdut.bottom1_0) v(xdut.bottom2_0) v(xdut.bottom3_0) v(xdut.bottom4_0)
 .save v(xdut.trim0_b) v(xdut.trim1_b) v(xdut.trim2_b) v(xdut.trim3_b) v(xdut.trim4_b)
 
 .control
@@ -107,20 +107,20 @@ let vsup = mean(v(vdd))
 let peaks_high = vector(5)*0
 let peaks_low = vector(5)*0
 let off = v(xdut.trim0_b) gt vsup/2
-let peaks_high[0] = vecmax((v(xdut.bottom0) - vsup)*off)
-let peaks_low[0] = vecmax((0 - v(xdut.bottom0))*off)
+let peaks_high[0] = vecmax((v(xdut.bottom0_0) - vsup)*off)
+let peaks_low[0] = vecmax((0 - v(xdut.bottom0_0))*off)
 let off = v(xdut.trim1_b) gt vsup/2
-let peaks_high[1] = vecmax((v(xdut.bottom1) - vsup)*off)
-let peaks_low[1] = vecmax((0 - v(xdut.bottom1))*off)
+let peaks_high[1] = vecmax((v(xdut.bottom1_0) - vsup)*off)
+let peaks_low[1] = vecmax((0 - v(xdut.bottom1_0))*off)
 let off = v(xdut.trim2_b) gt vsup/2
-let peaks_high[2] = vecmax((v(xdut.bottom2) - vsup)*off)
-let peaks_low[2] = vecmax((0 - v(xdut.bottom2))*off)
+let peaks_high[2] = vecmax((v(xdut.bottom2_0) - vsup)*off)
+let peaks_low[2] = vecmax((0 - v(xdut.bottom2_0))*off)
 let off = v(xdut.trim3_b) gt vsup/2
-let peaks_high[3] = vecmax((v(xdut.bottom3) - vsup)*off)
-let peaks_low[3] = vecmax((0 - v(xdut.bottom3))*off)
+let peaks_high[3] = vecmax((v(xdut.bottom3_0) - vsup)*off)
+let peaks_low[3] = vecmax((0 - v(xdut.bottom3_0))*off)
 let off = v(xdut.trim4_b) gt vsup/2
-let peaks_high[4] = vecmax((v(xdut.bottom4) - vsup)*off)
-let peaks_low[4] = vecmax((0 - v(xdut.bottom4))*off)
+let peaks_high[4] = vecmax((v(xdut.bottom4_0) - vsup)*off)
+let peaks_low[4] = vecmax((0 - v(xdut.bottom4_0))*off)
 let bench_plate_above_mv = 1e3*vecmax(peaks_high)
 let bench_plate_below_mv = 1e3*vecmax(peaks_low)
 

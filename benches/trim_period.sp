@@ -70,13 +70,13 @@ rcharge charge 0 1e15
 .control
 set num_threads=1
 save v(clk_ref) v(vdd) v(charge) v(cdrv) v(cx)
-save v(xdut.xtrim.bottom0) v(xdut.xtrim.bottom1) v(xdut.xtrim.bottom2)
-save v(xdut.xtrim.bottom3) v(xdut.xtrim.bottom4)
-save @n.xdut.xtrim.xtn0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp0.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn1.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp1.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn2.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp2.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn3.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp3.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn4.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp4.nsg13_lv_pmos[ids]
+save v(xdut.xtrim.bottom0_0) v(xdut.xtrim.bottom1_0) v(xdut.xtrim.bottom2_0)
+save v(xdut.xtrim.bottom3_0) v(xdut.xtrim.bottom4_0)
+save @n.xdut.xtrim.xtn0_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp0_0.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn1_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp1_0.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn2_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp2_0.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn3_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp3_0.nsg13_lv_pmos[ids]
+save @n.xdut.xtrim.xtn4_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp4_0.nsg13_lv_pmos[ids]
 run
 rusage totiter traniter tranpoints trancuts time
 wrdata trim_period_clock.txt v(clk_ref)
@@ -122,21 +122,21 @@ end
 * settling part after en rises (code 0), the settling part after the change
 * from 15 to 16, which clears four bits, and the measured parts of codes 0, 1
 * and 15, which no bit has been cleared before.
-let above0 = v(xdut.xtrim.bottom0) - v(vdd)
-let above1 = v(xdut.xtrim.bottom1) - v(vdd)
-let above2 = v(xdut.xtrim.bottom2) - v(vdd)
-let above3 = v(xdut.xtrim.bottom3) - v(vdd)
-let above4 = v(xdut.xtrim.bottom4) - v(vdd)
-let below0 = 0 - v(xdut.xtrim.bottom0)
-let below1 = 0 - v(xdut.xtrim.bottom1)
-let below2 = 0 - v(xdut.xtrim.bottom2)
-let below3 = 0 - v(xdut.xtrim.bottom3)
-let below4 = 0 - v(xdut.xtrim.bottom4)
-let switch0 = abs(@n.xdut.xtrim.xtn0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp0.nsg13_lv_pmos[ids])
-let switch1 = abs(@n.xdut.xtrim.xtn1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp1.nsg13_lv_pmos[ids])
-let switch2 = abs(@n.xdut.xtrim.xtn2.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp2.nsg13_lv_pmos[ids])
-let switch3 = abs(@n.xdut.xtrim.xtn3.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp3.nsg13_lv_pmos[ids])
-let switch4 = abs(@n.xdut.xtrim.xtn4.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp4.nsg13_lv_pmos[ids])
+let above0 = v(xdut.xtrim.bottom0_0) - v(vdd)
+let above1 = v(xdut.xtrim.bottom1_0) - v(vdd)
+let above2 = v(xdut.xtrim.bottom2_0) - v(vdd)
+let above3 = v(xdut.xtrim.bottom3_0) - v(vdd)
+let above4 = v(xdut.xtrim.bottom4_0) - v(vdd)
+let below0 = 0 - v(xdut.xtrim.bottom0_0)
+let below1 = 0 - v(xdut.xtrim.bottom1_0)
+let below2 = 0 - v(xdut.xtrim.bottom2_0)
+let below3 = 0 - v(xdut.xtrim.bottom3_0)
+let below4 = 0 - v(xdut.xtrim.bottom4_0)
+let switch0 = abs(@n.xdut.xtrim.xtn0_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp0_0.nsg13_lv_pmos[ids])
+let switch1 = abs(@n.xdut.xtrim.xtn1_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp1_0.nsg13_lv_pmos[ids])
+let switch2 = abs(@n.xdut.xtrim.xtn2_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp2_0.nsg13_lv_pmos[ids])
+let switch3 = abs(@n.xdut.xtrim.xtn3_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp3_0.nsg13_lv_pmos[ids])
+let switch4 = abs(@n.xdut.xtrim.xtn4_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp4_0.nsg13_lv_pmos[ids])
 
 * span 0 after en, span 1 after the trim change, spans 2 to 4 the measured parts
 let span_from = vector(5)

@@ -440,12 +440,12 @@ PITCH = 4.485        # cell to cell along a row
 SHUNT_STEP = 6.0     # B to S: room for S's top plate to reach down onto B's plate
 TOP_PLATE = (0.08, 2.6)  # the cell's own TopMetal1, from its lower left corner
 TILE = PITCH + SHUNT_STEP + PITCH
-FIXED_CELLS = 141
+FIXED_CELLS = 143
 BITS = 5
 ROW_TILES = [5, 3, 3, 3, 3, 3, 3, 3, 5]
 ROW_PITCH = 11.0
-# 17 fixed cells beside three tiles and 11 beside five put 141 in all
-ROW_FIXED = [11, 17, 17, 17, 17, 17, 17, 17, 11]
+# 17 fixed cells beside three tiles and 12 beside five put 143 in all
+ROW_FIXED = [12, 17, 17, 17, 17, 17, 17, 17, 12]
 ARRAY_NETS = (["drv", "vss", "vdd"] + [f"trim{bit}" for bit in range(BITS)]
               + [f"trim{bit}_b" for bit in range(BITS)])
 
