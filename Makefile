@@ -1,4 +1,10 @@
-PYTHON ?= python3
+# The project's own environment, since the system Python may refuse pip installs.
+# Icarus 13 and ngspice 45 are in TOOLS, ahead of any older copies on PATH.
+BASE_PYTHON := $(shell command -v python3)
+TOOLS  ?= /usr/local/bin
+VENV   := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(TOOLS):$(PATH)
 CONFIG := signoff/corcdc.toml
 COSIM  := build/rtl/cdc_counter_cosim.vvp
 RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
@@ -7,8 +13,12 @@ RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
 
 all: rtl
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 rtl: $(COSIM)
 
@@ -57,4 +67,4 @@ check: setup rtl
 	done
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -4,11 +4,14 @@ from pathlib import Path
 from corcdc import MeasurementError
 from corcdc.edges import edge_times, frequency, read_wrdata
 from corcdc.readout import parse_conversion
+from corcdc.runlog import analysis_seconds
 
 CYCLES = 128
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-code = parse_conversion((folder / "run.log").read_text())
+log = (folder / "run.log").read_text(errors="replace")
+print(f"cpu_seconds = {analysis_seconds(log):.1f}")
+code = parse_conversion(log)
 time, (sensor, reference) = read_wrdata(folder / "convert.txt")
 vdd = float(os.environ["SIGNOFF_VDD"])
 

@@ -6,6 +6,11 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 .param rshort=1e15
 .param tstop={3u + 175*2.4e5*csens}
 
+* STEP CEILING
+* R1 C/50 of the faster ring, so a new R1 is a one-line change (design notes)
+.param r1_nominal=100k
+.param tmax={r1_nominal*min(csens, 2p)/50}
+
 * SUPPLY AND HOST
 * start is already high when en rises, so the conversion begins with a ring start-up
 vsup   vs 0 pwl(0 0 1u {vdd})
@@ -46,12 +51,13 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 .model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
 
-.tran 1n {tstop}
+.tran {tmax} {tstop} 0 {tmax}
 
 .control
 save vdd clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 stop when v(done) > 0.5
 run
+rusage time
 wrdata convert.txt v(clk_sns) v(clk_ref)
 
 * READOUT

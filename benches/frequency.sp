@@ -3,8 +3,15 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 .include fixture.spice
 
 .param csens=4p
-.param tsettle={2u + 12*2.2e5*csens}
-.param tstop={tsettle + 22*2.2e5*csens}
+
+* RECORD AND STEP CEILING
+* Both follow from R1 and the sensor, so a new R1 is a one-line change.
+* The ring settles within two periods of the ramp and is measured over three.
+.param r1_nominal=100k
+.param period={2.2*r1_nominal*csens}
+.param tsettle={1u + 2*period}
+.param tstop={tsettle + 6*period}
+.param tmax={r1_nominal*min(csens, 2p)/50}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})
@@ -26,12 +33,12 @@ xru   ru 0 0 rppd w=0.5u l=9.5u
 vr2   r2 0 {vdd}
 xr2   r2 0 0 rppd w=0.5u l=1.7u
 
-.tran 1n {tstop}
+.tran {tmax} {tstop} 0 {tmax}
 
-* FREQUENCY OVER 20 SETTLED PERIODS
+* FREQUENCY OVER 3 SETTLED PERIODS
 .meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}
-.meas tran t_last when v(clk_sns)={vdd/2} rise=21 from={tsettle}
-.meas tran sensor_hz param='20/(t_last-t_first)'
+.meas tran t_last when v(clk_sns)={vdd/2} rise=4 from={tsettle}
+.meas tran sensor_hz param='3/(t_last-t_first)'
 .meas tran i_unit avg i(vru) from={tsettle} to={tstop}
 .meas tran i_r2 avg i(vr2) from={tsettle} to={tstop}
 .meas tran r1_ohm param='-20*vdd/i_unit'

@@ -1,18 +1,26 @@
-import numpy as np
+import os
+import sys
+from pathlib import Path
 
-from corcdc.calibration import TwoPoint, inl_pct_fs
-from ringsim import frequencies
+from corcdc import MeasurementError
+from corcdc.calibration import TwoPoint, fitted_offset, inl_pct_fs
+from ringsim import cpu_seconds, frequencies
 
 SENSORS = (1e-12, 2.5e-12, 4e-12, 7e-12, 10e-12)
 CODE = 16
 
+try:
+    results = frequencies(Path(os.environ["SIGNOFF_DIR"]) / "points", [(sensor_c, [CODE]) for sensor_c in SENSORS])
+except MeasurementError as error:
+    print(f"linearity: {error}", file=sys.stderr)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    sys.exit(1)
+
 readings = {}
-periods = {}
 for sensor_c in SENSORS:
+    f_sensor, f_reference = results[(sensor_c, CODE)]
+    readings[sensor_c] = f_reference / f_sensor
     label = f"{sensor_c * 1e12:g}pf".replace(".", "p")
-    sensor, reference = frequencies(f"sensor_{label}", sensor_c, CODE)
-    readings[sensor_c] = reference / sensor
-    periods[sensor_c] = 1 / sensor
     print(f"ratio_{label} = {readings[sensor_c]:.6f}")
 
 # TWO-POINT CALIBRATION AT 1 AND 10 PF
@@ -21,6 +29,7 @@ inl = inl_pct_fs(calibration, [(sensor_c, readings[sensor_c]) for sensor_c in SE
 print(f"inl_pct_fs = {inl.pct_fs:.4f}")
 
 # SENSOR RING OFFSET
-# period = k (C + c0), fitted over all five sensors
-slope, intercept = np.polyfit(np.array(SENSORS), np.array([periods[c] for c in SENSORS]), 1)
-print(f"offset_ff = {intercept / slope * 1e15:.2f}")
+# T = k (C + c0) through all five sensors
+periods = [(sensor_c, 1 / results[(sensor_c, CODE)][0]) for sensor_c in SENSORS]
+print(f"offset_ff = {fitted_offset(periods) * 1e15:.2f}")
+print(f"cpu_seconds = {cpu_seconds():.1f}")

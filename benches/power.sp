@@ -3,8 +3,14 @@ corcdc supply power with both rings running
 .include fixture.spice
 
 .param csens=10p
-.param tsettle={2u + 12*2.2e5*csens}
-.param tstop={tsettle + 14*2.2e5*csens}
+
+* RECORD AND STEP CEILING
+* Both follow from R1 and the sensor, so a new R1 is a one-line change.
+.param r1_nominal=100k
+.param period={2.2*r1_nominal*csens}
+.param tsettle={1u + 2*period}
+.param tstop={tsettle + 4.5*period}
+.param tmax={r1_nominal*min(csens, 2p)/50}
 .csparam settle_time={tsettle}
 
 * SUPPLY AND HOST
@@ -21,16 +27,17 @@ vld  vld 0 {vdd}
 xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
-.tran 1n {tstop}
+.tran {tmax} {tstop} 0 {tmax}
 
-* AVERAGE OVER 10 SENSOR PERIODS
+* AVERAGE OVER 3 SENSOR PERIODS
 .control
 save v(clk_sns) v(vdd) i(vsup)
 run
+rusage time
 let core_power = -v(vdd) * i(vsup)
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(clk_sns)=$&half rise=1 from=$&settle_time
-meas tran t_last when v(clk_sns)=$&half rise=11 from=$&settle_time
+meas tran t_last when v(clk_sns)=$&half rise=4 from=$&settle_time
 meas tran power_avg avg core_power from=$&t_first to=$&t_last
 let total_uw = power_avg * 1e6
 print total_uw

@@ -1,4 +1,6 @@
+import math
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -7,86 +9,238 @@ from corcdc.edges import edge_times, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-R1_NOMINAL = 100e3
-SETTLE_PERIODS = 3
+
+# RING TIME SCALE
+# Every step ceiling and record length below follows from R1 and the capacitance it drives.
+R1 = 100e3  # ring's R1, nominal
+C_REFERENCE = 2e-12  # reference ring at mid-code
+STEPS_PER_TAU = 50  # step ceiling is R1 C / 50 of the faster ring (design notes)
+RAMP = 1e-6  # supply ramp
+SETTLE_PERIODS = 1  # after the ramp
+MEASURE_PERIODS = 2
+WALK_SETTLE = 1  # after a trim change
+WALK_PERIODS = 2
+LIMIT_PERIODS = 200  # transient stop, never reached while the walk pauses it
+MAX_CHUNKS = 40
+SENTINEL = "@@corcdc_done@@"
 
 
-def ring_period(capacitance):
-    return 2.2 * R1_NOMINAL * capacitance
+def nominal_period(capacitance):
+    return 2 * math.log(3) * R1 * capacitance
 
 
-def deck(csens, code, periods, vdd=None, temp=None, euler=False):
-    """One operating point of cdc_core. vdd and temp override the corner's own."""
+def ceiling(csens):
+    return R1 * min(csens, C_REFERENCE) / STEPS_PER_TAU
+
+
+def deck(csens, code, vdd=None, temp=None, enable=None):
+    """cdc_core with its sensor and loads, and no analysis. vdd and temp override the corner's own.
+
+    By default en follows the supply ramp through 1 kOhm and the clock loads have their own
+    supply. With enable = (t0, t1), en rises from t0 to t1 as the parameters ten0 and ten1,
+    and the clock loads sit on vdd.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    settle = 2e-6 + SETTLE_PERIODS * ring_period(max(csens, 2e-12))
-    stop = settle + (periods + 1) * ring_period(max(csens, 2e-12))
     overrides = []
     if temp is not None:
         overrides.append(f".temp {temp}")
     if vdd is not None:
         overrides.append(f".param vdd={vdd}")
-    if euler:
-        overrides.append(".options maxord=1")
-    trims = "\n".join(f"rt{bit} {'vs' if (code >> bit) & 1 else '0'} trim{bit} 1k" for bit in range(5))
-    return f"""* cdc_core at csens={csens:g} trim code {code}
+    trims = "\n".join(
+        f"vtb{bit} tb{bit} 0 dc {{vdd*{(code >> bit) & 1}}}\nrt{bit} tb{bit} trim{bit} 1k" for bit in range(5)
+    )
+    if enable is None:
+        host = "ren  vs en 1k\nvld  vld 0 {vdd}"
+        loads = "vld"
+    else:
+        host = (f".param ten0={enable[0]:g} ten1={enable[1]:g}\n"
+                "ven  en_s 0 pwl(0 0 {ten0} 0 {ten1} {vdd})\nren  en_s en 1k")
+        loads = "vdd"
+    return f"""* cdc_core, both rings
 .include {header}
 {chr(10).join(overrides)}
+.param csens={csens:g}
 .include {netlist}
 .include {os.path.expandvars(STDCELLS)}
 .include {ROOT}/benches/fixture.spice
 
-vsup vs 0 pwl(0 0 1u {{vdd}})
+vsup vs 0 pwl(0 0 {RAMP:g} {{vdd}})
 rsup vs vdd 10
-ren  vs en 1k
+{host}
 {trims}
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 sdrv sx clk_sns clk_ref cdc_core
-xsen sdrv sx 0 sensor_model cs={csens:g}
-vld  vld 0 {{vdd}}
-xlds clk_sns vld 0 clock_load
-xldr clk_ref vld 0 clock_load
-
-.tran 1n {stop:g}
-.control
-save v(clk_sns) v(clk_ref) v(vdd)
-run
-wrdata rings.txt v(clk_sns) v(clk_ref) v(vdd)
-.endc
+xsen sdrv sx 0 sensor_model cs={{csens}}
+xlds clk_sns {loads} 0 clock_load
+xldr clk_ref {loads} 0 clock_load
 .end
-""", settle
+"""
 
 
-def simulate(folder, text):
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    # after a stall ngspice also reports an empty netlist, which is its follow-on
-    if "Timestep too small" in output:
-        return True
-    if done.returncode != 0 or "rror" in output:
-        raise MeasurementError(f"ngspice failed in {folder}, see run.log")
-    return False
+class Session:
+    """One interactive ngspice process, driven line by line through its pipe mode."""
+
+    def __init__(self, folder, text, saves=("v(clk_sns)", "v(clk_ref)", "v(vdd)")):
+        self.folder = Path(folder)
+        self.saves = " ".join(saves)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(text)
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        )
+        self.command("set num_threads=1")
+        self.command(f"save {self.saves}")
+
+    def command(self, line):
+        self.process.stdin.write(f"{line}\necho {SENTINEL}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise MeasurementError(f"ngspice ended during '{line}', see {self.folder}/run.log")
+            self.log.write(text)
+            # the prompt repeats each command, so only the echoed text itself ends the reply
+            if text.rstrip().endswith(SENTINEL) and "echo" not in text:
+                break
+            output.append(text)
+        self.log.flush()
+        output = "".join(output)
+
+        # A stalled run is unmeasured, never a number.
+        if "Timestep too small" in output:
+            raise MeasurementError(f"ngspice stalled (timestep too small) in {self.folder}")
+        if "rror" in output or "failed" in output:
+            raise MeasurementError(f"ngspice failed on '{line}' in {self.folder}, see run.log")
+        return output
+
+    def transient(self, pause, csens, limit):
+        step = ceiling(csens)
+        self.command(f"stop when time > {pause:.6g}")
+        self.command(f"tran {step:.6g} {limit:.6g} 0 {step:.6g}")
+
+    def resume(self, pause):
+        self.command("delete all")
+        self.command(f"stop when time > {pause:.6g}")
+        self.command("resume")
+
+    def set_code(self, code, vdd):
+        for bit in range(5):
+            self.command(f"alter vtb{bit} dc={vdd * ((code >> bit) & 1):g}")
+
+    def traces(self, name):
+        self.command(f"wrdata {name}.txt {self.saves}")
+        return read_wrdata(self.folder / f"{name}.txt")
+
+    def rings(self, name):
+        time, values = self.traces(name)
+        sensor, reference, supply = values[:3]
+        return time, sensor, reference, supply
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        self.process.wait()
+        self.log.close()
 
 
-def frequencies(name, csens, code, periods=5, vdd=None, temp=None):
-    """Run one point in its own folder and return (f_sensor, f_reference)."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    text, settle = deck(csens, code, periods, vdd, temp)
+def settled_edges(time, clock, level, start, periods, settle):
+    edges = edge_times(time, clock, level)
+    edges = edges[edges > start]
+    return edges if edges.size >= settle + periods + 1 else None
 
-    # A gear run can stall at U1's regenerative switch. The point is then run
-    # again with backward Euler, whose ratio reads 0.1 to 0.4 % high (design notes).
-    if simulate(folder, text):
-        (folder / "run.log").rename(folder / "gear.log")
-        text, settle = deck(csens, code, periods, vdd, temp, euler=True)
-        if simulate(folder, text):
-            raise MeasurementError(f"ngspice stalled with gear and with backward Euler in {folder}")
-        print(f"{name}: gear stalled, rerun with backward Euler")
 
-    time, (sensor, reference, supply) = read_wrdata(folder / "rings.txt")
-    level = 0.5 * supply[-1]
-    sensor_edges = edge_times(time, sensor, level)
-    reference_edges = edge_times(time, reference, level)
-    return (frequency(sensor_edges[sensor_edges > settle]),
-            frequency(reference_edges[reference_edges > settle]))
+def vdd_level(vdd):
+    return float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+
+
+class CodeWalk:
+    """Trim codes stepped in one running transient.
+
+    The first code runs from the supply ramp until both rings have settled. Every later
+    code is set while the rings run, and only the reference ring is measured again once
+    it has settled, so a trial costs a few reference periods.
+    """
+
+    def __init__(self, session, csens, vdd, first_code, label="trial"):
+        self.session = session
+        self.label = label
+        self.csens = csens
+        self.vdd = vdd
+        self.sensor = None
+        self.time = 0.0
+        self.code = first_code
+        self.trials = 0
+
+    def advance(self, start, clocks, periods, settle, chunk):
+        """Run on in chunks until every clock shows its settled periods after start."""
+        for _ in range(MAX_CHUNKS):
+            time, sensor, reference, supply = self.session.rings(f"{self.label}{self.trials}")
+            level = 0.5 * supply[-1]
+            found = [settled_edges(time, {"sensor": sensor, "reference": reference}[name],
+                                   level, start, periods, settle) for name in clocks]
+            if all(edges is not None for edges in found):
+                return [frequency(edges[-(periods + 1):]) for edges in found]
+            self.time += chunk
+            self.session.resume(self.time)
+        raise MeasurementError(
+            f"rings not settled after {MAX_CHUNKS} extensions at {self.time:.3g} s in {self.session.folder}"
+        )
+
+    def measure(self, code):
+        self.trials += 1
+        if self.sensor is None:
+            slower = nominal_period(max(self.csens, C_REFERENCE))
+            self.time = RAMP + (SETTLE_PERIODS + MEASURE_PERIODS + 1) * slower
+            self.session.transient(self.time, self.csens, limit=self.time + LIMIT_PERIODS * slower)
+            self.sensor, reference = self.advance(RAMP, ("sensor", "reference"), MEASURE_PERIODS,
+                                                  SETTLE_PERIODS, nominal_period(self.csens))
+            self.reference_period = 1 / reference
+            return self.sensor, reference
+
+        start = self.time
+        if code != self.code:
+            self.session.set_code(code, self.vdd)
+            self.code = code
+        self.time += (WALK_SETTLE + WALK_PERIODS + 0.5) * self.reference_period
+        self.session.resume(self.time)
+        (reference,) = self.advance(start, ("reference",), WALK_PERIODS, WALK_SETTLE, self.reference_period)
+        return self.sensor, reference
+
+
+def frequencies(folder, points, vdd=None, temp=None):
+    """Ring frequencies at (csens, codes) points, all in one ngspice process.
+
+    Each point is one transient from the supply ramp. Where a point lists more than one
+    code, the trim pins step to the next code while the rings run. The result maps
+    (csens, code) to (f_sensor, f_reference).
+    """
+    results = {}
+    session = None
+    level = vdd_level(vdd)
+    try:
+        for csens, codes in points:
+            if session is None:
+                session = Session(folder, deck(csens, codes[0], vdd, temp))
+            else:
+                session.command("delete all")
+                session.command(f"alterparam csens={csens:g}")
+                session.command("reset")
+                session.set_code(codes[0], level)
+            walk = CodeWalk(session, csens, level, codes[0], label=f"{csens * 1e12:g}pf_trial")
+            for code in codes:
+                results[(csens, code)] = walk.measure(code)
+    finally:
+        if session is not None:
+            session.close()
+    return results
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice process that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -1,36 +1,96 @@
 import math
 import os
+import sys
+from pathlib import Path
+
+import numpy as np
 
 from corcdc import MeasurementError
-from corcdc.edges import edge_times, read_wrdata, startup_cycles
+from corcdc.edges import edge_times, startup_cycles
+from ringsim import C_REFERENCE, RAMP, Session, cpu_seconds, deck, nominal_period
 
-R1 = 100e3
-C_REFERENCE = 2e-12
+CODE = 16
+LATE_EN = 2e-6  # en rises this long after the ramp starts, in the second case
+EN_EDGE = 1e-9
+FIRST_LOOK = 8  # periods of the slower ring after the start, before the first look
+NEVER_SETTLED = 21.5  # periods of its own that a ring that never settles must be seen for
+PEAK_FROM = 2e-6
+MAX_LOOKS = 40
 
-folder = os.environ["SIGNOFF_DIR"]
+folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 csens = float(os.environ["SIGNOFF_CSENS"])
+rings = (("sensor", 0, csens), ("reference", 1, C_REFERENCE))
+slower = nominal_period(max(csens, C_REFERENCE))
+SAVES = ("v(clk_sns)", "v(clk_ref)", "v(vdd)", "v(en)", "v(sx)", "v(xdut.xsns.g1)")
 
-# START POINTS
-# the ramp case counts from the supply at 90 %, the late case from en at 90 %
-ramp_time, (sensor_a, reference_a, supply) = read_wrdata(os.path.join(folder, "startup_ramp.txt"))
-en_time, (sensor_b, reference_b, enable) = read_wrdata(os.path.join(folder, "startup_en.txt"))
-ramp_start = edge_times(ramp_time, supply, 0.9 * vdd)[0]
-enable_start = edge_times(en_time, enable, 0.9 * vdd)[0]
 
-cases = (("sensor_ramp", ramp_time, sensor_a, ramp_start, csens),
-         ("reference_ramp", ramp_time, reference_a, ramp_start, C_REFERENCE),
-         ("sensor_en", en_time, sensor_b, enable_start, csens),
-         ("reference_en", en_time, reference_b, enable_start, C_REFERENCE))
-for name, time, clock, start, capacitance in cases:
-    edges = edge_times(time, clock, 0.5 * vdd)
+def count(time, clocks, start):
+    """Start-up cycles of both rings, or None while one of them may still settle."""
+    results = {}
+    for name, column, capacitance in rings:
+        edges = edge_times(time, clocks[column], 0.5 * vdd)
+        try:
+            results[name] = startup_cycles(edges, start)
+        except MeasurementError as error:
+            # A ring that has not settled after more than 20 of its own periods is
+            # counted by the record's length, a lower bound.
+            period = nominal_period(capacitance)
+            if time[-1] - start < NEVER_SETTLED * period:
+                return None
+            results[name] = math.ceil((time[-1] - start) / period) + 1
+            print(f"{name}: not settled inside the record ({error}), so at least {results[name]} cycles")
+    return results
+
+
+def run_case(session, case, start_column, pause):
+    """Run one case on until both rings have settled, and return their cycles."""
+    session.transient(pause, csens, limit=pause + (NEVER_SETTLED + 2) * slower)
+    for _ in range(MAX_LOOKS):
+        time, values = session.traces(case)
+        start = edge_times(time, values[start_column], 0.9 * vdd)
+        if start.size == 0:
+            raise MeasurementError(f"{case}: the start signal never reaches 90 % of {vdd} V")
+        results = count(time, values, start[0])
+        if results is not None:
+            return results, time, values
+
+        # a ring that has not started yet is run straight to the end of the record
+        limit = start[0] + NEVER_SETTLED * slower + 0.01 * slower
+        idle = any(edge_times(time, values[column], 0.5 * vdd).size < 2 for _, column, _ in rings)
+        pause = limit if idle else min(pause + slower, limit)
+        session.resume(pause)
+    raise MeasurementError(f"{case}: no verdict after {MAX_LOOKS} looks")
+
+
+try:
+    # SUPPLY RAMP, EN WITH IT
+    session = Session(folder / "startup", deck(csens, CODE, enable=(0.0, RAMP)), saves=SAVES)
     try:
-        cycles = startup_cycles(edges, start)
-    except MeasurementError as error:
-        # A ring that never settles inside the record took longer than the record,
-        # so the record's length in equation periods is a lower bound.
-        period = 2 * R1 * capacitance * math.log(3)
-        cycles = math.ceil((time[-1] - start) / period) + 1
-        print(f"{name}: not settled inside the record ({error}), so at least {cycles} cycles")
-    print(f"{name}_cycles = {cycles}")
-    print(f"cycles = {cycles}")
+        ramp, time, values = run_case(session, "startup_ramp", 2, RAMP + FIRST_LOOK * slower)
+
+        # PEAKS ON THE TIMING NODE AND THE U1 GATE
+        late = time >= PEAK_FROM
+        peaks = {"x_peak_v": np.max(values[4][late]), "x_min_v": np.min(values[4][late]),
+                 "g1_peak_v": np.max(values[5][late]), "g1_min_v": np.min(values[5][late])}
+
+        # LATE EN
+        session.command("delete all")
+        session.command(f"alterparam ten0={LATE_EN:g}")
+        session.command(f"alterparam ten1={LATE_EN + EN_EDGE:g}")
+        session.command("reset")
+        late_en, _, _ = run_case(session, "startup_en", 3, LATE_EN + FIRST_LOOK * slower)
+    finally:
+        session.close()
+except MeasurementError as error:
+    print(f"startup: {error}", file=sys.stderr)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    sys.exit(1)
+
+for name, value in peaks.items():
+    print(f"{name} = {value:.4f}")
+for case, results in (("ramp", ramp), ("en", late_en)):
+    for name, _, _ in rings:
+        print(f"{name}_{case}_cycles = {results[name]}")
+        print(f"cycles = {results[name]}")
+print(f"cpu_seconds = {cpu_seconds():.1f}")

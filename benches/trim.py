@@ -1,46 +1,79 @@
 import os
+import sys
+from pathlib import Path
 
+from corcdc import MeasurementError
+from corcdc.calibration import fitted_offset
 from corcdc.trim import balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
-from ringsim import frequencies
+from ringsim import CodeWalk, Session, cpu_seconds, deck, frequencies
 
 # Offset of the sensor ring, offset_ff of the linearity bench at typ (schematic)
 C_OFFSET = 82e-15
 C_TRIM = 4e-12
 SENSORS = (1e-12, 4e-12, 10e-12)
 UNTRIMMED_CODE = 16
+TRIM_VDD = 1.0
+TRIM_TEMP = 27
 
+folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 temp = float(os.environ["SIGNOFF_TEMP"])
+at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
 
 
-def worst_error(ratio):
+def worst_predicted(ratio):
     return max(predicted_error_pct_fs(ratio, C_OFFSET, sensor) for sensor in (SENSORS[0], SENSORS[-1]))
 
 
-# ONE-POINT TRIM AT 1.0 V, 27 C AND 4 PF
-def ratio_at(code):
-    sensor, reference = frequencies(f"trim_code{code}", C_TRIM, code, vdd=1.0, temp=27)
-    return reference / sensor
+try:
+    # ONE-POINT TRIM AT 1.0 V, 27 C AND 4 PF
+    # one transient, the trim pins stepped from trial to trial
+    session = Session(folder / "trim", deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP))
+    try:
+        walk = CodeWalk(session, C_TRIM, TRIM_VDD, 0)
+        measured = {}
 
+        def ratio_at(code):
+            sensor, reference = walk.measure(code)
+            measured[code] = (sensor, reference)
+            return reference / sensor
 
-trim = search(ratio_at, balanced_target(C_OFFSET), cost=worst_error)
-print(f"trim_code = {trim.code}")
-print(f"trim_trials = {len(trim.trials)}")
+        trim = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
+        if at_trim_point and UNTRIMMED_CODE not in measured:
+            ratio_at(UNTRIMMED_CODE)
+    finally:
+        session.close()
+    print(f"trim_code = {trim.code}")
+    print(f"trim_trials = {len(trim.trials)}")
+    print(f"predicted_error_pct_fs = {worst_predicted(trim.ratio):.4f}")
 
+    # RATIO ERROR AT THE ROW'S SUPPLY AND TEMPERATURE
+    codes = [trim.code] + ([UNTRIMMED_CODE] if at_trim_point and trim.code != UNTRIMMED_CODE else [])
+    points = [(sensor, codes) for sensor in SENSORS if not (at_trim_point and sensor == C_TRIM)]
+    results = frequencies(folder / "points", points, vdd, temp)
+    if at_trim_point:
+        for code in codes:
+            results[(C_TRIM, code)] = measured[code]
+except MeasurementError as error:
+    print(f"trim: {error}", file=sys.stderr)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    sys.exit(1)
 
-# RATIO ERROR AT THE ROW'S SUPPLY AND TEMPERATURE
-def worst_ratio_error(code):
+for code in codes:
     errors = []
     for sensor_c in SENSORS:
-        sensor, reference = frequencies(f"code{code}_{sensor_c * 1e12:g}pf", sensor_c, code)
-        error = ratio_error_pct_fs(reference, sensor, sensor_c)
-        print(f"code{code}_{sensor_c * 1e12:g}pf_ratio = {reference / sensor:.6f}")
-        errors.append(error)
-    return max(errors)
+        f_sensor, f_reference = results[(sensor_c, code)]
+        label = f"code{code}_{sensor_c * 1e12:g}pf"
+        errors.append(ratio_error_pct_fs(f_reference, f_sensor, sensor_c))
+        print(f"{label}_ratio = {f_reference / f_sensor:.6f}")
+        print(f"{label}_error_pct_fs = {errors[-1]:.4f}")
+    if code == trim.code:
+        print(f"ratio_error_pct_fs = {max(errors):.4f}")
+    if at_trim_point and code == UNTRIMMED_CODE:
+        print(f"untrimmed_error_pct_fs = {max(errors):.4f}")
 
-
-print(f"ratio_error_pct_fs = {worst_ratio_error(trim.code):.4f}")
-
-# the power-on code is reported where the trim point itself is measured
-if abs(vdd - 1.0) < 1e-6 and abs(temp - 27) < 1e-6:
-    print(f"untrimmed_error_pct_fs = {worst_ratio_error(UNTRIMMED_CODE):.4f}")
+# SENSOR RING OFFSET
+# T = k (C + c0) through the sensor periods at 1, 4 and 10 pF
+periods = [(sensor_c, 1 / results[(sensor_c, trim.code)][0]) for sensor_c in SENSORS]
+print(f"offset_ff = {fitted_offset(periods) * 1e15:.2f}")
+print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -66,3 +66,21 @@ def inl_pct_fs(calibration, points):
         if worst is None or error > worst.pct_fs:
             worst = InlResult(error, capacitance)
     return worst
+
+
+def fitted_offset(points):
+    """Offset capacitance c0 of a ring whose period is T = k (C + c0), fitted by least squares."""
+    points = [_point(point) for point in points]
+    if len(points) < 2:
+        raise MeasurementError(f"{len(points)} points cannot fix a slope and an offset")
+    capacitance = np.array([c for c, _ in points])
+    period = np.array([t for _, t in points])
+    if np.any(capacitance <= 0) or np.any(period <= 0):
+        raise MeasurementError("capacitances and periods must be positive")
+    if np.ptp(capacitance) == 0:
+        raise MeasurementError(f"every point is at {capacitance[0]!r} F")
+
+    slope, intercept = np.polyfit(capacitance, period, 1)
+    if slope <= 0:
+        raise MeasurementError(f"period falls as capacitance rises (slope {slope!r} s/F)")
+    return float(intercept / slope)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.calibration import TwoPoint, inl_pct_fs
+from corcdc.calibration import TwoPoint, fitted_offset, inl_pct_fs
 from corcdc.trim import ratio_error_pct_fs
 
 PF = 1e-12
@@ -116,3 +116,42 @@ def test_swapped_rings_give_large_ratio_error():
 def test_unusable_frequencies_raise(args):
     with pytest.raises(MeasurementError):
         ratio_error_pct_fs(*args)
+
+
+# RING OFFSET FROM PERIODS
+
+def ring_periods(offset, gain=220e3, sensors=(1 * PF, 4 * PF, 10 * PF)):
+    return [(sensor, gain * (sensor + offset)) for sensor in sensors]
+
+
+@pytest.mark.parametrize("offset", [82e-15, 167e-15, 0.0, -30e-15])
+def test_offset_of_affine_periods(offset):
+    assert fitted_offset(ring_periods(offset)) == pytest.approx(offset, abs=1e-20)
+
+
+def test_offset_is_independent_of_gain_and_order():
+    forward = ring_periods(82e-15, gain=880e3)
+    assert fitted_offset(forward) == pytest.approx(82e-15, rel=1e-9)
+    assert fitted_offset(forward[::-1]) == pytest.approx(82e-15, rel=1e-9)
+
+
+def test_offset_is_not_twice_or_negated():
+    offset = fitted_offset(ring_periods(40e-15))
+    assert 39e-15 < offset < 41e-15
+
+
+@pytest.mark.parametrize(
+    "points",
+    [
+        [],
+        [(1 * PF, 235e-9)],
+        [(4 * PF, 900e-9), (4 * PF, 900e-9)],
+        [(1 * PF, 235e-9), (10 * PF, float("nan"))],
+        [(1 * PF, 235e-9), ("x", 900e-9)],
+        [(1 * PF, 235e-9), (10 * PF, -2.2e-6)],
+        [(1 * PF, 2.2e-6), (10 * PF, 235e-9)],
+    ],
+)
+def test_unusable_periods_raise(points):
+    with pytest.raises(MeasurementError):
+        fitted_offset(points)

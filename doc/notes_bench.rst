@@ -1,0 +1,139 @@
+Bench notes
+===========
+
+Every figure below comes from the schematic of cdc_core at the typical corner
+(tt, 1.0 V, 27 C) unless it says otherwise. Comparison runs are single ngspice
+runs of both rings with the bench fixture and code 16, one thread each. The
+ratio is f_ref/f_sns over the last settled periods of the record, and cost is
+given in Newton iterations from ``rusage all``, because the CPU seconds of the
+same run moved between 0.87 and 1.56 ms an iteration with the load that other
+jobs put on the machine.
+
+Gear stalls at the regenerative switch
+--------------------------------------
+
+Failure
+   With gear and the default trtol of 7, runs stopped with "timestep too small"
+   (trouble with node vdd) as soon as the step ceiling was raised. At 1 pF a
+   10 ns or 50 ns ceiling stalled at 2.19 us, and at 10 pF every ceiling from
+   2 ns to 4 ns stalled between 3.3 and 3.6 us. The stall time moved with any
+   small change (KLU instead of the default solver let the 10 pF, 2 ns run
+   through), so a run at a 1 ns ceiling can stall as well. Raising itl4 to 100,
+   raising gmin, adding rshunt, loosening abstol, or replacing the ring
+   decoupling by linear capacitors or R2 by an ideal resistor left the stall in
+   place or only moved it.
+
+Cause
+   The state saved at the 1 pF stall shows the reference ring's U1 in the middle
+   of its flip: a 7.6 ns step had been accepted with the first stage's output
+   at 0.26 V and the later stages not yet moving, and every shorter step from
+   there failed. The step before a flip is set by the truncation error of the
+   charges, and with trtol = 7 the onset of the regenerative mode is too small
+   to be seen in them until a step has already crossed it. Second-order gear
+   damps a growing mode that it steps over, so such a step also lands the flip
+   early. At 1 pF a 4 ns ceiling put the sensor period 3.3 % short and the
+   reference period 1.8 % short, where 2 ns was within 0.03 %. A run at 4 ns
+   showed one 382 ps step carrying the whole U1 stage, U2 and most of the x
+   kick. The r3_cmc warnings of more than 9.9e9 V on the R2 unit's internal node
+   are the diverging Newton iterates of such a step, not a real voltage.
+
+Fix
+   Every bench runs gear with trtol = 1 (in the [spice] options). The tighter
+   truncation test sees the onset, so the step shrinks before the flip. None of
+   eleven ring runs with trtol = 1 and the default chgtol stalled (ceilings from
+   2 ns to 50 ns at 1, 4 and 10 pF), nor did the bench runs of this note, while
+   trtol = 2 and trtol = 3 stalled. Looser charge tolerances (chgtol = 1e-13 and 1e-12) stalled
+   or read the ratio 2 % off, and reltol = 1e-3 lost the reference edges, so
+   reltol stays at 1e-4.
+
+Integration method and step ceiling
+-----------------------------------
+
+Failure
+   Backward Euler read the ratio 0.20 % high at 1 pF with a 1 ns ceiling, and
+   its periods 0.18 to 0.38 % long, at three times the iterations of gear. The
+   trim and linearity benches reran a stalled gear point with backward Euler, so
+   one figure could mix the two.
+
+Cause
+   A first-order method carries a period error of a few tenths of a percent at
+   any practical step, far above the 0.05 % allowed to integration in a ratio.
+
+Fix
+   One method for every figure, gear with trtol = 1, and no rerun. A stalled run
+   makes the bench exit non-zero (trim, linearity, start-up) or leaves its
+   figure missing (decks), so signoff fails the row. The step ceiling is R1 C/50
+   of the faster ring, C being the smaller of the sensor and the 2 pF reference,
+   so it is 2 ns at 1 pF and 4 ns from 2 pF up at R1 = 100 kOhm. Each bench
+   computes it from R1 in one named constant (``R1`` in ringsim.py and
+   startup.py's import of it, ``r1_nominal`` in each deck).
+
+   The comparison against a tight reference run (gear, trtol = 7, ceiling
+   0.25 ns at 1 pF and 0.5 ns at 4 and 10 pF):
+
+   ======  ===========================  ==============  ==========
+   Sensor  Method, ceiling              Ratio error     Iterations
+   ======  ===========================  ==============  ==========
+   1 pF    gear trtol 7, 1 ns           -0.005 %        42,276
+   1 pF    gear trtol 7, 2 ns           -0.003 %        37,779
+   1 pF    gear trtol 7, 4 ns           -1.51 %         29,617
+   1 pF    backward Euler, 1 ns         +0.199 %        133,869
+   1 pF    gear trtol 1, 2 ns (chosen)  -0.008 %        52,624
+   1 pF    gear trtol 1, 4 ns           -0.026 %        50,846
+   1 pF    gear trtol 1, 50 ns          -0.087 %        51,841
+   4 pF    gear trtol 1, 4 ns (chosen)  -0.007 %        44,213
+   10 pF   gear trtol 7, 1 ns           +0.012 %        62,974
+   10 pF   gear trtol 1, 4 ns (chosen)  -0.007 %        57,764
+   10 pF   gear trtol 1, 10 ns          +0.028 %        55,190
+   10 pF   trapezoidal trtol 1, 4 ns    -0.014 %        48,269
+   ======  ===========================  ==============  ==========
+
+   The 1 pF runs cover 6 us, the 4 pF runs 9 us and the 10 pF runs 14 us. The
+   chosen setting holds the ratio within 0.01 % at all three sensors, which
+   serves trim, linearity, convert and frequency. Start-up judges periods
+   against a 2 % window, so the same setting serves it with a wide margin.
+   KLU, maxord = 3 and trapezoidal integration saved at most 16 %, and
+   trapezoidal integration would be a second method, so none is used.
+
+Where the time goes
+-------------------
+
+Failure
+   The models configuration took 260 CPU minutes, and the start-up at fast_hot
+   with 10 pF did not finish within signoff's 30 minutes.
+
+Cause
+   Each flip of a ring costs about 60 accepted steps of 10 to 100 ps with
+   trtol = 7, and about 130 with trtol = 1, with a third as many rejected ones.
+   Steps of 10 to 100 ps fill the 2 ns before the clock edge, while U1 flips, and
+   steps under 10 ps the 0.2 ns around it. Between flips
+   a 1 ns ceiling set the steps. At 10 pF the reference ring flips five times
+   for every sensor flip, so the edges set the cost of every bench once the
+   ceiling follows R1 C. Removing the clock loads saved only 8 % of the
+   iterations. The benches also ran much longer than their figures needed (20
+   settled periods for a frequency, a fresh supply ramp for every trim trial,
+   32 periods for every start-up).
+
+Fix
+   Records now end as soon as their figure is complete:
+
+   * Ring frequencies for trim and linearity come from one period of settling
+     after the 1 us ramp and two measured periods of each ring. The record is
+     extended period by period until both rings show them, so it fits every
+     corner.
+   * A trim search runs in one ngspice process and one transient. Code 0 is
+     measured from the ramp, and every later trial sets the trim pins while the
+     rings run, skips one reference period and measures two. The sensor ring is
+     measured once. The three sensor points and the untrimmed code share a
+     second process, each point walking its codes the same way.
+   * Start-up stops once both rings have settled in both cases. A ring that has
+     not settled runs on until more than 21 of its own equation periods have
+     passed after the start, so it still reads more than 20 cycles.
+   * Frequency measures three settled periods and power averages over three
+     sensor periods.
+
+CPU time by bench
+-----------------
+
+Each bench prints cpu_seconds: the command benches from the process times of
+the script and its ngspice, the decks from ngspice's analysis time.
