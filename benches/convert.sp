@@ -4,12 +4,13 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 
 .param csens=4p
 .param rshort=1e15
-.param tstop={3u + 175*2.4e5*csens}
 
-* STEP CEILING
-* R1 C/50 of the faster ring, so a new R1 is a one-line change (design notes)
+* RECORD AND STEP CEILING
+* Both follow from R1 and the capacitances it drives, so a new R1 is a one-line change.
+* The run stops at done, and tstop only bounds a conversion that never ends.
 .param r1_nominal=100k
-.param tmax={r1_nominal*min(csens, 2p)/50}
+.param tstop={3u + 175*2.4*r1_nominal*csens}
+.param tmax={r1_nominal*min(csens, 2p)/100}
 
 * SUPPLY AND HOST
 * start is already high when en rises, so the conversion begins with a ring start-up

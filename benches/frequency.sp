@@ -11,7 +11,7 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 6*period}
-.param tmax={r1_nominal*min(csens, 2p)/50}
+.param tmax={r1_nominal*min(csens, 2p)/100}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})

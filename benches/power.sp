@@ -10,7 +10,7 @@ corcdc supply power with both rings running
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 4.5*period}
-.param tmax={r1_nominal*min(csens, 2p)/50}
+.param tmax={r1_nominal*min(csens, 2p)/100}
 .csparam settle_time={tsettle}
 
 * SUPPLY AND HOST

@@ -14,7 +14,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 # Every step ceiling and record length below follows from R1 and the capacitance it drives.
 R1 = 100e3  # ring's R1, nominal
 C_REFERENCE = 2e-12  # reference ring at mid-code
-STEPS_PER_TAU = 50  # step ceiling is R1 C / 50 of the faster ring (design notes)
+STEPS_PER_TAU = 100  # step ceiling is R1 C/100 of the faster ring
 RAMP = 1e-6  # supply ramp
 SETTLE_PERIODS = 1  # after the ramp
 MEASURE_PERIODS = 2

@@ -67,6 +67,8 @@ for code in codes:
         errors.append(ratio_error_pct_fs(f_reference, f_sensor, sensor_c))
         print(f"{label}_ratio = {f_reference / f_sensor:.6f}")
         print(f"{label}_error_pct_fs = {errors[-1]:.4f}")
+        if code == trim.code:
+            print(f"{label}_predicted_pct_fs = {predicted_error_pct_fs(trim.ratio, C_OFFSET, sensor_c):.4f}")
     if code == trim.code:
         print(f"ratio_error_pct_fs = {max(errors):.4f}")
     if at_trim_point and code == UNTRIMMED_CODE:

@@ -137,3 +137,53 @@ CPU time by bench
 
 Each bench prints cpu_seconds: the command benches from the process times of
 the script and its ngspice, the decks from ngspice's analysis time.
+
+=====================  =======================  ===========
+Bench                  Run (typical unless      CPU seconds
+                       named)
+=====================  =======================  ===========
+frequency              1 pF                     21.9
+frequency              4 pF                     42.6
+frequency              10 pF                    72.6
+power                  10 pF                    66.4
+startup                1 pF                     79.9
+startup                10 pF                    166.9
+startup (low_supply)   1 pF, 0.6 V              54.9
+startup (low_supply)   10 pF, 0.6 V             116.4
+startup, header fault  1 pF                     33.2
+startup, header fault  1 pF, 0.6 V              28.7
+linearity              five sensors             132.1
+trim                   1.0 V, 27 C (with the    183.8
+                       untrimmed code)
+trim                   slow_cold, 0.9 V, 0 C    157.7
+=====================  =======================  ===========
+
+The trim_array deck is not ours, but it takes the same [spice] options. At
+typical it read step_pct 0.98659 and range_pct 15.2397 with trtol = 1, against
+0.98743 and 15.2410 with trtol = 7, in about the same time (112 s and 104 s of
+wall time).
+
+Trim walk against fresh runs
+----------------------------
+
+The trim bench sets each trial's code while the rings run and measures the
+reference ring after one period of settling. At typical, 1.0 V and 27 C, the
+walked ratios at code 16 (reached from code 15) read 0.528247, 2.003045 and
+4.941874 at 1, 4 and 10 pF, against 0.528303, 2.003093 and 4.941879 from the
+linearity bench's own transients at code 16. The largest difference is
+-0.011 % at 1 pF, inside the 0.05 % allowed to integration. The figures that
+the trim bench printed there (ratio_error 0.762 % FS at code 15, untrimmed
+1.292 % FS, offset 80.6 fF) and at slow_cold, 0.9 V and 0 C (4.924 % FS at
+code 8, offset 162.5 fF) agree with the first sign-off's 4.91 % FS and
+167 fF at that point.
+
+Header fault with the shorter start-up record
+---------------------------------------------
+
+The start-up bench now stops once both rings have settled, so we checked that
+it is not blind to the planted header fault. With the patch applied to a copy
+of the circuits, the bench at typical with 1 pF read 45 cycles for the sensor
+ring and 23 for the reference ring in both cases, at 1.0 V and at 0.6 V, and
+the startup row missed its 20 cycles as it must. Neither ring oscillates, so
+the record runs 21.5 reference periods past each start and every cycle count
+is the record's length in the ring's own equation periods.
