@@ -39,12 +39,36 @@ Cause
 
 Fix
    Every bench runs gear with trtol = 1 (in the [spice] options). The tighter
-   truncation test sees the onset, so the step shrinks before the flip. None of
-   eleven ring runs with trtol = 1 and the default chgtol stalled (ceilings from
-   2 ns to 50 ns at 1, 4 and 10 pF), nor did the bench runs of this note, while
-   trtol = 2 and trtol = 3 stalled. Looser charge tolerances (chgtol = 1e-13 and 1e-12) stalled
-   or read the ratio 2 % off, and reltol = 1e-3 lost the reference edges, so
-   reltol stays at 1e-4.
+   truncation test sees the onset in most flips, so the step shrinks before the
+   flip. None of eleven ring runs with trtol = 1 and the default chgtol stalled
+   (ceilings from 2 ns to 50 ns at 1, 4 and 10 pF, up to 14 us each), nor did
+   the bench runs of this note, while trtol = 2 and trtol = 3 stalled. Looser
+   charge tolerances (chgtol = 1e-13 and 1e-12) stalled or read the ratio 2 %
+   off, and reltol = 1e-3 lost the reference edges, so reltol stays at 1e-4.
+
+   trtol = 1 does not remove the stall. The 10 pF conversion at typical with a
+   4 ns ceiling (convert bench, run conv10, 1,326 s of CPU) stalled at 272.2 us with "timestep
+   too small" and no trouble node, after 1,199 reference flips and 242 sensor
+   flips. The reference ring's clock was due to fall 6.6 ns later, and the step
+   was still 3.75 ns. In every flip that passed, the step had fallen below 3 ns
+   at least 5.3 ns before the reference clock edge (median 7.8 ns before a
+   falling edge), so this flip was the tail of the same onset. The ceiling is
+   therefore R1 C/100 rather than R1 C/50, 2 ns from 2 pF up. That did not
+   bound the risk either. The same conversion at R1 C/100 (run conv10b) stalled
+   at 74.27 us, 4 ns before a sensor clock edge, with steps of 0.77 to 1.3 ns
+   before it, so a short step into the flip is not enough. Both conversion
+   stalls report no trouble node. Over all our runs with trtol = 1, two stalls
+   came in about 2,800 ring flips inside conversions (runs conv10, conv10b and
+   the 4 pF conversion of make convert) and none in roughly 2,500 flips of the
+   ring runs of the trim, linearity and start-up benches and the comparisons.
+   That is too few to tell the counter's event scheduling apart from chance.
+
+   We did not find the root cause. One candidate, from reading ngspice's OSDI
+   interface and not tested, is that an OSDI device evaluates at the last
+   Newton iterate (CKTrhsOld) with no predictor, so after a step whose Newton
+   iterates diverged (the r3_cmc warnings above) every shorter retry starts
+   from the diverged voltages. That would explain why no step size recovers.
+   The bench marks such a run unmeasured (see below), and the row fails.
 
 Integration method and step ceiling
 -----------------------------------
@@ -62,11 +86,13 @@ Cause
 Fix
    One method for every figure, gear with trtol = 1, and no rerun. A stalled run
    makes the bench exit non-zero (trim, linearity, start-up) or leaves its
-   figure missing (decks), so signoff fails the row. The step ceiling is R1 C/50
+   figure missing (decks), so signoff fails the row. The step ceiling is R1 C/100
    of the faster ring, C being the smaller of the sensor and the 2 pF reference,
-   so it is 2 ns at 1 pF and 4 ns from 2 pF up at R1 = 100 kOhm. Each bench
-   computes it from R1 in one named constant (``R1`` in ringsim.py and
-   startup.py's import of it, ``r1_nominal`` in each deck).
+   so it is 1 ns at 1 pF and 2 ns from 2 pF up at R1 = 100 kOhm. Each bench
+   computes it from R1 in one named constant (``R1`` in ringsim.py, which the
+   start-up, trim and linearity benches import, and ``r1_nominal`` in each
+   deck). The comparison below was made mostly at R1 C/50, before the stall
+   above, and the rows marked chosen are at R1 C/100.
 
    The comparison against a tight reference run (gear, trtol = 7, ceiling
    0.25 ns at 1 pF and 0.5 ns at 4 and 10 pF):
@@ -78,12 +104,14 @@ Fix
    1 pF    gear trtol 7, 2 ns           -0.003 %        37,779
    1 pF    gear trtol 7, 4 ns           -1.51 %         29,617
    1 pF    backward Euler, 1 ns         +0.199 %        133,869
-   1 pF    gear trtol 1, 2 ns (chosen)  -0.008 %        52,624
+   1 pF    gear trtol 1, 2 ns           -0.008 %        52,624
    1 pF    gear trtol 1, 4 ns           -0.026 %        50,846
    1 pF    gear trtol 1, 50 ns          -0.087 %        51,841
-   4 pF    gear trtol 1, 4 ns (chosen)  -0.007 %        44,213
+   4 pF    gear trtol 1, 4 ns           -0.007 %        44,213
+   4 pF    gear trtol 1, 2 ns (chosen)  -0.010 %        48,421
    10 pF   gear trtol 7, 1 ns           +0.012 %        62,974
-   10 pF   gear trtol 1, 4 ns (chosen)  -0.007 %        57,764
+   10 pF   gear trtol 1, 4 ns           -0.007 %        57,764
+   10 pF   gear trtol 1, 2 ns (chosen)  -0.014 %        63,997
    10 pF   gear trtol 1, 10 ns          +0.028 %        55,190
    10 pF   trapezoidal trtol 1, 4 ns    -0.014 %        48,269
    ======  ===========================  ==============  ==========
@@ -150,6 +178,9 @@ startup                1 pF                     79.9
 startup                10 pF                    166.9
 startup (low_supply)   1 pF, 0.6 V              54.9
 startup (low_supply)   10 pF, 0.6 V             116.4
+convert                4 pF (make convert)      882.8
+convert                10 pF, stalled at        1,325.8
+                       272 us (conv10)
 startup, header fault  1 pF                     33.2
 startup, header fault  1 pF, 0.6 V              28.7
 linearity              five sensors             132.1
@@ -157,6 +188,10 @@ trim                   1.0 V, 27 C (with the    183.8
                        untrimmed code)
 trim                   slow_cold, 0.9 V, 0 C    157.7
 =====================  =======================  ===========
+
+All runs in the table but the trim_array comparison used the R1 C/50 ceiling,
+which R1 C/100 raised by 9 to 11 % in the ring comparisons above. The ring
+runs moved between 0.87 and 1.56 ms an iteration with the machine's load.
 
 The trim_array deck is not ours, but it takes the same [spice] options. At
 typical it read step_pct 0.98659 and range_pct 15.2397 with trtol = 1, against
@@ -187,3 +222,44 @@ ring and 23 for the reference ring in both cases, at 1.0 V and at 0.6 V, and
 the startup row missed its 20 cycles as it must. Neither ring oscillates, so
 the record runs 21.5 reference periods past each start and every cycle count
 is the record's length in the ring's own equation periods.
+
+Whole models configuration
+--------------------------
+
+From the runs above, scaled by 1.1 for the R1 C/100 ceiling, we expect the
+models configuration to take about 210 CPU minutes, against 260 before and
+120 allowed. The estimate has not been checked by a whole run.
+
+==========  ==================================================  ===========
+Bench       Runs                                                CPU minutes
+==========  ==================================================  ===========
+convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  83
+            two corners (4 pF at 883 s, 10 pF at about 1,650 s)
+trim        12 supply and temperature points, 10 samples        69
+trim_array  3 corners, 10 samples (about 108 s each)            23
+startup     6 rows, 2 at 0.6 V, 6 with the header fault         22
+linearity   3 corners                                           7
+frequency   1, 4 and 10 pF                                      3
+power       10 pF                                               1
+==========  ==================================================  ===========
+
+The longest run is the 10 pF conversion at typical, about 30 minutes, and
+each 4 pF conversion takes about 16. Both are over the 10 minutes allowed to
+a run, and the conversion bench keeps its 90-minute limit in signoff. A
+conversion cannot be shortened, because the counter needs its 20 warm-up
+cycles, 4 skipped and 128 gated sensor cycles, and at 10 pF the reference ring
+flips about 1,500 times in that record. Every flip costs about 600 to 850
+Newton iterations (the steps between flips counted in), at about 1 ms each,
+so the remaining cost is set by the ring and its models, not by the benches:
+
+* The trim array's devices take about 30 % of each iteration (a run with the
+  array replaced by one linear capacitor took 41 s against 64 to 70 s for the
+  same 58,000 iterations), and the rppd units about 20 % (ideal resistors).
+* The clock loads, the sensor leads and the 10 Ohm supply resistance each
+  changed the iteration count by 8 % or less.
+
+Every record is counted in ring periods and every ceiling follows R1 C, so a
+larger R1 leaves the number of flips and ceiling-limited steps of each bench
+where it is, and its CPU should move little. U1's input would cross its
+switching region four times more slowly at 400 kOhm, which may add steps to
+each flip, and we have not run it.
