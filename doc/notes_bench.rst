@@ -24,12 +24,13 @@ Failure
    place or only moved it.
 
 Cause
-   The state saved at the 1 pF stall shows the reference ring's U1 in the middle
-   of its flip: a 7.6 ns step had been accepted with the first stage's output
-   at 0.26 V and the later stages not yet moving, and every shorter step from
-   there failed. The step before a flip is set by the truncation error of the
-   charges, and with trtol = 7 the onset of the regenerative mode is too small
-   to be seen in them until a step has already crossed it. Second-order gear
+   Found only in part. The state saved at the 1 pF stall shows the reference
+   ring's U1 in the middle of its flip: a 7.6 ns step had been accepted with the
+   first stage's output at 0.26 V and the later stages not yet moving, and every
+   shorter step from there failed. The step before a flip is set by the
+   truncation error of the charges, and with trtol = 7 the onset of the
+   regenerative mode is too small to be seen in them until a step has already
+   crossed it. Second-order gear
    damps a growing mode that it steps over, so such a step also lands the flip
    early. At 1 pF a 4 ns ceiling put the sensor period 3.3 % short and the
    reference period 1.8 % short, where 2 ns was within 0.03 %. A run at 4 ns
@@ -47,9 +48,9 @@ Fix
    off, and reltol = 1e-3 lost the reference edges, so reltol stays at 1e-4.
 
    trtol = 1 does not remove the stall. The 10 pF conversion at typical with a
-   4 ns ceiling (convert bench, run conv10, 1,326 s of CPU) stalled at 272.2 us with "timestep
-   too small" and no trouble node, after 1,199 reference flips and 242 sensor
-   flips. The reference ring's clock was due to fall 6.6 ns later, and the step
+   4 ns ceiling (convert bench, run conv10, 1,326 s of CPU) stalled at 272.2 us
+   with "timestep too small" and no trouble node, after 1,199 reference flips
+   and 242 sensor flips. The reference ring's clock was due to fall 6.6 ns later, and the step
    was still 3.75 ns. In every flip that passed, the step had fallen below 3 ns
    at least 5.3 ns before the reference clock edge (median 7.8 ns before a
    falling edge), so this flip was the tail of the same onset. The ceiling is
@@ -104,6 +105,7 @@ Fix
    1 pF    gear trtol 7, 2 ns           -0.003 %        37,779
    1 pF    gear trtol 7, 4 ns           -1.51 %         29,617
    1 pF    backward Euler, 1 ns         +0.199 %        133,869
+   1 pF    gear trtol 1, 1 ns (chosen)  -0.004 %        58,318
    1 pF    gear trtol 1, 2 ns           -0.008 %        52,624
    1 pF    gear trtol 1, 4 ns           -0.026 %        50,846
    1 pF    gear trtol 1, 50 ns          -0.087 %        51,841
@@ -117,25 +119,26 @@ Fix
    ======  ===========================  ==============  ==========
 
    The 1 pF runs cover 6 us, the 4 pF runs 9 us and the 10 pF runs 14 us. The
-   chosen setting holds the ratio within 0.01 % at all three sensors, which
+   chosen setting holds the ratio within 0.015 % at all three sensors, which
    serves trim, linearity, convert and frequency. Start-up judges periods
    against a 2 % window, so the same setting serves it with a wide margin.
-   KLU, maxord = 3 and trapezoidal integration saved at most 16 %, and
-   trapezoidal integration would be a second method, so none is used.
+   KLU and maxord = 3 saved nothing at 10 pF. Trapezoidal integration saved
+   16 % of the iterations, but it would be a second method, so it is not used.
 
 Where the time goes
 -------------------
 
 Failure
    The models configuration took 260 CPU minutes, and the start-up at fast_hot
-   with 10 pF did not finish within signoff's 30 minutes.
+   with 10 pF did not finish within signoff's 30 minutes (design review, review
+   of the first landing, L4).
 
 Cause
    Each flip of a ring costs about 60 accepted steps of 10 to 100 ps with
    trtol = 7, and about 130 with trtol = 1, with a third as many rejected ones.
-   Steps of 10 to 100 ps fill the 2 ns before the clock edge, while U1 flips, and
-   steps under 10 ps the 0.2 ns around it. Between flips
-   a 1 ns ceiling set the steps. At 10 pF the reference ring flips five times
+   Steps of 10 to 100 ps fill the 2 ns before the clock edge, while U1 flips,
+   and steps under 10 ps the 0.2 ns around it. Between flips a 1 ns ceiling set
+   the steps. At 10 pF the reference ring flips five times
    for every sensor flip, so the edges set the cost of every bench once the
    ceiling follows R1 C. Removing the clock loads saved only 8 % of the
    iterations. The benches also ran much longer than their figures needed (20
@@ -189,9 +192,9 @@ trim                   1.0 V, 27 C (with the    183.8
 trim                   slow_cold, 0.9 V, 0 C    157.7
 =====================  =======================  ===========
 
-All runs in the table but the trim_array comparison used the R1 C/50 ceiling,
-which R1 C/100 raised by 9 to 11 % in the ring comparisons above. The ring
-runs moved between 0.87 and 1.56 ms an iteration with the machine's load.
+All runs in the table used the R1 C/50 ceiling, and R1 C/100 added 9 to 11 %
+to the iterations of the ring comparisons above. The ring runs moved between
+0.87 and 1.56 ms an iteration with the machine's load.
 
 The trim_array deck is not ours, but it takes the same [spice] options. At
 typical it read step_pct 0.98659 and range_pct 15.2397 with trtol = 1, against
@@ -263,3 +266,15 @@ larger R1 leaves the number of flips and ceiling-limited steps of each bench
 where it is, and its CPU should move little. U1's input would cross its
 switching region four times more slowly at 400 kOhm, which may add steps to
 each flip, and we have not run it.
+
+Shorted sensor
+--------------
+
+``make short`` runs one conversion at typical with the sensor shorted by
+1 Ohm, so the sensor ring stops and the counter's 2047-edge watchdog must end
+the conversion. It ran once with the R1 C/50 ceiling (4 ns) and signoff's
+90-minute limit for the convert bench. The counter ended with done = 1,
+overflow = 1 and code = 2047 at 923.9 us, after 3,729 s (62 CPU minutes) of
+ngspice analysis, with no stall in about 4,100 reference flips. signoff lists
+both conversion rows as not measured for this run, because an overflow is no
+code, and the make target checks done and overflow itself.
