@@ -59,10 +59,11 @@ Fix
    at 74.27 us, 4 ns before a sensor clock edge, with steps of 0.77 to 1.3 ns
    before it, so a short step into the flip is not enough. Both conversion
    stalls report no trouble node. Over all our runs with trtol = 1, two stalls
-   came in about 2,800 ring flips inside conversions (runs conv10, conv10b and
-   the 4 pF conversion of make convert) and none in roughly 2,500 flips of the
-   ring runs of the trim, linearity and start-up benches and the comparisons.
-   That is too few to tell the counter's event scheduling apart from chance.
+   came in about 6,900 ring flips inside conversions (runs conv10 and conv10b,
+   the 4 pF conversion of make convert and the shorted sensor of make short)
+   and none in roughly 2,500 flips of the ring runs of the trim, linearity and
+   start-up benches and the comparisons. That is too few to tell the counter's
+   event scheduling apart from chance.
 
    We did not find the root cause. One candidate, from reading ngspice's OSDI
    interface and not tested, is that an OSDI device evaluates at the last
@@ -163,6 +164,10 @@ Fix
    * Frequency measures three settled periods and power averages over three
      sensor periods.
 
+   The start-up at fast_hot with 10 pF, which took 28.4 minutes for its two
+   cases at the review, took 220 s of CPU here, both rings settling in 2
+   cycles.
+
 CPU time by bench
 -----------------
 
@@ -179,6 +184,7 @@ frequency              10 pF                    72.6
 power                  10 pF                    66.4
 startup                1 pF                     79.9
 startup                10 pF                    166.9
+startup                fast_hot, 10 pF          220.0
 startup (low_supply)   1 pF, 0.6 V              54.9
 startup (low_supply)   10 pF, 0.6 V             116.4
 convert                4 pF (make convert)      882.8
@@ -190,6 +196,7 @@ linearity              five sensors             132.1
 trim                   1.0 V, 27 C (with the    183.8
                        untrimmed code)
 trim                   slow_cold, 0.9 V, 0 C    157.7
+trim                   fast_hot, 1.3 V, 70 C    180.6
 =====================  =======================  ===========
 
 All runs in the table used the R1 C/50 ceiling, and R1 C/100 added 9 to 11 %
@@ -213,7 +220,8 @@ linearity bench's own transients at code 16. The largest difference is
 the trim bench printed there (ratio_error 0.762 % FS at code 15, untrimmed
 1.292 % FS, offset 80.6 fF) and at slow_cold, 0.9 V and 0 C (4.924 % FS at
 code 8, offset 162.5 fF) agree with the first sign-off's 4.91 % FS and
-167 fF at that point.
+167 fF at that point. At fast_hot, 1.3 V and 70 C it chose code 25 in four
+trials and read 0.655 % FS, offset 65.7 fF.
 
 Header fault with the shorter start-up record
 ---------------------------------------------
@@ -240,7 +248,7 @@ convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  83
             two corners (4 pF at 883 s, 10 pF at about 1,650 s)
 trim        12 supply and temperature points, 10 samples        69
 trim_array  3 corners, 10 samples (about 108 s each)            23
-startup     6 rows, 2 at 0.6 V, 6 with the header fault         22
+startup     6 rows, 2 at 0.6 V, 6 with the header fault         23
 linearity   3 corners                                           7
 frequency   1, 4 and 10 pF                                      3
 power       10 pF                                               1
