@@ -3,8 +3,8 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 .include fixture.spice
 
 .param csens=4p
-.param tsettle={2u + 12*2.2e5*csens}
-.param tstop={tsettle + 22*2.2e5*csens}
+.param tsettle={2u + 12*17.6e5*csens}
+.param tstop={tsettle + 22*17.6e5*csens}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})
@@ -22,11 +22,11 @@ xldr clk_ref vld 0 clock_load
 * R1 AND R2 AT THIS CORNER
 * one unit of each, as drawn in the ring, carrying a DC current
 vru   ru 0 {vdd}
-xru   ru 0 0 rppd w=0.5u l=9.5u
+xru   ru 0 0 rppd w=0.5u l=78.5u
 vr2   r2 0 {vdd}
-xr2   r2 0 0 rppd w=0.5u l=1.7u
+xr2   r2 0 0 rppd w=0.5u l=15.5u
 
-.tran 1n {tstop}
+.tran 2n {tstop}
 
 * FREQUENCY OVER 20 SETTLED PERIODS
 .meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}

@@ -3,8 +3,8 @@ corcdc supply power with both rings running
 .include fixture.spice
 
 .param csens=10p
-.param tsettle={2u + 12*2.2e5*csens}
-.param tstop={tsettle + 14*2.2e5*csens}
+.param tsettle={2u + 12*17.6e5*csens}
+.param tstop={tsettle + 14*17.6e5*csens}
 .csparam settle_time={tsettle}
 
 * SUPPLY AND HOST
@@ -21,7 +21,7 @@ vld  vld 0 {vdd}
 xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
-.tran 1n {tstop}
+.tran 2n {tstop}
 
 * AVERAGE OVER 10 SENSOR PERIODS
 .control

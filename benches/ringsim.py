@@ -7,7 +7,7 @@ from corcdc.edges import edge_times, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-R1_NOMINAL = 100e3
+R1_NOMINAL = 800e3
 SETTLE_PERIODS = 3
 
 

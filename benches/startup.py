@@ -4,7 +4,7 @@ import os
 from corcdc import MeasurementError
 from corcdc.edges import edge_times, read_wrdata, startup_cycles
 
-R1 = 100e3
+R1 = 800e3
 C_REFERENCE = 2e-12
 
 folder = os.environ["SIGNOFF_DIR"]

@@ -4,7 +4,7 @@ corcdc start-up from a supply ramp and from a late enable
 
 .param csens=4p
 .param tlate=4u
-.param tstop={tlate + 32*2.2e5*csens}
+.param tstop={tlate + 32*17.6e5*csens}
 
 * SUPPLY AND HOST
 * en rises with the 1 us supply ramp in the first run and 1 ns after tlate in the second
@@ -22,7 +22,7 @@ xsen sdrv sx 0 sensor_model cs={csens}
 xlds clk_sns vdd 0 clock_load
 xldr clk_ref vdd 0 clock_load
 
-.tran 2n {tstop}
+.tran 8n {tstop}
 * Backward Euler here, because second-order gear stalled at U1's regenerative switch
 * during fast_hot start-ups; its period error, under 1 %, is inside the 2 % settling window.
 .options maxord=1

@@ -3,8 +3,8 @@ import os
 from corcdc.trim import balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
 from ringsim import frequencies
 
-# Offset of the sensor ring, offset_ff of the linearity bench at typ (schematic)
-C_OFFSET = 82e-15
+# Offset of the sensor ring at typ, fitted from cdc_core periods at 2 and 8 pF (schematic)
+C_OFFSET = 25.9e-15
 C_TRIM = 4e-12
 SENSORS = (1e-12, 4e-12, 10e-12)
 UNTRIMMED_CODE = 16

@@ -12,17 +12,22 @@ xhead  vring en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.
 xdec   vss vring vss vss sg13_lv_nmos w=10u l=8u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
 
 * U1
-* three stages, so the slow x ramp meets a high gain and U2 gets a sharp edge
-* a single stage lagged 9 ns each half period at 1 pF
-xu1an  n1a g1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1ap  n1a g1 vring vring sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xu1bn  n1b n1a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xu1bp  n1b n1a vring vring sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* two equal ratioed stages, then an inverter to square the edge for U2
+* Each ratioed stage switches on an NMOS at l=0.2u, whose threshold is 80 mV under
+* the minimum-length one, against a PMOS load that is always on. The switching
+* device is then in moderate to strong inversion even at ss, 0.9 V and 0 C, where
+* a minimum-length inverter crossing VDD/2 has both devices below threshold.
+* The two stages are identical, so n1a sits at the switching point of the second
+* stage just as g1 crosses that of the first, and the pair acts as one fast gain stage.
+xu1an  n1a g1 vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu1ap  n1a vss vring vring sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xu1bn  n1b n1a vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu1bp  n1b vss vring vring sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xu1cn  n1 n1b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xu1cp  n1 n1b vring vring sg13_lv_pmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.44u pd=4.76u
 
 * U2, drives the timing capacitor
-* about 400 Ohm at slow_cold, 0.4 % of R1, since it carries the charging current
+* about 400 Ohm at slow_cold, 0.05 % of R1, so its edge into the sensor lead stays short
 xu2n   drv n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.44u pd=4.76u
 xu2p   drv n1 vring vring sg13_lv_pmos w=10u l=0.13u ng=4 as=2.19p ad=1.90p ps=14.6u pd=11.9u
 
@@ -31,32 +36,34 @@ xu2p   drv n1 vring vring sg13_lv_pmos w=10u l=0.13u ng=4 as=2.19p ad=1.90p ps=1
 xu3n   n3 drv vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.44u pd=4.76u
 xu3p   n3 drv vring vring sg13_lv_pmos w=10u l=0.13u ng=4 as=2.19p ad=1.90p ps=14.6u pd=11.9u
 
-* R1, 20 units of 5 kOhm from n3 to x
-* separate instances so that every unit draws its own mismatch
-xr1u1  n3  r1a vss rppd w=0.5u l=9.5u
-xr1u2  r1a r1b vss rppd w=0.5u l=9.5u
-xr1u3  r1b r1c vss rppd w=0.5u l=9.5u
-xr1u4  r1c r1d vss rppd w=0.5u l=9.5u
-xr1u5  r1d r1e vss rppd w=0.5u l=9.5u
-xr1u6  r1e r1f vss rppd w=0.5u l=9.5u
-xr1u7  r1f r1g vss rppd w=0.5u l=9.5u
-xr1u8  r1g r1h vss rppd w=0.5u l=9.5u
-xr1u9  r1h r1i vss rppd w=0.5u l=9.5u
-xr1u10 r1i r1j vss rppd w=0.5u l=9.5u
-xr1u11 r1j r1k vss rppd w=0.5u l=9.5u
-xr1u12 r1k r1l vss rppd w=0.5u l=9.5u
-xr1u13 r1l r1m vss rppd w=0.5u l=9.5u
-xr1u14 r1m r1n vss rppd w=0.5u l=9.5u
-xr1u15 r1n r1o vss rppd w=0.5u l=9.5u
-xr1u16 r1o r1p vss rppd w=0.5u l=9.5u
-xr1u17 r1p r1q vss rppd w=0.5u l=9.5u
-xr1u18 r1q r1r vss rppd w=0.5u l=9.5u
-xr1u19 r1r r1s vss rppd w=0.5u l=9.5u
-xr1u20 r1s x   vss rppd w=0.5u l=9.5u
+* R1, 20 units of 40 kOhm from n3 to x
+* 800 kOhm makes every fixed delay a smaller offset capacitance, c0 = t/(R1 ln 3)
+* The n-well under the resistor row is tied to n3, so the units' own capacitance
+* follows the driven end instead of loading x. Tied to vss it added 21 fF of offset at 400 kOhm.
+xr1u1  n3  r1a n3  rppd w=0.5u l=78.5u
+xr1u2  r1a r1b n3  rppd w=0.5u l=78.5u
+xr1u3  r1b r1c n3  rppd w=0.5u l=78.5u
+xr1u4  r1c r1d n3  rppd w=0.5u l=78.5u
+xr1u5  r1d r1e n3  rppd w=0.5u l=78.5u
+xr1u6  r1e r1f n3  rppd w=0.5u l=78.5u
+xr1u7  r1f r1g n3  rppd w=0.5u l=78.5u
+xr1u8  r1g r1h n3  rppd w=0.5u l=78.5u
+xr1u9  r1h r1i n3  rppd w=0.5u l=78.5u
+xr1u10 r1i r1j n3  rppd w=0.5u l=78.5u
+xr1u11 r1j r1k n3  rppd w=0.5u l=78.5u
+xr1u12 r1k r1l n3  rppd w=0.5u l=78.5u
+xr1u13 r1l r1m n3  rppd w=0.5u l=78.5u
+xr1u14 r1m r1n n3  rppd w=0.5u l=78.5u
+xr1u15 r1n r1o n3  rppd w=0.5u l=78.5u
+xr1u16 r1o r1p n3  rppd w=0.5u l=78.5u
+xr1u17 r1p r1q n3  rppd w=0.5u l=78.5u
+xr1u18 r1q r1r n3  rppd w=0.5u l=78.5u
+xr1u19 r1r r1s n3  rppd w=0.5u l=78.5u
+xr1u20 r1s x   n3  rppd w=0.5u l=78.5u
 
-* R2, 1 kOhm from x to the U1 gate
+* R2, 8 kOhm from x to the U1 gate
 * R1/100 puts the equation 0.4 % from ln 3
-xr2    x g1 vss rppd w=0.5u l=1.7u
+xr2    x g1 vss rppd w=0.5u l=15.5u
 
 * CLOCK BUFFER
 xb1n   b1 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -68,12 +75,15 @@ xb2pa  b2m en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.44
 xb2pb  clk b1 b2m vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.82p ps=4.76u pd=6.44u
 
 * WIRE LOADS
-* estimates for the planned floorplan: x runs along the resistor row to the pad
-cwx    x vss 20f
+* estimates for the planned floorplan
+* x is compact: U1, R2 and the last R1 unit sit beside the sns_x pin
+cwx    x vss 3f
 cwg1   g1 vss 2f
 cwn1a  n1a vss 1f
 cwn1   n1 vss 2f
 cwdrv  drv vss 10f
 cwn3   n3 vss 5f
+* n-well of the R1 row to the substrate, about 2700 um2 and 3200 um of edge
+cwell  n3 vss 1.6p
 cwclk  clk vss 15f
 .ends cdc_ring
