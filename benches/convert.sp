@@ -8,7 +8,7 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 * RECORD AND STEP CEILING
 * Both follow from R1 and the capacitances it drives, so a new R1 is a one-line change.
 * The run stops at done, and tstop only bounds a conversion that never ends.
-.param r1_nominal=100k
+.param r1_nominal=800k
 .param tstop={3u + 175*2.4*r1_nominal*csens}
 .param tmax={r1_nominal*min(csens, 2p)/100}
 

@@ -7,7 +7,7 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 * RECORD AND STEP CEILING
 * Both follow from R1 and the sensor, so a new R1 is a one-line change.
 * The ring settles within two periods of the ramp and is measured over three.
-.param r1_nominal=100k
+.param r1_nominal=800k
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 6*period}

@@ -6,7 +6,7 @@ corcdc supply power with both rings running
 
 * RECORD AND STEP CEILING
 * Both follow from R1 and the sensor, so a new R1 is a one-line change.
-.param r1_nominal=100k
+.param r1_nominal=800k
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 4.5*period}
