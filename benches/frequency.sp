@@ -29,9 +29,9 @@ xldr clk_ref vld 0 clock_load
 * R1 AND R2 AT THIS CORNER
 * one unit of each, as drawn in the ring, carrying a DC current
 vru   ru 0 {vdd}
-xru   ru 0 0 rppd w=0.5u l=9.5u
+xru   ru 0 0 rppd w=0.5u l=78.5u
 vr2   r2 0 {vdd}
-xr2   r2 0 0 rppd w=0.5u l=1.7u
+xr2   r2 0 0 rppd w=0.5u l=15.5u
 
 .tran {tmax} {tstop} 0 {tmax}
 

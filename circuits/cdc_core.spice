@@ -16,8 +16,4 @@ xsns vdd vss en sns_drv sns_x clk_sns cdc_ring
 xref vdd vss en ref_drv ref_x clk_ref cdc_ring
 xtrim ref_drv ref_x trim0 trim1 trim2 trim3 trim4 vdd vss cdc_ref_trim
 
-* WIRE LOADS
-* the sensor ring sits beside its pads, so sns_x is a short run
-cwsx   sns_x vss 5f
-cwsd   sns_drv vss 15f
 .ends cdc_core

@@ -74,16 +74,4 @@ xb2nb  clk en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xb2pa  b2m en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.44u pd=4.76u
 xb2pb  clk b1 b2m vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.82p ps=4.76u pd=6.44u
 
-* WIRE LOADS
-* estimates for the planned floorplan
-* x is compact: U1, R2 and the last R1 unit sit beside the sns_x pin
-cwx    x vss 3f
-cwg1   g1 vss 2f
-cwn1a  n1a vss 1f
-cwn1   n1 vss 2f
-cwdrv  drv vss 10f
-cwn3   n3 vss 5f
-* n-well of the R1 row to the substrate, about 2700 um2 and 3200 um of edge
-cwell  n3 vss 1.6p
-cwclk  clk vss 15f
 .ends cdc_ring

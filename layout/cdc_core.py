@@ -62,6 +62,44 @@ def label(cell, level, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[level][0], texttype=TEXT[level][1]))
 
 
+# SIZES FROM THE SCHEMATIC
+# The script places and wires; every device's nets and sizes are read from the netlists,
+# so a resized device needs no edit here, and LVS checks what was read.
+def read_netlist(name):
+    devices, params = {}, {}
+    for raw in (ROOT / "circuits" / name).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                params[key] = value
+        elif words[0][0] == "x":
+            nets = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices[words[0]] = (nets, values)
+    return devices, params
+
+
+def microns(value, params):
+    value = value.strip("{}")
+    value = params.get(value, value)
+    return float(value.rstrip("u"))
+
+
+def mos_row(netlist, names):
+    """(name, drain, gate, source, w, l, ng) for each named MOS, as the netlist has it."""
+    devices, params = netlist
+    rows = []
+    for name in names:
+        nets, values = devices[name]
+        rows.append((name, nets[0], nets[1], nets[2], microns(values["w"], params),
+                     microns(values["l"], params), int(values.get("ng", 1))))
+    return rows
+
+
 # DEVICES
 class Devices:
     """PCell variants from the kit, made by KLayout one at a time and read back as cells."""
@@ -99,9 +137,10 @@ class Mos:
         self.drain, self.gate, self.source = drain, gate, source
         self.w, self.l, self.ng = w, l, ng
         self.cell = devices.name(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-        self.pitch = l + 0.38
-        self.width = ng * self.pitch + 0.3
         self.finger = w / ng
+        # under 0.3 um a finger gets 0.3 um contact pads (a dogbone) at a wider pitch
+        self.pitch = l + (0.38 if self.finger >= 0.3 else 0.44)
+        self.width = ng * self.pitch + 0.3
 
     def strips(self):
         for index in range(self.ng + 1):
@@ -296,34 +335,14 @@ class Block:
 
 
 # RING TRANSISTORS
-# (name, drain, gate, source, w, l, ng), as in circuits/cdc_ring.spice
-RING_NMOS = [
-    ("xen_n", "en_b", "en", "vss", 0.5, 0.13, 1),
-    ("xb2nb", "clk", "en_b", "vss", 1, 0.13, 1),
-    ("xb2na", "clk", "b1", "vss", 1, 0.13, 1),
-    ("xb1n", "b1", "n3", "vss", 0.5, 0.13, 1),
-    ("xu1an", "n1a", "g1", "vss", 1, 0.13, 1),
-    ("xu1bn", "n1b", "n1a", "vss", 0.5, 0.13, 1),
-    ("xu1cn", "n1", "n1b", "vss", 1.5, 0.13, 1),
-    ("xu2n", "drv", "n1", "vss", 4, 0.13, 2),
-    ("xu3n", "n3", "drv", "vss", 4, 0.13, 2),
-    ("xdec", "vss", "vring", "vss", 10, 8, 2),
-]
-RING_PMOS_VDD = [
-    ("xen_p", "en_b", "en", "vdd", 1, 0.13, 1),
-    ("xhead", "vring", "en_b", "vdd", 4, 0.13, 2),
-    ("xb2pa", "b2m", "en_b", "vdd", 4, 0.13, 2),
-    ("xb2pb", "clk", "b1", "b2m", 4, 0.13, 2),
-]
-RING_PMOS_VRING = [
-    ("xu1ap", "n1a", "g1", "vring", 2, 0.13, 1),
-    ("xu1bp", "n1b", "n1a", "vring", 1.2, 0.13, 1),
-    ("xu1cp", "n1", "n1b", "vring", 4, 0.13, 2),
-    ("xu2p", "drv", "n1", "vring", 10, 0.13, 4),
-    ("xu3p", "n3", "drv", "vring", 10, 0.13, 4),
-    ("xb1p", "b1", "n3", "vring", 1, 0.13, 1),
-]
+# placement order of each row; nets and sizes come from circuits/cdc_ring.spice
+RING = read_netlist("cdc_ring.spice")
+RING_NMOS = mos_row(RING, ["xen_n", "xb2nb", "xb2na", "xb1n", "xu1an", "xu1bn", "xu1cn", "xu2n", "xu3n", "xdec"])
+RING_PMOS_VDD = mos_row(RING, ["xen_p", "xhead", "xb2pa", "xb2pb"])
+RING_PMOS_VRING = mos_row(RING, ["xu1ap", "xu1bp", "xu1cp", "xu2p", "xu3p", "xb1p"])
 RING_TRACKS = ["en", "en_b", "vring", "clk", "b2m", "b1", "n3", "drv", "n1", "n1b", "n1a", "g1"]
+if any(row[2] == "vss" for row in RING_PMOS_VDD + RING_PMOS_VRING):
+    RING_TRACKS.append("vss")
 
 
 def ring_block(devices):
@@ -331,10 +350,10 @@ def ring_block(devices):
 
 
 # RESISTOR ROW
-R1_UNITS = 20        # rppd units in series a ring
-R1_LENGTH = 9.5      # 5 kOhm a unit at w = 0.5 um
-R2_LENGTH = 1.7      # 1 kOhm, R1/100
-RES_WIDTH = 0.5
+R1_UNITS = sum(1 for name in RING[0] if name.startswith("xr1u"))
+R1_LENGTH = microns(RING[0]["xr1u1"][1]["l"], RING[1])
+R2_LENGTH = microns(RING[0]["xr2"][1]["l"], RING[1])
+RES_WIDTH = microns(RING[0]["xr1u1"][1]["w"], RING[1])
 RES_PITCH = 2.0
 # the last R1 unit's free end, where x and R2 join, is its top for an odd unit count
 R2_AT_TOP = (R1_UNITS - 1) % 2 == 0
@@ -434,13 +453,15 @@ def resistor_row(cell, devices, x0, y0):
 
 
 # MIM ARRAY
-MIM_SIDE = 2.685     # one cap_cmim cell, 11.2 fF
+ARRAY = read_netlist("cdc_ref_trim.spice")
+CORE = read_netlist("cdc_core.spice")
+MIM_SIDE = microns(ARRAY[1]["side"], ARRAY[1])  # one cap_cmim cell
 PLATE = 0.6          # Metal5 bottom plate beyond the MIM on every side
 PITCH = 4.485        # cell to cell along a row
 SHUNT_STEP = 6.0     # B to S: room for S's top plate to reach down onto B's plate
 TOP_PLATE = (0.08, 2.6)  # the cell's own TopMetal1, from its lower left corner
 TILE = PITCH + SHUNT_STEP + PITCH
-FIXED_CELLS = 143
+FIXED_CELLS = sum(1 for name in ARRAY[0] if name.startswith("xf"))
 BITS = 5
 ROW_TILES = [5, 3, 3, 3, 3, 3, 3, 3, 5]
 ROW_PITCH = 11.0
@@ -511,8 +532,10 @@ class TileArray:
     def __init__(self, devices):
         self.devices = devices
         self.cell = devices.name("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
-        self.nmos = Mos(devices, "tn", "nmos", "b", "trim", "drv", 0.5, 0.13, 1)
-        self.pmos = Mos(devices, "tp", "pmos", "b", "trim_b", "drv", 1.0, 0.13, 1)
+        (_, _, _, _, w, l, ng), = mos_row(ARRAY, ["xtn0_0"])
+        self.nmos = Mos(devices, "tn", "nmos", "b", "trim", "drv", w, l, ng)
+        (_, _, _, _, w, l, ng), = mos_row(ARRAY, ["xtp0_0"])
+        self.pmos = Mos(devices, "tp", "pmos", "b", "trim_b", "drv", w, l, ng)
         if sum(ROW_FIXED) != FIXED_CELLS:
             raise SystemExit(f"rows hold {sum(ROW_FIXED)} fixed cells, not {FIXED_CELLS}")
         self.bits = tile_bits()
@@ -631,19 +654,24 @@ class TileArray:
             rect(cell, CONT, cx - 0.08, pad_y - 0.08, cx + 0.08, pad_y + 0.08)
             rect(cell, METAL[1], cx - 0.15, pad_y - 0.15, cx + 0.15, pad_y + 0.15)
             self.down(cell, channel, gate, cx, pad_y)
-            source_x, drain_x = dx + 0.15, dx + 0.15 + mos.pitch
-            self.down(cell, channel, "drv", source_x, dy)
-            # drain up to the shared plate
-            rect(cell, METAL[1], drain_x - 0.08, dy + mos.finger - 0.1, drain_x + 0.08, y_m - 0.3)
-            via(cell, drain_x, y_m - 0.3, 1, 5)
-            tie_x = dx + 2.3
+            # sources down to drv, the drain (the plate) up to the shared plate
+            for strip_x, net in mos.strips():
+                sx = dx + strip_x
+                if net == "drv":
+                    self.down(cell, channel, "drv", sx, dy)
+                    continue
+                rect(cell, METAL[1], sx - 0.08, dy + mos.finger - 0.1, sx + 0.08, y_m - 0.3)
+                via(cell, sx, y_m - 0.3, 1, 5)
+            tie_x = dx + mos.width + 1.2
             if mos is self.nmos:
-                well_tie(cell, tie_x, dy + 0.25, "p")
-                self.down(cell, channel, "vss", tie_x, dy + 0.25 - 0.3)
+                well_tie(cell, tie_x, dy + mos.finger / 2, "p")
+                self.down(cell, channel, "vss", tie_x, dy + mos.finger / 2 - 0.3)
             else:
-                rect(cell, NWELL, dx - 0.31, dy - 0.31, dx + 3.0, dy + mos.finger + 0.31)
-                well_tie(cell, tie_x, dy + 0.5, "n")
-                self.down(cell, channel, "vdd", tie_x, dy + 0.5 - 0.3)
+                tie_y = dy + mos.finger / 2
+                rect(cell, NWELL, dx - 0.31, min(dy - 0.31, tie_y - 0.63), tie_x + 0.63,
+                     max(dy + mos.finger + 0.31, tie_y + 0.63))
+                well_tie(cell, tie_x, dy + mos.finger / 2, "n")
+                self.down(cell, channel, "vdd", tie_x, dy + mos.finger / 2 - 0.3)
         self.units[(bit, unit)] = (a, y_m)
 
     def down(self, cell, channel, net, x, y_from):
@@ -691,9 +719,8 @@ def dummy_ring(cell, devices, array, opening_x):
 
 # BIT INVERTERS AND SUPPLY DECOUPLING
 # (name, drain, gate, source, w, l, ng), as in circuits/cdc_ref_trim.spice and cdc_core.spice
-SWITCH_NMOS = [(f"xin{bit}", f"trim{bit}_b", f"trim{bit}", "vss", 0.3, 0.13, 1) for bit in range(BITS)]
-SWITCH_NMOS += [("xdecv", "vss", "vdd", "vss", 20, 8, 4)]
-SWITCH_PMOS = [(f"xip{bit}", f"trim{bit}_b", f"trim{bit}", "vdd", 0.6, 0.13, 1) for bit in range(BITS)]
+SWITCH_NMOS = mos_row(ARRAY, [f"xin{bit}" for bit in range(BITS)]) + mos_row(CORE, ["xdecv"])
+SWITCH_PMOS = mos_row(ARRAY, [f"xip{bit}" for bit in range(BITS)])
 SWITCH_TRACKS = ["vdd"] + [f"trim{bit}" for bit in range(BITS)] + [f"trim{bit}_b" for bit in range(BITS)]
 
 
