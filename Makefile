@@ -9,7 +9,7 @@ CONFIG := signoff/corcdc.toml
 COSIM  := build/rtl/cdc_counter_cosim.vvp
 RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
 
-.PHONY: all setup rtl test logic convert short signoff check bench clean
+.PHONY: all setup rtl gds layout-png test logic convert short signoff check bench clean
 
 all: rtl
 
@@ -26,6 +26,16 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s cdc_counter_cosim -o $@ rtl/cdc_counter_cosim.sv rtl/cdc_counter.sv
 
+# LAYOUT
+# KLayout makes the kit's PCells, gdstk places and wires them; the GDS is never committed
+gds: setup
+	python3 layout/cdc_core.py cdc_core
+
+# the README's picture of the drawn core, from a Python with the klayout module
+PYTHON_EXE ?= python3
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/cdc_core.gds doc/cdc_core_layout.png
+
 # TESTS
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -37,12 +47,12 @@ logic:
 
 # CONVERSIONS
 # one 4 pF conversion at typical, transistor rings with the counter
-convert: setup rtl
+convert: setup rtl gds
 	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --out build/convert
 
 # a shorted sensor stops its ring, and the counter must end with overflow and done
 # signoff sim reports the conversion rows as unmeasured here, because an overflow is no code
-short: setup rtl
+short: setup rtl gds
 	-signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=1.2e-3 --out build/short
 	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/run.log
 	grep -q "^overflow = 1" build/short/spec/convert/*/run.log
@@ -51,15 +61,15 @@ short: setup rtl
 # one bench at one corner while working: make bench BENCH=frequency CORNER=typ
 BENCH ?= frequency
 CORNER ?= typ
-bench: setup rtl
+bench: setup rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
 
 # SIGN-OFF
-signoff: setup rtl
+signoff: setup rtl gds
 	signoff run $(CONFIG)
 
 # everything CI runs: build, unit tests, then sign-off on every configuration
-check: setup rtl
+check: setup rtl gds
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

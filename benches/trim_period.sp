@@ -7,9 +7,12 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 * is measured. A driven copy of the array on the same trim pins gives C_ring
 * by charge at the start of each window, as in trim_array.
 .param csens=10p
+.param r1_nominal=800k
+.param ref_period={2.2*r1_nominal*2p}
 .param ten=1.2u
-.param window=3.5u
-.param settle=1.2u
+.param settle={2*ref_period}
+.param window={settle + 4*ref_period}
+.param tmax={r1_nominal*2p/100}
 .param tedge=1n
 .param t1={ten + window}
 .param t2={ten + 2*window}
@@ -58,25 +61,31 @@ rcdrv cdrv_in cdrv 10
 rcx   cx_in   cx   10
 xcopy cdrv cx trim0 trim1 trim2 trim3 trim4 cvdd 0 cdc_ref_trim
 
+* REPLICA OF ONE UNIT'S SWITCH PAIR
+* Behavioural sources copy the bit 0 unit's plate, drv and gate from the core,
+* so the replica carries the off switch pair's current without loading the
+* core. It is part of the bench, not of the circuit. Bit 0's unit is the one
+* plate that keeps its name in the extracted netlist.
+bplate rp 0 v=v(xdut.xtrim.bottom0_0)
+bdrv   rd 0 v=v(xdut.ref_drv)
+bgate  rg 0 v=v(xdut.xtrim.trim0_b)
+vnmeas rp rpn 0
+vpmeas rp rpp 0
+xrn rpn trim0 rd 0 sg13_lv_nmos w=0.5u l=0.13u ng=2 ad=0.095p pd=1.26u as=0.17p ps=2.36u
+xrp rpp rg rd vdd sg13_lv_pmos w=1u l=0.13u ng=2 ad=0.19p pd=1.76u as=0.34p ps=3.36u
+
 * CHARGE METER
 fcharge 0 charge vcx 1
 ccharge charge 0 1p
 rcharge charge 0 1e15
 
-.tran 0.5n {tstop}
-* Gear with a 0.5 ns ceiling. With 1 ns it stalled at U1's switch at typical,
-* and backward Euler with 1 ns read every period 0.25 % long at 1.6 times the cost.
+.tran {tmax} {tstop} 0 {tmax}
+* Gear with trtol = 1 and a ceiling of R1 C/100, as the ring benches use.
 
 .control
 set num_threads=1
 save v(clk_ref) v(vdd) v(charge) v(cdrv) v(cx)
-save v(xdut.xtrim.bottom0_0) v(xdut.xtrim.bottom1_0) v(xdut.xtrim.bottom2_0)
-save v(xdut.xtrim.bottom3_0) v(xdut.xtrim.bottom4_0)
-save @n.xdut.xtrim.xtn0_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp0_0.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn1_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp1_0.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn2_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp2_0.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn3_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp3_0.nsg13_lv_pmos[ids]
-save @n.xdut.xtrim.xtn4_0.nsg13_lv_nmos[ids] @n.xdut.xtrim.xtp4_0.nsg13_lv_pmos[ids]
+save v(xdut.xtrim.bottom0_0) i(vnmeas) i(vpmeas)
 run
 rusage totiter traniter tranpoints trancuts time
 wrdata trim_period_clock.txt v(clk_ref)
@@ -116,27 +125,14 @@ while k < 6
   let k = k + 1
 end
 
-* OFF PLATES AND OFF SWITCHES
-* Each bit's plate above vdd and below vss, and the current of its two
-* switch devices, counted only while the bit is clear. Three spans: the
-* settling part after en rises (code 0), the settling part after the change
-* from 15 to 16, which clears four bits, and the measured parts of codes 0, 1
-* and 15, which no bit has been cleared before.
+* OFF PLATE AND OFF SWITCHES
+* Bit 0's plate above vdd and below vss, and the current of its switch pair,
+* counted only while the bit is clear. Three spans: the settling part after en
+* rises (code 0), the settling part after the change from 15 to 16, which
+* clears bit 0 among four, and the measured part of code 0.
 let above0 = v(xdut.xtrim.bottom0_0) - v(vdd)
-let above1 = v(xdut.xtrim.bottom1_0) - v(vdd)
-let above2 = v(xdut.xtrim.bottom2_0) - v(vdd)
-let above3 = v(xdut.xtrim.bottom3_0) - v(vdd)
-let above4 = v(xdut.xtrim.bottom4_0) - v(vdd)
 let below0 = 0 - v(xdut.xtrim.bottom0_0)
-let below1 = 0 - v(xdut.xtrim.bottom1_0)
-let below2 = 0 - v(xdut.xtrim.bottom2_0)
-let below3 = 0 - v(xdut.xtrim.bottom3_0)
-let below4 = 0 - v(xdut.xtrim.bottom4_0)
-let switch0 = abs(@n.xdut.xtrim.xtn0_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp0_0.nsg13_lv_pmos[ids])
-let switch1 = abs(@n.xdut.xtrim.xtn1_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp1_0.nsg13_lv_pmos[ids])
-let switch2 = abs(@n.xdut.xtrim.xtn2_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp2_0.nsg13_lv_pmos[ids])
-let switch3 = abs(@n.xdut.xtrim.xtn3_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp3_0.nsg13_lv_pmos[ids])
-let switch4 = abs(@n.xdut.xtrim.xtn4_0.nsg13_lv_nmos[ids]) + abs(@n.xdut.xtrim.xtp4_0.nsg13_lv_pmos[ids])
+let switch0 = abs(i(vnmeas)) + abs(i(vpmeas))
 
 * span 0 after en, span 1 after the trim change, spans 2 to 4 the measured parts
 let span_from = vector(5)
@@ -164,9 +160,8 @@ while s < 5
   let ta = span_from[s]
   let tb = span_to[s]
   let rest = span_code[s]
-  foreach bit 0 1 2 3 4
+  foreach bit 0
     let clear = 1 - (rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
     if clear > 0.5
       meas tran peak_above max above$bit from=$&ta to=$&tb
       meas tran peak_below max below$bit from=$&ta to=$&tb
