@@ -8,9 +8,11 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 * RECORD AND STEP CEILING
 * Both follow from R1 and the capacitances it drives, so a new R1 is a one-line change.
 * The run stops at done, and tstop only bounds a conversion that never ends.
+* Conversions keep the default trtol with a ceiling of R1 Cref/200, because trtol=1
+* stalled twice in 10 pF conversions where this setting ran through (bench notes).
 .param r1_nominal=100k
 .param tstop={3u + 175*2.4*r1_nominal*csens}
-.param tmax={r1_nominal*min(csens, 2p)/100}
+.param tmax={r1_nominal*2p/200}
 
 * SUPPLY AND HOST
 * start is already high when en rises, so the conversion begins with a ring start-up

@@ -34,6 +34,9 @@ vr2   r2 0 {vdd}
 xr2   r2 0 0 rppd w=0.5u l=1.7u
 
 .tran {tmax} {tstop} 0 {tmax}
+* trtol=1 lets the truncation test see U1's regenerative onset, which stalled
+* runs with the default at larger steps (bench notes)
+.options trtol=1
 
 * FREQUENCY OVER 3 SETTLED PERIODS
 .meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}

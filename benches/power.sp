@@ -28,6 +28,9 @@ xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
 .tran {tmax} {tstop} 0 {tmax}
+* trtol=1 lets the truncation test see U1's regenerative onset, which stalled
+* runs with the default at larger steps (bench notes)
+.options trtol=1
 
 * AVERAGE OVER 3 SENSOR PERIODS
 .control

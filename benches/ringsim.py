@@ -15,6 +15,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 R1 = 100e3  # ring's R1, nominal
 C_REFERENCE = 2e-12  # reference ring at mid-code
 STEPS_PER_TAU = 100  # step ceiling is R1 C/100 of the faster ring
+TRTOL = 1  # truncation test tight enough to see U1's regenerative onset
 RAMP = 1e-6  # supply ramp
 SETTLE_PERIODS = 1  # after the ramp
 MEASURE_PERIODS = 2
@@ -42,7 +43,7 @@ def deck(csens, code, vdd=None, temp=None, enable=None):
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    overrides = []
+    overrides = [f".options trtol={TRTOL}"]
     if temp is not None:
         overrides.append(f".temp {temp}")
     if vdd is not None:

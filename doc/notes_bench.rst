@@ -39,31 +39,42 @@ Cause
    are the diverging Newton iterates of such a step, not a real voltage.
 
 Fix
-   Every bench runs gear with trtol = 1 (in the [spice] options). The tighter
-   truncation test sees the onset in most flips, so the step shrinks before the
+   The ring benches run gear with trtol = 1. The tighter truncation test sees
+   the onset in most flips, so the step shrinks before the
    flip. None of eleven ring runs with trtol = 1 and the default chgtol stalled
    (ceilings from 2 ns to 50 ns at 1, 4 and 10 pF, up to 14 us each), nor did
    the bench runs of this note, while trtol = 2 and trtol = 3 stalled. Looser
    charge tolerances (chgtol = 1e-13 and 1e-12) stalled or read the ratio 2 %
    off, and reltol = 1e-3 lost the reference edges, so reltol stays at 1e-4.
 
-   trtol = 1 does not remove the stall. The 10 pF conversion at typical with a
-   4 ns ceiling (convert bench, run conv10, 1,326 s of CPU) stalled at 272.2 us
-   with "timestep too small" and no trouble node, after 1,199 reference flips
-   and 242 sensor flips. The reference ring's clock was due to fall 6.6 ns later, and the step
-   was still 3.75 ns. In every flip that passed, the step had fallen below 3 ns
-   at least 5.3 ns before the reference clock edge (median 7.8 ns before a
-   falling edge), so this flip was the tail of the same onset. The ceiling is
-   therefore R1 C/100 rather than R1 C/50, 2 ns from 2 pF up. That did not
-   bound the risk either. The same conversion at R1 C/100 (run conv10b) stalled
-   at 74.27 us, 4 ns before a sensor clock edge, with steps of 0.77 to 1.3 ns
-   before it, so a short step into the flip is not enough. Both conversion
-   stalls report no trouble node. Over all our runs with trtol = 1, two stalls
-   came in about 6,900 ring flips inside conversions (runs conv10 and conv10b,
-   the 4 pF conversion of make convert and the shorted sensor of make short)
-   and none in roughly 2,500 flips of the ring runs of the trim, linearity and
-   start-up benches and the comparisons. That is too few to tell the counter's
-   event scheduling apart from chance.
+   trtol = 1 does not remove the stall in conversions. The 10 pF conversion at
+   typical with a 4 ns ceiling (convert bench, run conv10, 1,326 s of CPU)
+   stalled at 272.2 us with "timestep too small" and no trouble node, after
+   1,199 reference flips and 242 sensor flips. The reference ring's clock was
+   due to fall 6.6 ns later, and the step was still 3.75 ns. In every flip that
+   passed, the step had fallen below 3 ns at least 5.3 ns before the reference
+   clock edge (median 7.8 ns before a falling edge), so this flip was the tail
+   of the same onset. The same conversion at R1 C/100 (run conv10b) stalled at
+   74.27 us, 4 ns before a sensor clock edge, with steps of 0.77 to 1.3 ns
+   before it, so a short step into the flip is not enough either. The 4 pF
+   conversion of make convert and the shorted sensor of make short (924 us),
+   both at 4 ns, ran through, so two stalls came in about 6,900 flips inside
+   conversions with trtol = 1. The same 10 pF conversion with the default
+   trtol and a 1 ns ceiling (run conv10_t7) ran through in 2,177 s and read
+   code 633, 0.53 counts from 128 times the ratio, and the first sign-off's
+   five conversions ran with that setting too.
+
+   The convert bench therefore keeps the default trtol with a ceiling of
+   R1 C/200 of the reference ring (1 ns at 100 kOhm), which reads the ratio
+   within 0.012 % (table below), and the ring benches use trtol = 1 at
+   R1 C/100. Each figure comes from one setting, and both are gear. The
+   [spice] options stay at reltol = 1e-4 and gear, so the trim_array deck is
+   not touched, and each ring deck sets trtol itself. With trtol = 1 no ring
+   run of the trim, linearity, start-up, frequency or power benches stalled,
+   nor any comparison run, in roughly 2,500 flips and about 80 ring start-ups,
+   where the first sign-off's trim runs with the default stalled in 11 of 22
+   runs. These counts are small, and neither setting has a measured stall
+   rate.
 
    We did not find the root cause. One candidate, from reading ngspice's OSDI
    interface and not tested, is that an OSDI device evaluates at the last
@@ -86,11 +97,13 @@ Cause
    any practical step, far above the 0.05 % allowed to integration in a ratio.
 
 Fix
-   One method for every figure, gear with trtol = 1, and no rerun. A stalled run
-   makes the bench exit non-zero (trim, linearity, start-up) or leaves its
-   figure missing (decks), so signoff fails the row. The step ceiling is R1 C/100
-   of the faster ring, C being the smaller of the sensor and the 2 pF reference,
-   so it is 1 ns at 1 pF and 2 ns from 2 pF up at R1 = 100 kOhm. Each bench
+   One method for every figure, gear, and no rerun. A stalled run makes the
+   bench exit non-zero (trim, linearity, start-up) or leaves its figure missing
+   (decks), so signoff fails the row. In the ring benches (trtol = 1) the step
+   ceiling is R1 C/100 of the faster ring, C being the smaller of the sensor
+   and the 2 pF reference, so it is 1 ns at 1 pF and 2 ns from 2 pF up at
+   R1 = 100 kOhm. The convert bench uses R1 C/200 of the reference ring with
+   the default trtol (previous note). Each bench
    computes it from R1 in one named constant (``R1`` in ringsim.py, which the
    start-up, trim and linearity benches import, and ``r1_nominal`` in each
    deck). The comparison below was made mostly at R1 C/50, before the stall
@@ -121,7 +134,8 @@ Fix
 
    The 1 pF runs cover 6 us, the 4 pF runs 9 us and the 10 pF runs 14 us. The
    chosen setting holds the ratio within 0.015 % at all three sensors, which
-   serves trim, linearity, convert and frequency. Start-up judges periods
+   serves trim, linearity and frequency, and the convert bench's setting
+   (trtol 7, 1 ns) reads within 0.012 % at 1 and 10 pF. Start-up judges periods
    against a 2 % window, so the same setting serves it with a wide margin.
    KLU and maxord = 3 saved nothing at 10 pF. Trapezoidal integration saved
    16 % of the iterations, but it would be a second method, so it is not used.
@@ -193,6 +207,9 @@ convert                10 pF, stalled at        1,325.8
 startup, header fault  1 pF                     33.2
 startup, header fault  1 pF, 0.6 V              28.7
 linearity              five sensors             132.1
+linearity              five sensors, R1 C/100   146.9
+convert                10 pF, trtol 7, 1 ns     2,177.2
+                       (conv10_t7)
 trim                   1.0 V, 27 C (with the    183.8
                        untrimmed code)
 trim                   slow_cold, 0.9 V, 0 C    157.7
@@ -203,10 +220,10 @@ All runs in the table used the R1 C/50 ceiling, and R1 C/100 added 9 to 11 %
 to the iterations of the ring comparisons above. The ring runs moved between
 0.87 and 1.56 ms an iteration with the machine's load.
 
-The trim_array deck is not ours, but it takes the same [spice] options. At
-typical it read step_pct 0.98659 and range_pct 15.2397 with trtol = 1, against
-0.98743 and 15.2410 with trtol = 7, in about the same time (112 s and 104 s of
-wall time).
+The trim_array deck is not ours and keeps the [spice] options. Run with
+trtol = 1 at typical it read step_pct 0.98659 and range_pct 15.2397, against
+0.98743 and 15.2410 with the default, in about the same time (112 s and 104 s
+of wall time).
 
 Trim walk against fresh runs
 ----------------------------
@@ -237,15 +254,16 @@ is the record's length in the ring's own equation periods.
 Whole models configuration
 --------------------------
 
-From the runs above, scaled by 1.1 for the R1 C/100 ceiling, we expect the
-models configuration to take about 210 CPU minutes, against 260 before and
-120 allowed. The estimate has not been checked by a whole run.
+From the runs above, with the ring benches scaled by 1.1 for the R1 C/100
+ceiling, we expect the models configuration to take about 210 CPU minutes,
+against 260 before and 120 allowed. The estimate has not been checked by a
+whole run.
 
 ==========  ==================================================  ===========
 Bench       Runs                                                CPU minutes
 ==========  ==================================================  ===========
-convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  83
-            two corners (4 pF at 883 s, 10 pF at about 1,650 s)
+convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  85
+            two corners (4 pF at about 890 s, 10 pF at 2,177 s)
 trim        12 supply and temperature points, 10 samples        69
 trim_array  3 corners, 10 samples (about 108 s each)            23
 startup     6 rows, 2 at 0.6 V, 6 with the header fault         23
@@ -254,12 +272,12 @@ frequency   1, 4 and 10 pF                                      3
 power       10 pF                                               1
 ==========  ==================================================  ===========
 
-The longest run is the 10 pF conversion at typical, about 30 minutes, and
-each 4 pF conversion takes about 16. Both are over the 10 minutes allowed to
+The longest run is the 10 pF conversion at typical, 36 minutes, and each 4 pF
+conversion takes about 15. Both are over the 10 minutes allowed to
 a run, and the conversion bench keeps its 90-minute limit in signoff. A
 conversion cannot be shortened, because the counter needs its 20 warm-up
 cycles, 4 skipped and 128 gated sensor cycles, and at 10 pF the reference ring
-flips about 1,500 times in that record. Every flip costs about 600 to 850
+flips about 1,500 times in that record. Every flip costs about 600 to 1,100
 Newton iterations (the steps between flips counted in), at about 1 ms each,
 so the remaining cost is set by the ring and its models, not by the benches:
 
@@ -280,7 +298,8 @@ Shorted sensor
 
 ``make short`` runs one conversion at typical with the sensor shorted by
 1 Ohm, so the sensor ring stops and the counter's 2047-edge watchdog must end
-the conversion. It ran once with the R1 C/50 ceiling (4 ns) and signoff's
+the conversion. It ran once with trtol = 1 and a 4 ns ceiling, before the
+convert bench went back to the default trtol and 1 ns, under signoff's
 90-minute limit for the convert bench. The counter ended with done = 1,
 overflow = 1 and code = 2047 at 923.9 us, after 3,729 s (62 CPU minutes) of
 ngspice analysis, with no stall in about 4,100 reference flips. signoff lists
