@@ -208,6 +208,7 @@ startup, header fault  1 pF                     33.2
 startup, header fault  1 pF, 0.6 V              28.7
 linearity              five sensors             132.1
 linearity              five sensors, R1 C/100   146.9
+convert                1 pF, trtol 7, 1 ns      442.5
 convert                10 pF, trtol 7, 1 ns     2,177.2
                        (conv10_t7)
 trim                   1.0 V, 27 C (with the    183.8
@@ -255,15 +256,16 @@ Whole models configuration
 --------------------------
 
 From the runs above, with the ring benches scaled by 1.1 for the R1 C/100
-ceiling, we expect the models configuration to take about 210 CPU minutes,
+ceiling, we expect the models configuration to take about 215 CPU minutes,
 against 260 before and 120 allowed. The estimate has not been checked by a
 whole run.
 
 ==========  ==================================================  ===========
 Bench       Runs                                                CPU minutes
 ==========  ==================================================  ===========
-convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  85
-            two corners (4 pF at about 890 s, 10 pF at 2,177 s)
+convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  88
+            two corners (1 pF at 443 s, 4 pF at about 890 s,
+            10 pF at 2,177 s)
 trim        12 supply and temperature points, 10 samples        69
 trim_array  3 corners, 10 samples (about 108 s each)            23
 startup     6 rows, 2 at 0.6 V, 6 with the header fault         23
