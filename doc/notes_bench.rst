@@ -40,10 +40,10 @@ Cause
 
 Fix
    The ring benches run gear with trtol = 1. The tighter truncation test sees
-   the onset in most flips, so the step shrinks before the
-   flip. None of eleven ring runs with trtol = 1 and the default chgtol stalled
-   (ceilings from 2 ns to 50 ns at 1, 4 and 10 pF, up to 14 us each), nor did
-   the bench runs of this note, while trtol = 2 and trtol = 3 stalled. Looser
+   the onset in most flips, so the step shrinks before the flip. None of
+   eleven ring runs with trtol = 1 and the default chgtol stalled (ceilings
+   from 2 ns to 50 ns at 1, 4 and 10 pF, up to 14 us each), while trtol = 2 and
+   trtol = 3 stalled. Looser
    charge tolerances (chgtol = 1e-13 and 1e-12) stalled or read the ratio 2 %
    off, and reltol = 1e-3 lost the reference edges, so reltol stays at 1e-4.
 
@@ -215,6 +215,7 @@ trim                   1.0 V, 27 C (with the    183.8
                        untrimmed code)
 trim                   slow_cold, 0.9 V, 0 C    157.7
 trim                   fast_hot, 1.3 V, 70 C    180.6
+trim                   1.0 V, 27 C, R1 C/100    165.7
 =====================  =======================  ===========
 
 All runs in the table used the R1 C/50 ceiling, and R1 C/100 added 9 to 11 %
