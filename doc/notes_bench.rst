@@ -277,7 +277,8 @@ power       10 pF                                               1
 
 The longest run is the 10 pF conversion at typical, 36 minutes, and each 4 pF
 conversion takes about 15. Both are over the 10 minutes allowed to
-a run, and the conversion bench keeps its 90-minute limit in signoff. A
+a run, and the conversion bench has a 150-minute limit in signoff for the
+shorted-sensor run below. A
 conversion cannot be shortened, because the counter needs its 20 warm-up
 cycles, 4 skipped and 128 gated sensor cycles, and at 10 pF the reference ring
 flips about 1,500 times in that record. Every flip costs about 600 to 1,100
@@ -307,4 +308,8 @@ convert bench went back to the default trtol and 1 ns, under signoff's
 overflow = 1 and code = 2047 at 923.9 us, after 3,729 s (62 CPU minutes) of
 ngspice analysis, with no stall in about 4,100 reference flips. signoff lists
 both conversion rows as not measured for this run, because an overflow is no
-code, and the make target checks done and overflow itself.
+code, and the make target checks done and overflow itself. With the 1 ns
+ceiling that the convert bench now uses, about 700,000 more steps fall
+between flips in that record, so the convert bench's limit in signoff is
+150 minutes. That limit only stops a hung run, and the conversions of the
+configuration take at most 36 minutes.
