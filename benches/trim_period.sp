@@ -80,7 +80,9 @@ ccharge charge 0 1p
 rcharge charge 0 1e15
 
 .tran {tmax} {tstop} 0 {tmax}
-* Gear with trtol = 1 and a ceiling of R1 C/100, as the ring benches use.
+* Gear with a ceiling of R1 C/100 and trtol = 0.5. On the drawn core at typical
+* trtol = 1 stalled at 92 us, and so did a halved ceiling, KLU and itl4 = 40.
+.options trtol=0.5
 
 .control
 set num_threads=1
