@@ -4,6 +4,7 @@ from pathlib import Path
 
 from corcdc import MeasurementError
 from corcdc.calibration import TwoPoint, fitted_offset, inl_pct_fs
+from corcdc.netlist import node_capacitance
 from ringsim import cpu_seconds, frequencies
 
 SENSORS = (1e-12, 2.5e-12, 4e-12, 7e-12, 10e-12)
@@ -32,4 +33,11 @@ print(f"inl_pct_fs = {inl.pct_fs:.4f}")
 # T = k (C + c0) through all five sensors
 periods = [(sensor_c, 1 / results[(sensor_c, CODE)][0]) for sensor_c in SENSORS]
 print(f"offset_ff = {fitted_offset(periods) * 1e15:.2f}")
+
+# EXTRACTED WIRING ON X
+# x and the U1 gate behind R2 both count in the offset; a schematic carries no wiring
+netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+if "extracted" in netlist:
+    print(f"x_wiring_ff = {node_capacitance(netlist, 'cdc_core', 'sns_x') * 1e15:.2f}")
+    print(f"g1_wiring_ff = {node_capacitance(netlist, 'cdc_core', 'xsns_g1') * 1e15:.2f}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")
