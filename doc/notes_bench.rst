@@ -209,6 +209,7 @@ startup, header fault  1 pF, 0.6 V              28.7
 linearity              five sensors             132.1
 linearity              five sensors, R1 C/100   146.9
 convert                1 pF, trtol 7, 1 ns      442.5
+convert                4 pF, trtol 7, 1 ns      977.0
 convert                10 pF, trtol 7, 1 ns     2,177.2
                        (conv10_t7)
 trim                   1.0 V, 27 C (with the    183.8
@@ -257,15 +258,15 @@ Whole models configuration
 --------------------------
 
 From the runs above, with the ring benches scaled by 1.1 for the R1 C/100
-ceiling, we expect the models configuration to take about 215 CPU minutes,
+ceiling, we expect the models configuration to take about 220 CPU minutes,
 against 260 before and 120 allowed. The estimate has not been checked by a
 whole run.
 
 ==========  ==================================================  ===========
 Bench       Runs                                                CPU minutes
 ==========  ==================================================  ===========
-convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  88
-            two corners (1 pF at 443 s, 4 pF at about 890 s,
+convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  93
+            two corners (1 pF at 443 s, 4 pF at 977 s,
             10 pF at 2,177 s)
 trim        12 supply and temperature points, 10 samples        69
 trim_array  3 corners, 10 samples (about 108 s each)            23
@@ -276,7 +277,7 @@ power       10 pF                                               1
 ==========  ==================================================  ===========
 
 The longest run is the 10 pF conversion at typical, 36 minutes, and each 4 pF
-conversion takes about 15. Both are over the 10 minutes allowed to
+conversion takes about 16. Both are over the 10 minutes allowed to
 a run, and the conversion bench has a 150-minute limit in signoff for the
 shorted-sensor run below. A
 conversion cannot be shortened, because the counter needs its 20 warm-up
