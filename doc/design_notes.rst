@@ -226,7 +226,9 @@ Fix
    0.4 % high, up to 0.4 of a trim step. A run that still stalls is listed as unmeasured in
    signoff/pending. The ring's own decoupling on its
    switched supply is an NMOS gate too, and the clock load is the inverter pair
-   below.
+   below. The backward-Euler start-up and rerun were removed later, because a
+   figure may not mix two integrators (Gear stalls at the regenerative switch,
+   and Integration method and step ceiling).
 
 Clock load
 ----------
@@ -262,3 +264,700 @@ Fix
    0.27 c_off, which leaves 0.89 c_off/9 pF at 1 and 10 pF. Between the two codes
    that bracket it, the trim keeps the one with the smaller predicted worst
    error.
+
+Reference array
+---------------
+
+The reference is 143 fixed cells from x to drv and a five-bit array of 31
+trim units, all drawn from one cap_cmim cell of 2.685 um square (11.2 fF).
+A trim unit is two cells with their top plates on x and their bottom plates
+on the unit's own plate node. Each unit has one more cell as a shunt from its
+plate node to vss, with the shunt's top plate on the plate node. A set bit
+ties its units' plate nodes to drv, each through the unit's own transmission
+gate of two fingers, and a clear bit leaves them floating. The array holds
+237 cells, drawn as one common-centroid array with a dummy ring.
+
+The notes below, up to the drawn array, were made on the first sizing of 141
+fixed cells with one switch a bit and estimated wire and plate loads, with
+``signoff sim`` runs into ``build/h_array/``, all on the schematic. The
+sizing moved to 143 cells once the estimates left the schematic (Array sized
+on the schematic without estimated loads).
+
+Off units pulled to vss
+-----------------------
+
+Failure
+   With an off unit's plate held at vss, the reference ring's own period steps
+   at typical were 1.39 % of the mid-code period from code 0 to 1, 1.16 % from
+   15 to 16 and 0.99 % from 30 to 31, while the charge bench read 0.985 %.
+
+Cause
+   An off unit was C_u from x to ground, 31 units against 40 across at code 0.
+   The bench weighted C_xg by the linear 0.39, which is 7 % wrong at that
+   ratio, so its figure was an estimate that the ring did not follow.
+
+Fix
+   An off plate floats behind a shunt of one cell, half a unit. With the
+   plate node's junctions and strap the off unit loads x by 0.376 C_u
+   (``share_off``, trim_array at typ). trim_array now measures C_dx and C_xg
+   by charge and prints range and step from C_ring. The ring's periods at six
+   codes are checked against C_ring in the same run by trim_period.
+
+   The new bench run on the old array (``old_typ``) reads C_ring steps of
+   1.42 % at code 0, 1.19 % at the carry and 1.02 % at code 30 with mid-code
+   at 1.944 pF, in line with the ring's own steps above. The new array costs
+   0.30 ms of CPU an iteration in trim_array against 0.37 ms for the old one,
+   because the five pull-downs are gone, although the array holds 235 cells
+   instead of 111. The core's own benches were not rerun to compare.
+
+Bit 0 switch against the carries
+--------------------------------
+
+Failure
+   The first sizing, with bit 0 switched by one end finger, read steps that
+   alternated by 0.3 to 0.5 % of a step with the code, and the 15 to 16 carry
+   read 0.976 % against 0.969 % and 0.967 % beside it (``t1_typ``).
+
+Cause
+   A single finger puts a whole end diffusion (0.17 p) on the plate, where the
+   shared drains of the wider bits put 0.095 p a unit. Bit 0 therefore had the
+   largest share on x and the smallest on-off step.
+
+Fix
+   Every unit has two fingers with the plate on the shared drain, so every bit
+   carries the same junction a unit. The steps then fall smoothly from 0.9937 %
+   at code 0 to 0.9626 % at code 30 (``t2_typ``).
+
+Charge bench time step
+----------------------
+
+Failure
+   The charge bench took 72 s of CPU a run, because it needed a 20 ps ceiling.
+   At 100 ps the trapezoid sum of i(vx) after the run misread the carry by
+   1.3 % of a step.
+
+Cause
+   A sum of the saved current after the run is not the charge that the
+   solver's own integration moved, and the error depends on the code.
+
+Fix
+   The source current is integrated on a 1 pF capacitor in the circuit, and
+   the charge is read at quiet points. The figures hardly move with the step
+   ceiling (first sizing, typ, gear, reltol = 1e-4):
+
+   ========  ==========  ==============  =========  =======
+   Ceiling   step_pct    step_min_pct    range_pct  CPU
+   ========  ==========  ==============  =========  =======
+   2 ns      0.98849     0.95500         15.053     8.1 s
+   1 ns      0.98874     0.95500         15.053     9.5 s
+   0.5 ns    0.98874     0.95516         15.053     10.0 s
+   0.2 ns    0.98849     0.95506         15.053     16.2 s
+   50 ps     0.98849     0.95522         15.053     43.1 s
+   ========  ==========  ==============  =========  =======
+
+   The bench keeps a 1 ns ceiling, 0.03 % of a step from the 50 ps run.
+   A run takes 8 to 11 s of CPU.
+
+Ring-period cross-check stalled with gear at 1 ns
+-------------------------------------------------
+
+Failure
+   The first trim_period run at typ (gear, reltol = 1e-4, 1 ns ceiling) stopped
+   with "timestep too small" on vdd at 7.79 us, so it gave no figure
+   (``p1_typ``).
+
+Cause
+   The same stall at U1's regenerative switch that the ring's own benches
+   meet (see the notes on time step stalls).
+
+Fix
+   The bench runs gear with a 0.5 ns ceiling. Two comparisons at typ, each
+   on one deck and one array:
+
+   ============================  ====================  ==================  ================  =======
+   Run                           Method                Period at code 0    crosscheck_steps  CPU
+   ============================  ====================  ==================  ================  =======
+   ``tp_g025``                   gear, 0.25 ns         380.806 ns          0.0292            336 s
+   ``p2_typ``                    gear, 0.5 ns          380.757 ns          0.0304            212 s
+   ``tp_g05`` (5 us windows)     gear, 0.5 ns          383.237 ns          0.0214            287 s
+   ``tp_be1`` (5 us windows)     backward Euler, 1 ns  384.181 ns          0.0062            453 s
+   ============================  ====================  ==================  ================  =======
+
+   The last two ran on the first sizing, with bit 0 on one finger. Gear at
+   0.5 ns is within 0.013 % of 0.25 ns on the period and 0.001 step on the
+   figure. At fast_hot the same pair (``p3_fast_hot``, ``tp_g025_fh``, 268 s
+   and 412 s of CPU) agrees within 0.004 step at every code but 16, which
+   reads -0.027 step at 0.5 ns and -0.044 step at 0.25 ns. That window
+   follows the trim change, whose phase against the ring moves with the step
+   (see the next note). Backward Euler reads every period 0.25 % long, which the fitted
+   gain absorbs, at 1.6 times the cost. Its smaller residual at code 16 comes
+   from a different phase of the trim change against the ring.
+
+Off plates after a trim change while running
+--------------------------------------------
+
+Failure
+   When the trim changed from 15 to 16 with the ring running, the four
+   cleared plates left the rails by up to 397 mV at fast_hot, 1.3 V and 70 C,
+   and the off switches carried peaks of 80 uA (``p2_fast_hot``). At typ they
+   reached 332 mV below vss with 1.4 uA peaks and were still 290 mV out in the
+   measured part of the window (``p2_typ``).
+
+Cause
+   A cleared plate keeps the level of drv at the moment its switch opens, and
+   x is then anywhere in its swing, so the plate's swing is off centre by up
+   to 0.64 vdd. Only the off switches' subthreshold current and the plate
+   junctions bring it back, which takes many periods where they are weak.
+
+Fix
+   None in the array. The host changes the trim with en low, as the trim
+   procedure already requires. The cross-check still meets its row with the
+   change in the run (worst code 16, -0.030 step at typ and -0.027 at
+   fast_hot), because the change settles for 1.2 us before the window is
+   measured.
+
+Low-code steps under mismatch
+-----------------------------
+
+Failure
+   Over the 10 samples of trim_step_mismatch at typ (``t2_mc``), step_pct
+   reached 1.0016 % and 1.0001 % in two samples, from the steps at codes 1 to
+   2 and 7 to 8. The 15 to 16 carry stayed within 0.9505 to 0.9879 %.
+
+Cause
+   At a share of 0.376 the ring's step falls by 3.2 % of itself from code 0
+   to code 31 (0.9937 % to 0.9626 % at typ). The range needs a mean step of
+   at least 0.968 %, so the steps near code 0 sit within 0.6 % of a step of
+   the limit. Their spread from unit mismatch is 0.3 % of a step for bit 0
+   alone and about 1 % where eight units change, and 1.5 % at the carry.
+
+Fix
+   None yet. Moving the steps down by one fixed cell (0.56 %) would leave
+   trim_range at about 15.02 % at fast_hot, too close to its limit for an
+   estimate of the wiring. A smaller share would flatten the steps but swings
+   the floating plate further beyond the rails.
+
+Ring offset
+-----------
+
+These notes come from the rework of the ring for its offset c0 and the drift
+of c0 with supply and temperature. c0 is fitted from the sensor-ring periods
+at 2 and 8 pF (sensor model of the bench fixture), c0 = (8 T2 - 2 T8)/(T8 - T2)
+pF. Unless a note says otherwise, a figure comes from the schematic of a lone
+sensor ring behind the bench supply (10 Ohm and the core's supply decoupling),
+simulated with gear, reltol = 1e-4 and the step ceiling given. The exploration
+decks and their logs are not kept in the project.
+
+Ratioed first stage behind a minimum-length inverter
+----------------------------------------------------
+
+Failure
+   With U1's first stage made ratioed (NMOS 1/0.2 um, PMOS load 0.5/1 um with
+   its gate at vss) and the second stage left a minimum-length inverter, c0 of
+   a ring at R1 = 100 kOhm and compact wiring on x still moved by 18 fF from
+   1.0 V and 27 C to 0.9 V and 0 C at slow_cold (82.8 to 100.8 fF), against
+   69 fF for the first cut's three inverters and 8 fF wanted. Step ceiling
+   0.9 ns.
+
+Cause
+   The second stage switches near VDD/2 with both devices below threshold at
+   slow_cold and 0.9 V, the same fault as the first cut's first stage. The
+   ratioed stage's output also rests at its own switching point, about 0.1 V
+   away from that of the inverter, so it must slew that far before the second
+   stage moves.
+
+Fix
+   The second stage is a copy of the first. The pair then sits at one
+   switching point and acts as one gain stage, and the same drift fell to
+   9.9 fF (75.2 to 85.1 fF).
+
+R1's own capacitance at 400 kOhm
+--------------------------------
+
+Failure
+   With R1 raised to 400 kOhm as 20 units of 0.5/38.7 um, c0 at typical was
+   54.3 fF where the delays alone should have fallen well under the 72 fF of
+   the same ring at 100 kOhm. Step ceiling 3.6 ns.
+
+Cause
+   The kit's rppd carries 90 aF/um2 and 25 aF/um of edge to its body terminal,
+   about 76 fF for the whole string at that length. Tied to vss it loads x as
+   a distributed RC, which adds to the offset like any fixed capacitance on x
+   and grows with R1.
+
+Fix
+   The body terminal of every R1 unit is tied to n3, the driven end, so the
+   string's capacitance is charged by U3 instead of by R1. In layout that is
+   an n-well under the resistor row tied to n3, and its junction to the
+   substrate is estimated at 1.6 pF on n3. The same ring then read 32.8 fF.
+   The well is new to the floorplan, and its rules and extraction are still
+   to be checked when the layout is drawn.
+
+Lag of the ratioed pair with the supply
+---------------------------------------
+
+Failure
+   At R1 = 400 kOhm with the ratioed pair, c0 at slow_cold fell from 38.6 fF
+   at 1.0 V and 27 C to 27.5 fF at 1.3 V and 70 C, a drift of -11.1 fF against
+   8 fF. Step ceiling 3.6 ns.
+
+Cause
+   A run with U1 replaced by an ideal switch (a behavioural source, for
+   analysis only) read 14.6 to 19.7 fF over the same points, so U1 still gave
+   8 to 26 fF. The PMOS loads set the pair's current, which rises about 2.5
+   times from 0.9 to 1.3 V, and with it the pair's bandwidth. Doubling both
+   devices of the pair changed nothing (the load of each stage doubles too)
+   and stalled 2 of 12 runs, and four stages in place of two read no better
+   and stalled 4 of 12.
+
+Fix
+   R1 is 800 kOhm, which halves again the offset that a given lag makes.
+   This figure is in the results of the ring section below.
+
+Step ceiling scaled with R1
+---------------------------
+
+Failure
+   With the ceiling scaled from 1 ns at 100 kOhm to 8 ns at 800 kOhm, 20 of
+   30 cdc_core runs of the c0 table stalled with "timestep too small" on vdd,
+   and the runs that ended read periods up to 10.7 ns short at 2 pF against a
+   0.5 ns run (typical, 1.0 V, 27 C, lone ring).
+
+Cause
+   The error sits at U1's regenerative switch, which takes about a nanosecond
+   whatever R1 is, so it does not shrink when the ramp slows. An error of a
+   fixed time a period is an offset of its own, about 0.6 fF a nanosecond at
+   800 kOhm. The stalls again named the rppd units beside x.
+
+Fix
+   Periods for c0 use a 1 ns ceiling. Against 0.5 ns the 2 pF periods at
+   typical and slow_cold (1.0 V and 27 C, 0.9 V and 0 C, 1.3 V and 70 C) then
+   agree within 0.36 ns, 0.2 fF of c0, where 2 ns left up to 3.2 ns and 4 ns
+   up to 6.0 ns. None of the 36 runs at 1 ns stalled.
+
+Benches and simulation settings
+--------------------------------
+
+Every figure below comes from the schematic of cdc_core at the typical corner
+(tt, 1.0 V, 27 C) unless it says otherwise. Comparison runs are single ngspice
+runs of both rings with the bench fixture and code 16, one thread each. The
+ratio is f_ref/f_sns over the last settled periods of the record, and cost is
+given in Newton iterations from ``rusage all``, because the CPU seconds of the
+same run moved between 0.87 and 1.56 ms an iteration with the load that other
+jobs put on the machine.
+
+Gear stalls at the regenerative switch
+--------------------------------------
+
+Failure
+   With gear and the default trtol of 7, runs stopped with "timestep too small"
+   (trouble with node vdd) as soon as the step ceiling was raised. At 1 pF a
+   10 ns or 50 ns ceiling stalled at 2.19 us, and at 10 pF every ceiling from
+   2 ns to 4 ns stalled between 3.3 and 3.6 us. The stall time moved with any
+   small change (KLU instead of the default solver let the 10 pF, 2 ns run
+   through), so a run at a 1 ns ceiling can stall as well. Raising itl4 to 100,
+   raising gmin, adding rshunt, loosening abstol, or replacing the ring
+   decoupling by linear capacitors or R2 by an ideal resistor left the stall in
+   place or only moved it.
+
+Cause
+   Found only in part. The state saved at the 1 pF stall shows the reference
+   ring's U1 in the middle of its flip: a 7.6 ns step had been accepted with the
+   first stage's output at 0.26 V and the later stages not yet moving, and every
+   shorter step from there failed. The step before a flip is set by the
+   truncation error of the charges, and with trtol = 7 the onset of the
+   regenerative mode is too small to be seen in them until a step has already
+   crossed it. Second-order gear
+   damps a growing mode that it steps over, so such a step also lands the flip
+   early. At 1 pF a 4 ns ceiling put the sensor period 3.3 % short and the
+   reference period 1.8 % short, where 2 ns was within 0.03 %. A run at 4 ns
+   showed one 382 ps step carrying the whole U1 stage, U2 and most of the x
+   kick. The r3_cmc warnings of more than 9.9e9 V on the R2 unit's internal node
+   are the diverging Newton iterates of such a step, not a real voltage.
+
+Fix
+   The ring benches run gear with trtol = 1. The tighter truncation test sees
+   the onset in most flips, so the step shrinks before the flip. None of
+   eleven ring runs with trtol = 1 and the default chgtol stalled (ceilings
+   from 2 ns to 50 ns at 1, 4 and 10 pF, up to 14 us each), while trtol = 2 and
+   trtol = 3 stalled. Looser
+   charge tolerances (chgtol = 1e-13 and 1e-12) stalled or read the ratio 2 %
+   off, and reltol = 1e-3 lost the reference edges, so reltol stays at 1e-4.
+
+   trtol = 1 does not remove the stall in conversions. The 10 pF conversion at
+   typical with a 4 ns ceiling (convert bench, run conv10, 1,326 s of CPU)
+   stalled at 272.2 us with "timestep too small" and no trouble node, after
+   1,199 reference flips and 242 sensor flips. The reference ring's clock was
+   due to fall 6.6 ns later, and the step was still 3.75 ns. In every flip that
+   passed, the step had fallen below 3 ns at least 5.3 ns before the reference
+   clock edge (median 7.8 ns before a falling edge), so this flip was the tail
+   of the same onset. The same conversion at R1 C/100 (run conv10b) stalled at
+   74.27 us, 4 ns before a sensor clock edge, with steps of 0.77 to 1.3 ns
+   before it, so a short step into the flip is not enough either. The 4 pF
+   conversion of make convert and the shorted sensor of make short (924 us),
+   both at 4 ns, ran through, so two stalls came in about 6,900 flips inside
+   conversions with trtol = 1. The same 10 pF conversion with the default
+   trtol and a 1 ns ceiling (run conv10_t7) ran through in 2,177 s and read
+   code 633, 0.53 counts from 128 times the ratio, and the first sign-off's
+   five conversions ran with that setting too.
+
+   The convert bench therefore keeps the default trtol with a ceiling of
+   R1 C/200 of the reference ring (1 ns at 100 kOhm), which reads the ratio
+   within 0.012 % (table below), and the ring benches use trtol = 1 at
+   R1 C/100. Each figure comes from one setting, and both are gear. The
+   [spice] options stay at reltol = 1e-4 and gear, so the trim_array deck is
+   not touched, and each ring deck sets trtol itself. With trtol = 1 no ring
+   run of the trim, linearity, start-up, frequency or power benches stalled,
+   nor any comparison run, in roughly 2,500 flips and about 80 ring start-ups,
+   where the first sign-off's trim runs with the default stalled in 11 of 22
+   runs. These counts are small, and neither setting has a measured stall
+   rate.
+
+   We did not find the root cause. One candidate, from reading ngspice's OSDI
+   interface and not tested, is that an OSDI device evaluates at the last
+   Newton iterate (CKTrhsOld) with no predictor, so after a step whose Newton
+   iterates diverged (the r3_cmc warnings above) every shorter retry starts
+   from the diverged voltages. That would explain why no step size recovers.
+   The bench marks such a run unmeasured (see below), and the row fails.
+
+Integration method and step ceiling
+-----------------------------------
+
+Failure
+   Backward Euler read the ratio 0.20 % high at 1 pF with a 1 ns ceiling, and
+   its periods 0.18 to 0.38 % long, at three times the iterations of gear. The
+   trim and linearity benches reran a stalled gear point with backward Euler, so
+   one figure could mix the two.
+
+Cause
+   A first-order method carries a period error of a few tenths of a percent at
+   any practical step, far above the 0.05 % allowed to integration in a ratio.
+
+Fix
+   One method for every figure, gear, and no rerun. A stalled run makes the
+   bench exit non-zero (trim, linearity, start-up) or leaves its figure missing
+   (decks), so signoff fails the row. In the ring benches (trtol = 1) the step
+   ceiling is R1 C/100 of the faster ring, C being the smaller of the sensor
+   and the 2 pF reference, so it is 1 ns at 1 pF and 2 ns from 2 pF up at
+   R1 = 100 kOhm. The convert bench uses R1 C/200 of the reference ring with
+   the default trtol (previous note). Each bench
+   computes it from R1 in one named constant (``R1`` in ringsim.py, which the
+   start-up, trim and linearity benches import, and ``r1_nominal`` in each
+   deck). The comparison below was made mostly at R1 C/50, before the stall
+   above, and the rows marked chosen are at R1 C/100.
+
+   The comparison against a tight reference run (gear, trtol = 7, ceiling
+   0.25 ns at 1 pF and 0.5 ns at 4 and 10 pF):
+
+   ======  ===========================  ==============  ==========
+   Sensor  Method, ceiling              Ratio error     Iterations
+   ======  ===========================  ==============  ==========
+   1 pF    gear trtol 7, 1 ns           -0.005 %        42,276
+   1 pF    gear trtol 7, 2 ns           -0.003 %        37,779
+   1 pF    gear trtol 7, 4 ns           -1.51 %         29,617
+   1 pF    backward Euler, 1 ns         +0.199 %        133,869
+   1 pF    gear trtol 1, 1 ns (chosen)  -0.004 %        58,318
+   1 pF    gear trtol 1, 2 ns           -0.008 %        52,624
+   1 pF    gear trtol 1, 4 ns           -0.026 %        50,846
+   1 pF    gear trtol 1, 50 ns          -0.087 %        51,841
+   4 pF    gear trtol 1, 4 ns           -0.007 %        44,213
+   4 pF    gear trtol 1, 2 ns (chosen)  -0.010 %        48,421
+   10 pF   gear trtol 7, 1 ns           +0.012 %        62,974
+   10 pF   gear trtol 1, 4 ns           -0.007 %        57,764
+   10 pF   gear trtol 1, 2 ns (chosen)  -0.014 %        63,997
+   10 pF   gear trtol 1, 10 ns          +0.028 %        55,190
+   10 pF   trapezoidal trtol 1, 4 ns    -0.014 %        48,269
+   ======  ===========================  ==============  ==========
+
+   The 1 pF runs cover 6 us, the 4 pF runs 9 us and the 10 pF runs 14 us. The
+   chosen setting holds the ratio within 0.015 % at all three sensors, which
+   serves trim, linearity and frequency, and the convert bench's setting
+   (trtol 7, 1 ns) reads within 0.012 % at 1 and 10 pF. Start-up judges periods
+   against a 2 % window, so the same setting serves it with a wide margin.
+   KLU and maxord = 3 saved nothing at 10 pF. Trapezoidal integration saved
+   16 % of the iterations, but it would be a second method, so it is not used.
+
+Where the time goes
+-------------------
+
+Failure
+   The models configuration took 260 CPU minutes, and the start-up at fast_hot
+   with 10 pF did not finish within signoff's 30 minutes (design review, review
+   of the first landing, L4).
+
+Cause
+   Each flip of a ring costs about 60 accepted steps of 10 to 100 ps with
+   trtol = 7, and about 130 with trtol = 1, with a third as many rejected ones.
+   Steps of 10 to 100 ps fill the 2 ns before the clock edge, while U1 flips,
+   and steps under 10 ps the 0.2 ns around it. Between flips a 1 ns ceiling set
+   the steps. At 10 pF the reference ring flips five times
+   for every sensor flip, so the edges set the cost of every bench once the
+   ceiling follows R1 C. Removing the clock loads saved only 8 % of the
+   iterations. The benches also ran much longer than their figures needed (20
+   settled periods for a frequency, a fresh supply ramp for every trim trial,
+   32 periods for every start-up).
+
+Fix
+   Records now end as soon as their figure is complete:
+
+   * Ring frequencies for trim and linearity come from one period of settling
+     after the 1 us ramp and two measured periods of each ring. The record is
+     extended period by period until both rings show them, so it fits every
+     corner.
+   * A trim search runs in one ngspice process and one transient. Code 0 is
+     measured from the ramp, and every later trial sets the trim pins while the
+     rings run, skips one reference period and measures two. The sensor ring is
+     measured once. The three sensor points and the untrimmed code share a
+     second process, each point walking its codes the same way.
+   * Start-up stops once both rings have settled in both cases. A ring that has
+     not settled runs on until more than 21 of its own equation periods have
+     passed after the start, so it still reads more than 20 cycles.
+   * Frequency measures three settled periods and power averages over three
+     sensor periods.
+
+   The start-up at fast_hot with 10 pF, which took 28.4 minutes for its two
+   cases at the review, took 220 s of CPU here, both rings settling in 2
+   cycles.
+
+CPU time by bench
+-----------------
+
+Each bench prints cpu_seconds: the command benches from the process times of
+the script and its ngspice, the decks from ngspice's analysis time.
+
+=====================  =======================  ===========
+Bench                  Run (typical unless      CPU seconds
+                       named)
+=====================  =======================  ===========
+frequency              1 pF                     21.9
+frequency              4 pF                     42.6
+frequency              10 pF                    72.6
+power                  10 pF                    66.4
+startup                1 pF                     79.9
+startup                10 pF                    166.9
+startup                fast_hot, 10 pF          220.0
+startup (low_supply)   1 pF, 0.6 V              54.9
+startup (low_supply)   10 pF, 0.6 V             116.4
+convert                4 pF (make convert)      882.8
+convert                10 pF, stalled at        1,325.8
+                       272 us (conv10)
+startup, header fault  1 pF                     33.2
+startup, header fault  1 pF, 0.6 V              28.7
+linearity              five sensors             132.1
+linearity              five sensors, R1 C/100   146.9
+convert                1 pF, trtol 7, 1 ns      442.5
+convert                4 pF, trtol 7, 1 ns      977.0
+convert                10 pF, trtol 7, 1 ns     2,177.2
+                       (conv10_t7)
+trim                   1.0 V, 27 C (with the    183.8
+                       untrimmed code)
+trim                   slow_cold, 0.9 V, 0 C    157.7
+trim                   fast_hot, 1.3 V, 70 C    180.6
+trim                   1.0 V, 27 C, R1 C/100    165.7
+=====================  =======================  ===========
+
+All runs in the table used the R1 C/50 ceiling, and R1 C/100 added 9 to 11 %
+to the iterations of the ring comparisons above. The ring runs moved between
+0.87 and 1.56 ms an iteration with the machine's load.
+
+The trim_array deck is not ours and keeps the [spice] options. Run with
+trtol = 1 at typical it read step_pct 0.98659 and range_pct 15.2397, against
+0.98743 and 15.2410 with the default, in about the same time (112 s and 104 s
+of wall time).
+
+Trim walk against fresh runs
+----------------------------
+
+The trim bench sets each trial's code while the rings run and measures the
+reference ring after one period of settling. At typical, 1.0 V and 27 C, the
+walked ratios at code 16 (reached from code 15) read 0.528247, 2.003045 and
+4.941874 at 1, 4 and 10 pF, against 0.528303, 2.003093 and 4.941879 from the
+linearity bench's own transients at code 16. The largest difference is
+-0.011 % at 1 pF, inside the 0.05 % allowed to integration. The figures that
+the trim bench printed there (ratio_error 0.762 % FS at code 15, untrimmed
+1.292 % FS, offset 80.6 fF) and at slow_cold, 0.9 V and 0 C (4.924 % FS at
+code 8, offset 162.5 fF) agree with the first sign-off's 4.91 % FS and
+167 fF at that point. At fast_hot, 1.3 V and 70 C it chose code 25 in four
+trials and read 0.655 % FS, offset 65.7 fF.
+
+Header fault with the shorter start-up record
+---------------------------------------------
+
+The start-up bench now stops once both rings have settled, so we checked that
+it is not blind to the planted header fault. With the patch applied to a copy
+of the circuits, the bench at typical with 1 pF read 45 cycles for the sensor
+ring and 23 for the reference ring in both cases, at 1.0 V and at 0.6 V, and
+the startup row missed its 20 cycles as it must. Neither ring oscillates, so
+the record runs 21.5 reference periods past each start and every cycle count
+is the record's length in the ring's own equation periods.
+
+Whole models configuration
+--------------------------
+
+From the runs above, with the ring benches scaled by 1.1 for the R1 C/100
+ceiling, we expect the models configuration to take about 220 CPU minutes,
+against 260 before and 120 allowed. The estimate has not been checked by a
+whole run.
+
+==========  ==================================================  ===========
+Bench       Runs                                                CPU minutes
+==========  ==================================================  ===========
+convert     1 pF, 4 pF and 10 pF at typical, 4 pF at the other  93
+            two corners (1 pF at 443 s, 4 pF at 977 s,
+            10 pF at 2,177 s)
+trim        12 supply and temperature points, 10 samples        69
+trim_array  3 corners, 10 samples (about 108 s each)            23
+startup     6 rows, 2 at 0.6 V, 6 with the header fault         23
+linearity   3 corners                                           7
+frequency   1, 4 and 10 pF                                      3
+power       10 pF                                               1
+==========  ==================================================  ===========
+
+The longest run is the 10 pF conversion at typical, 36 minutes, and each 4 pF
+conversion takes about 16. Both are over the 10 minutes allowed to
+a run, and the conversion bench has a 150-minute limit in signoff for the
+shorted-sensor run below. A
+conversion cannot be shortened, because the counter needs its 20 warm-up
+cycles, 4 skipped and 128 gated sensor cycles, and at 10 pF the reference ring
+flips about 1,500 times in that record. Every flip costs about 600 to 1,100
+Newton iterations (the steps between flips counted in), at about 1 ms each,
+so the remaining cost is set by the ring and its models, not by the benches:
+
+* The trim array's devices take about 30 % of each iteration (a run with the
+  array replaced by one linear capacitor took 41 s against 64 to 70 s for the
+  same 58,000 iterations), and the rppd units about 20 % (ideal resistors).
+* The clock loads, the sensor leads and the 10 Ohm supply resistance each
+  changed the iteration count by 8 % or less.
+
+Every record is counted in ring periods and every ceiling follows R1 C, so a
+larger R1 leaves the number of flips and ceiling-limited steps of each bench
+where it is, and its CPU should move little. U1's input would cross its
+switching region four times more slowly at 400 kOhm, which may add steps to
+each flip, and we have not run it.
+
+Shorted sensor
+--------------
+
+``make short`` runs one conversion at typical with the sensor shorted by
+1 Ohm, so the sensor ring stops and the counter's 2047-edge watchdog must end
+the conversion. It ran once with trtol = 1 and a 4 ns ceiling, before the
+convert bench went back to the default trtol and 1 ns, under signoff's
+90-minute limit for the convert bench. The counter ended with done = 1,
+overflow = 1 and code = 2047 at 923.9 us, after 3,729 s (62 CPU minutes) of
+ngspice analysis, with no stall in about 4,100 reference flips. signoff lists
+both conversion rows as not measured for this run, because an overflow is no
+code, and the make target checks done and overflow itself. With the 1 ns
+ceiling that the convert bench now uses, about 700,000 more steps fall
+between flips in that record, so the convert bench's limit in signoff is
+150 minutes. That limit only stops a hung run, and the conversions of the
+configuration take at most 36 minutes.
+Bottom-plate buses in the first array layout
+--------------------------------------------
+
+Failure
+   The first drawing of the reference array placed the 204 cells of fixed part
+   and trim units on a 12 x 17 common-centroid grid and ran one Metal4 bus a
+   bottom-plate net (drv, bottom0 to bottom4) in the gap below every row, each
+   across the whole row. DRC and LVS passed, but the extracted netlist
+   (``signoff run`` of a scratch analog configuration, C only) carried 573 to
+   653 fF of wiring on each trim bottom-plate net, 287 fF of it from bottom0 to
+   bottom1 and 253 fF from bottom0 to drv. One trim unit is 22.4 fF across and
+   11.2 fF of shunt.
+
+Cause
+   Six buses at the minimum Metal4 pitch ran side by side over about 900 um of
+   rows, and a bit's cells sat far apart by design. Bit 0 has two cells on
+   opposite sides of the centre, so its wiring could never scale with its
+   weight, and a floating off plate takes a share of every femtofarad on it.
+
+Fix
+   Each trim unit became a tile of its own: cells A and B on one bottom plate,
+   the shunt cell S beside them with its top plate brought down onto that plate
+   through a TopVia1, and the unit's own switch pair (one NMOS and one PMOS
+   finger) under A and B. Only drv, the supplies and the static trim and
+   trim_b lines cross the rows, on Metal2 tracks that every tile sees alike,
+   and every tile has a fixed cell on both sides. The 31 floating plates then
+   carried 5.32 to 5.54 fF of wiring each, 0.68 to 1.06 fF of it to drv. The
+   schematic has one switch pair a unit to match.
+
+TopMetal1 inset of the small MIM cell
+-------------------------------------
+
+Failure
+   The first tile drawing gave 450 TopMetal1 spacing errors and 31 TopVia1
+   enclosure errors in the kit's DRC deck.
+
+Cause
+   The clearances were worked out for a top plate 0.4 um inside the MIM, as the
+   kit's PCell draws it for a 4.585 um cell. For a 2.685 um cell it draws
+   TopMetal1 from 0.08 to 2.6 um, so every clearance to a neighbour's top plate
+   was 0.32 um short.
+
+Fix
+   The layout script takes the top plate's extent from one constant read off
+   the PCell (0.08 to 2.6 um), the shunt cell sits 6.0 um after cell B, and the
+   row's x bar starts 1.64 um above the cells' top plates.
+
+Supply lines crossing on one metal
+----------------------------------
+
+Failure
+   Two LVS runs of the drawn core reported vss shorted to other nets: first to
+   both n3 wires and the reference drv, later to vdd.
+
+Cause
+   The resistor row's dummies were tied to vss by a Metal4 line under the row
+   that crossed the n3 verticals, and a Metal5 line that lay on the drv lane.
+   Later the vss line under the array crossed the vdd spine, both on Metal4.
+
+Fix
+   The dummies are joined on Metal1 above the row and reach the vss spine on
+   Metal5 clear of the lanes, and the vss line under the array runs on Metal5.
+
+Array sized on the schematic without estimated loads
+----------------------------------------------------
+
+Failure
+   Once the estimated plate and wire loads left the schematic, because the
+   schematic that LVS compares may hold no ideal elements, trim_array read
+   step_pct 1.0059, 1.0062 and 1.0046 % at typ, slow_cold and fast_hot
+   against the limit of 1 % (run ``build/lead/ta_*``, schematic), with
+   range_pct near 15.36 %.
+
+Cause
+   The array had been sized with 1.5 fF of estimated load on each plate node.
+   Without it an off unit's share falls, so every step grows.
+
+Fix
+   Two more fixed cells, 143 in all. The same bench then read range_pct
+   15.189, 15.195 and 15.176 % and step_pct 0.9942, 0.9945 and 0.9929 % at typ,
+   slow_cold and fast_hot, with mid-code at 2.001 pF at typ (runs
+   ``build/lead/ta2_*``, schematic). The drawn array carries 5.3 to 5.5 fF of
+   extracted wiring on each plate node instead. The ring-period cross-check
+   on the extracted core (below) measures what that does to the trim law.
+
+Cross-check stalls on the drawn core
+------------------------------------
+
+Failure
+   trim_period on the extracted core at typ stopped with "timestep too small"
+   on vdd at 92.46 us, with gear, trtol = 1 and a ceiling of R1 C/100 (16 ns).
+   The same deck stalled at 92.46 us again with itl4 = 40, at 80 us with an
+   8 ns ceiling and at 33 us with KLU (runs ``build/lead/stall2``).
+
+Cause
+   Before each stall the kit's rppd model warns that internal node voltages of
+   several R1 units exceed 9.9e9 V, so a Newton iteration diverged. ngspice
+   hands an OSDI device the previous iterate (``CKTrhsOld``) as its operating
+   point and has no predictor for it, where its own built-in models extrapolate
+   from their state history. Read in the ngspice source, not tested: after a
+   rejected step every shorter retry would then start from the diverged
+   voltages, which fits a stall that no step size recovers from. The stall
+   repeats at the same time on the same machine, so a run either stalls or
+   does not.
+
+Fix
+   The cross-check deck takes trtol = 0.5, which ran through and read
+   crosscheck_steps 0.0574 at typ on the extracted core (551 s of CPU, run
+   ``build/lead/stall2/v_trtol05``). The fitted reference offset c0_ref was
+   1.9 fF. The root cause is left in the simulator.

@@ -133,3 +133,99 @@ the schematic unless a row says otherwise.
        rose. Conversion benches raise start before en.
      - Counter testbench with start high at en and late clocks (pass). convert
        at typ with start high before en.
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read again as a design review, with a clean-clone
+CI run and runs around the landed core, and the revised plan by one more
+reader. These rows carry its findings L1 to L9 in the project's terms. Runs
+named here are on the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - With off plates pulled to vss an off unit was C_u from x to ground, so
+       the ring's own steps were 1.39, 1.16 and 0.99 % at codes 0, 15 and 30
+       while the charge bench, weighting C_xg by a linear 0.39, read 0.985 %.
+     - high
+     - An off unit floats behind a shunt cell of its own, so it loads x by
+       0.38 of a unit. trim_array measures C_dx and C_xg by charge and takes
+       range and step from C_ring. Each unit has its own switch pair and plate
+       node, drawn alike, so the drawn array keeps the law.
+     - trim_array at every corner: range 15.18 to 15.20 %, step 0.993 to
+       0.994 % (runs build/lead/ta2_*, met). trim_period checks the extracted
+       ring's periods at six codes against C_ring: 0.057 of a step at typ
+       (run build/lead/stall2/v_trtol05). Other corners: the whole run.
+   * - L2
+     - c0 rose from 82 fF at typ to 167 fF at slow_cold, 0.9 V and 0 C, and
+       ratio_error reached 4.91 % FS there.
+     - high
+     - U1's first two stages are equal ratioed stages whose switching NMOS is
+       in moderate inversion at slow_cold, R1 is 800 kOhm with the body of
+       every unit on n3, and x is compact.
+     - c0 at every corner and every supply and temperature point of
+       ratio_error (attempt 2 in doc/attempts.rst): 25.9 fF at typ, drift at
+       most 4.2 fF. ratio_error at slow_cold, 0.9 V and 0 C: 0.83 % FS.
+   * - L3
+     - The static offset and half a trim step already took 1.36 % FS at
+       10 pF, and the lead's 60 fF had not been counted.
+     - high
+     - The budget counts the lead and the core's own capacitance on x. The
+       drawn x node is short: U1 sits above the resistor row's x end.
+     - The trim bench prints c0, the chosen code and the predicted and
+       measured error at each point. linearity prints the extracted wiring on
+       sns_x and on the sensor ring's g1 beside c0: 0.52 fF and 11.7 fF in
+       the drawn core.
+   * - L4
+     - The models configuration took 260 CPU minutes, and a clean-clone run
+       failed on a time-out.
+     - high
+     - Gear with a tight truncation test, a step ceiling from R1 C, and
+       records only as long as each figure needs (design notes).
+     - RUNTIME_RESULT
+   * - L5
+     - Stalled gear points were rerun with backward Euler, which reads ratios
+       0.1 to 0.4 % high, so one figure could mix two integrators.
+     - medium
+     - Every figure uses gear. The rerun is gone, and a stalled run is
+       unmeasured and fails its row. Each bench's step and truncation
+       tolerance come from a measured comparison in the design notes.
+     - The comparisons in the design notes (Integration method and step
+       ceiling, and the 800 kOhm sweep). Stalled runs in the whole run are
+       listed in signoff/pending.
+   * - L6
+     - A floating plate with a small shunt swings past the rails at
+       fast_hot, and its off NMOS clamps it.
+     - high
+     - The shunt is one cell, half a unit, so a plate stays near the rails.
+     - trim_period prints the plate peaks and the off switch current at
+       every corner, settled, after en rises and after a trim change. At typ
+       on the drawn core: 167 mV below vss after en, 381 mV above vdd after
+       the change from 15 to 16, switch peak 1.5 uA. fast_hot: the whole run.
+   * - L7
+     - A model with a fixed slope misses the ring by 1.8 to 2 % at 1 pF.
+     - high
+     - Slope and intercept fitted from the sensor ring, the reference from
+       drawn unit counts.
+     - Comes with the model, not built yet (pending).
+   * - L8
+     - Counts after a fresh start repeat exactly, so their mean need not
+       converge.
+     - medium
+     - The product trim runs conversions back to back with en held high.
+     - Comes with the logic bench around the model, not built yet (pending).
+   * - L9
+     - make setup installed into whichever python3 came first, which the
+       system Python refuses.
+     - low
+     - make setup makes the project's own virtual environment.
+     - .ci/run puts the system Python first on PATH and passes (clean-clone
+       run of this commit).
