@@ -46,7 +46,7 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 .model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
 
-.tran 4n {tstop}
+.tran 1n {tstop}
 
 .control
 save vdd clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10

@@ -26,7 +26,7 @@ xru   ru 0 0 rppd w=0.5u l=78.5u
 vr2   r2 0 {vdd}
 xr2   r2 0 0 rppd w=0.5u l=15.5u
 
-.tran 2n {tstop}
+.tran 1n {tstop}
 
 * FREQUENCY OVER 20 SETTLED PERIODS
 .meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}

@@ -21,7 +21,7 @@ vld  vld 0 {vdd}
 xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
-.tran 2n {tstop}
+.tran 1n {tstop}
 
 * AVERAGE OVER 10 SENSOR PERIODS
 .control

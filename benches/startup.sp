@@ -22,7 +22,7 @@ xsen sdrv sx 0 sensor_model cs={csens}
 xlds clk_sns vdd 0 clock_load
 xldr clk_ref vdd 0 clock_load
 
-.tran 8n {tstop}
+.tran 2n {tstop}
 * Backward Euler here, because second-order gear stalled at U1's regenerative switch
 * during fast_hot start-ups; its period error, under 1 %, is inside the 2 % settling window.
 .options maxord=1

@@ -12,13 +12,11 @@ xhead  vring en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.82p ad=0.76p ps=6.
 xdec   vss vring vss vss sg13_lv_nmos w=10u l=8u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
 
 * U1
-* two equal ratioed stages, then an inverter to square the edge for U2
-* Each ratioed stage switches on an NMOS at l=0.2u, whose threshold is 80 mV under
-* the minimum-length one, against a PMOS load that is always on. The switching
-* device is then in moderate to strong inversion even at ss, 0.9 V and 0 C, where
-* a minimum-length inverter crossing VDD/2 has both devices below threshold.
-* The two stages are identical, so n1a sits at the switching point of the second
-* stage just as g1 crosses that of the first, and the pair acts as one fast gain stage.
+* two equal ratioed stages, then an inverter that squares the edge for U2
+* Each ratioed stage switches an NMOS at l=0.2u, 80 mV below the minimum-length
+* threshold, against an always-on PMOS load, so it is in moderate inversion at its
+* switching point even at ss, 0.9 V and 0 C. Equal stages share one switching
+* point, so the pair acts as one gain stage as g1 crosses it.
 xu1an  n1a g1 vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu1ap  n1a vss vring vring sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xu1bn  n1b n1a vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

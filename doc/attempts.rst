@@ -30,3 +30,56 @@ Attempt 1
    drive at ss and 0.9 V), raise R1 so that the same delay is a smaller
    offset, or enlarge the reference so that its own offset weighs less, and
    keep the trim target's offset share.
+
+Attempt 2
+   Design of this commit: U1's first two stages are equal ratioed stages (NMOS
+   1/0.2 um against an always-on PMOS load of 0.5/1 um), R1 is 800 kOhm with
+   the body of every unit on n3, and x is compact (3 fF in the ring and 5 fF
+   to the sns_x pad, estimates). Schematic. The offset c0 was fitted in
+   cdc_core with both rings on the bench supply, trim code 16, from the
+   sensor-ring periods at 2 and 8 pF with the bench's sensor model. Gear,
+   reltol = 1e-4 and a 1 ns ceiling, and 0.9 ns for the four runs that
+   stalled at 1 ns.
+
+   =========== ============ ============== ============== ============== ==============
+   Corner      1.0 V, 27 C  0.9 V, 0 C     0.9 V, 70 C    1.3 V, 0 C     1.3 V, 70 C
+   =========== ============ ============== ============== ============== ==============
+   typ         25.93        28.30 (+2.37)  28.48 (+2.55)  22.90 (-3.03)r 24.14 (-1.79)
+   slow_cold   26.96        30.70 (+3.73)  29.89 (+2.92)r 22.80 (-4.16)  23.46 (-3.51)
+   fast_hot    25.40        26.98 (+1.58)  27.85 (+2.46)  23.48 (-1.92)r 25.09 (-0.30)
+   =========== ============ ============== ============== ============== ==============
+
+   c0 in fF, with the drift from 1.0 V and 27 C of the same corner in
+   brackets, and r where a run of the pair took the 0.9 ns ceiling. The
+   static offset is 25.9 fF at typical against the 40 fF of the offset
+   budget, and the largest drift 4.2 fF against its 8 fF. A lone ring at 400 kOhm with U1 replaced by an ideal
+   switch read 15 to 20 fF (3.6 ns ceiling, so a few fF uncertain), which is
+   the capacitance on x and the delays of U2 and U3. U1 gives the rest.
+
+   ratio_error from the trim bench, one run for each point (schematic, gear
+   with a 1 ns ceiling), against 1.5 % FS. At fast_hot the 1 pF point stalled
+   with gear and the bench ran it again with backward Euler, which reads
+   ratios 0.1 to 0.4 % high, so that figure mixes two methods.
+
+   =========== ============= ========= ============================ ==========
+   Corner      Point         Trim code Ratios at 1, 4 and 10 pF     % FS
+   =========== ============= ========= ============================ ==========
+   slow_cold   0.9 V, 0 C    10        0.50798, 1.9954, 4.9626      0.83
+   slow_cold   1.3 V, 70 C   10        0.50758, 2.0035, 4.9886      0.25
+   slow_cold   0.9 V, 70 C   10        0.50853, 1.9989, 4.9720      0.62
+   fast_hot    1.3 V, 70 C   27        0.50857, 2.0047, 4.9908      0.21
+   =========== ============= ========= ============================ ==========
+
+   Where attempt 1 read 4.91 % FS, slow_cold at 0.9 V and 0 C now reads
+   0.83 % FS, and its error still grows with the sensor and changes sign
+   between 1 and 10 pF. At 10 pF the reading is 0.75 % low. The static offset
+   left by the target gives about 0.26 % FS there (0.89 c0 over 9 pF), the
+   drift of 3.7 fF about 0.16 % FS, and the trim step the rest, so the row has
+   about 0.7 % FS of margin at the worst point run. The other points of the
+   row were not run on this design (typical at all four, fast_hot at 0.9 V
+   and at 1.3 V and 0 C, and slow_cold at 1.3 V and 0 C), nor were the
+   mismatch samples, so the row stays pending until they have run.
+
+   Next: run the remaining points and the mismatch samples. At 800 kOhm that
+   needs the benches' run time cut first, and a way round their stalls
+   (design notes, long runs stall at 800 kOhm).
