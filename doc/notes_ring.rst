@@ -127,7 +127,10 @@ Cause
 
 Fix
    The decks are back at the first cut's ceilings, and the runs above are
-   listed as unmeasured. At those ceilings the frequency and power decks take
+   listed as unmeasured. A copy of the frequency deck at 10 pF with a 1 ns
+   ceiling ran through in 25 CPU minutes (-0.006 % against the equation), and
+   a copy of the power deck at 10 pF with backward Euler at 2 ns in 21 CPU
+   minutes (23.5 uW), both at typical. At those ceilings the frequency and power decks take
    about eight times the steps of the first cut at 10 pF, and the conversion
    deck more, so these benches need a cheaper and stall-free way to run
    before CI can carry them.
