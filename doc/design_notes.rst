@@ -445,8 +445,10 @@ of c0 with supply and temperature. c0 is fitted from the sensor-ring periods
 at 2 and 8 pF (sensor model of the bench fixture), c0 = (8 T2 - 2 T8)/(T8 - T2)
 pF. Unless a note says otherwise, a figure comes from the schematic of a lone
 sensor ring behind the bench supply (10 Ohm and the core's supply decoupling),
-simulated with gear, reltol = 1e-4 and the step ceiling given. The exploration
-decks and their logs are not kept in the project.
+simulated with gear, reltol = 1e-4 and the step ceiling given. A ceiling over
+1 ns leaves an error of a few fF in c0 (Step ceiling scaled with R1), so
+those figures compare designs only roughly. The exploration decks and their
+logs are not kept in the project.
 
 Ratioed first stage behind a minimum-length inverter
 ----------------------------------------------------
@@ -511,14 +513,16 @@ Cause
    and stalled 4 of 12.
 
 Fix
-   R1 is 800 kOhm, which halves again the offset that a given lag makes.
-   This figure is in the results of the ring section below.
+   R1 is 800 kOhm, which halves again the offset that a given lag makes. In
+   cdc_core at a 1 ns ceiling the same drift is -3.5 fF (26.96 to 23.46 fF),
+   and the largest drift of the row's points is -4.2 fF (Attempts on rows not
+   met, ratio error, attempt 2).
 
 Step ceiling scaled with R1
 ---------------------------
 
 Failure
-   With the ceiling scaled from 1 ns at 100 kOhm to 8 ns at 800 kOhm, 20 of
+   With the ceiling scaled from 1 ns at 100 kOhm to 8 ns at 800 kOhm, 14 of
    30 cdc_core runs of the c0 table stalled with "timestep too small" on vdd,
    and the runs that ended read periods up to 10.7 ns short at 2 pF against a
    0.5 ns run (typical, 1.0 V, 27 C, lone ring).
@@ -533,7 +537,42 @@ Fix
    Periods for c0 use a 1 ns ceiling. Against 0.5 ns the 2 pF periods at
    typical and slow_cold (1.0 V and 27 C, 0.9 V and 0 C, 1.3 V and 70 C) then
    agree within 0.36 ns, 0.2 fF of c0, where 2 ns left up to 3.2 ns and 4 ns
-   up to 6.0 ns. None of the 36 runs at 1 ns stalled.
+   up to 6.0 ns. At 1 ns, 4 of the 30 cdc_core runs still stalled, and each
+   was run again with a 0.9 ns ceiling. Every bench keeps the first cut's
+   ceiling (1 ns, and 2 ns with backward Euler for start-up) while its record
+   grows with R1, because the scaled ceilings stalled (next note). A run at
+   1 ns costs about eight times as many steps a period as the first cut's at
+   100 kOhm, so the ceiling does not follow R1 C as was planned.
+
+Long runs stall at 800 kOhm
+---------------------------
+
+Failure
+   Every bench run of this design that covered hundreds of microseconds with
+   a scaled ceiling stalled with "timestep too small" on vdd: the frequency
+   deck at 10 pF (gear, 2 ns, at 100 us of 600 us), the power deck at 10 pF
+   (gear, 2 ns, at 223 us) and the start-up deck at fast_hot and 10 pF
+   (backward Euler, 8 ns, at 160 us of the supply-ramp case). The start-up
+   deck at slow_cold and 1 pF stalled at 11 us of its ramp case (backward
+   Euler, 8 ns), and its late-enable case showed 2 cycles for both rings. In
+   the fast_hot trim run at 1.3 V and 70 C the 1 pF point stalled with gear
+   at 1 ns and was rerun by the bench with backward Euler.
+
+Cause
+   The stall is the one of the first cut, at U1's switch, and a run meets it
+   with a small chance at every step near an edge. At 800 kOhm a record is
+   eight times longer than at 100 kOhm, and a coarse ceiling puts large steps
+   right before the switch, which is where Newton failed in the first cut.
+
+Fix
+   The decks are back at the first cut's ceilings, and the runs above are
+   listed as unmeasured. A copy of the frequency deck at 10 pF with a 1 ns
+   ceiling ran through in 25 CPU minutes (-0.006 % against the equation), and
+   a copy of the power deck at 10 pF with backward Euler at 2 ns in 21 CPU
+   minutes (23.5 uW), both at typical. At those ceilings the frequency and power decks take
+   about eight times the steps of the first cut at 10 pF, and the conversion
+   deck more, so these benches need a cheaper and stall-free way to run
+   before CI can carry them.
 
 Benches and simulation settings
 --------------------------------
