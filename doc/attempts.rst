@@ -80,6 +80,13 @@ Attempt 2
    and at 1.3 V and 0 C, and slow_cold at 1.3 V and 0 C), nor were the
    mismatch samples, so the row stays pending until they have run.
 
+   The whole sign-off run on the drawn core (clean-clone run of commit
+   092ab05, extracted netlist, trim bench with gear and trtol = 1) measured two
+   more points, both at fast_hot: 0.70 % FS at 0.9 V and 70 C (code 18, c0
+   25.7 fF) and 0.45 % FS at 1.3 V and 70 C (c0 25.5 fF). Its other ten points
+   and nine of its ten mismatch samples stalled in ngspice and gave no value.
+
    Next: run the remaining points and the mismatch samples. At 800 kOhm that
    needs the benches' run time cut first, and a way round their stalls
-   (design notes, long runs stall at 800 kOhm).
+   (design notes, long runs stall at 800 kOhm, and cross-check stalls on the
+   drawn core, where trtol = 0.5 ran through).

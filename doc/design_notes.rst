@@ -1000,3 +1000,29 @@ Fix
    crosscheck_steps 0.0574 at typ on the extracted core (551 s of CPU, run
    ``build/lead/stall2/v_trtol05``). The fitted reference offset c0_ref was
    1.9 fF. The root cause is left in the simulator.
+
+Step ceiling at 800 kOhm
+------------------------
+
+Failure
+   The ring study found at 800 kOhm that an 8 ns ceiling read 2 pF periods up
+   to 10.7 ns short and that most runs stalled, with the default trtol of 7
+   (Step ceiling scaled with R1, above), so the ceiling looked unable to
+   follow R1 C.
+
+Cause
+   With trtol = 7 the truncation test lets a step run into U1's flip, which
+   takes about a nanosecond whatever R1 is.
+
+Fix
+   None needed with trtol = 1. The frequency deck at 4 pF, typical, on the
+   schematic with both rings read the reference-to-sensor ratio 2.00206 with a
+   2 ns ceiling, 2.00211 with 8 ns and 2.00212 with 16 ns (R1 C/100), and the
+   sensor frequency within 0.002 % over the three (runs build/lead/sweep, 101
+   to 195 s of CPU, none stalled). The ring benches keep R1 C/100.
+
+   On the extracted core the same frequency deck stalled at 6.34 us with
+   trtol = 1, also with itl4 = 5 or 3, and ran through with trtol = 0.5 and
+   0.25, which read -0.6099 and -0.6106 % against the equation where the
+   analog configuration's run at trtol = 1 read -0.6068 % (runs
+   build/lead/stall3). trtol = 0.5 about doubled the CPU.

@@ -173,7 +173,9 @@ named here are on the schematic unless a row says extracted.
        every unit on n3, and x is compact.
      - c0 at every corner and every supply and temperature point of
        ratio_error (attempt 2 in doc/attempts.rst): 25.9 fF at typ, drift at
-       most 4.2 fF. ratio_error at slow_cold, 0.9 V and 0 C: 0.83 % FS.
+       most 4.2 fF. ratio_error at slow_cold, 0.9 V and 0 C: 0.83 % FS
+       (schematic). On the drawn core 0.70 and 0.45 % FS at fast_hot, 70 C;
+       the other points stalled in ngspice and stay pending.
    * - L3
      - The static offset and half a trim step already took 1.36 % FS at
        10 pF, and the lead's 60 fF had not been counted.
@@ -190,7 +192,11 @@ named here are on the schematic unless a row says extracted.
      - high
      - Gear with a tight truncation test, a step ceiling from R1 C, and
        records only as long as each figure needs (design notes).
-     - RUNTIME_RESULT
+     - Not met. The clean-clone run of commit 092ab05 took about 212 CPU
+       minutes for the models configuration and 38.5 minutes of wall time
+       for its spec check on 8 cores, with many runs cut short by stalls. The
+       longest run, the 4 pF conversion at slow_cold, took 27 minutes of CPU.
+       The README lists each bench's share.
    * - L5
      - Stalled gear points were rerun with backward Euler, which reads ratios
        0.1 to 0.4 % high, so one figure could mix two integrators.
@@ -199,8 +205,8 @@ named here are on the schematic unless a row says extracted.
        unmeasured and fails its row. Each bench's step and truncation
        tolerance come from a measured comparison in the design notes.
      - The comparisons in the design notes (Integration method and step
-       ceiling, and the 800 kOhm sweep). Stalled runs in the whole run are
-       listed in signoff/pending.
+       ceiling). Stalled runs of the whole run are unmeasured and their rows
+       stand in signoff/pending.
    * - L6
      - A floating plate with a small shunt swings past the rails at
        fast_hot, and its off NMOS clamps it.
@@ -209,7 +215,10 @@ named here are on the schematic unless a row says extracted.
      - trim_period prints the plate peaks and the off switch current at
        every corner, settled, after en rises and after a trim change. At typ
        on the drawn core: 167 mV below vss after en, 381 mV above vdd after
-       the change from 15 to 16, switch peak 1.5 uA. fast_hot: the whole run.
+       the change from 15 to 16, switch peak 1.5 uA. fast_hot in the whole
+       run: 236 mV below vss after en, 77 mV below vss settled, switch peak
+       0.9 uA; its window after the trim change gave no figure, because its
+       charge windows failed, and it is listed.
    * - L7
      - A model with a fixed slope misses the ring by 1.8 to 2 % at 1 pF.
      - high

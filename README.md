@@ -9,15 +9,17 @@ Two matched RC-loaded three-inverter rings run side by side. The sensor ring car
              |      |
    +---------v------|-----------------+        +--------------------+
    | sensor ring: header, U1 U2 U3,   |-clk_sns->                    |
-   |   R1 R2, buffer                  |        |   cdc_counter      |-> code[10:0]
+   |   R1 800k, R2 8k, buffer         |        |   cdc_counter      |-> code[10:0]
    |    sns_drv o----||----o sns_x    |        |   (SystemVerilog)  |-> done
    | reference ring: the same, with   |-clk_ref->                    |-> overflow
-   |   1.29 pF fixed + 31 trim units  |        +---^-----^-----^----+
+   |   143 fixed cells + 31 units     |        +---^-----^-----^----+
    +----------------------------------+          rst_n  start  en
                  cdc_core (transistors)
 ```
 
-The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold for its sg13_lv devices, so corcdc runs from 0.9 V and up. The higher supply keeps the gain of U1 and the drive of U2 and U3 large enough that the delays which do not scale with the sensor stay a small part of the RC period, because those delays act as an offset that the one-point trim cannot remove. The timing node x swings from about -VDD/2 to 1.5 VDD, which the host must allow for at the `sns_x` pad.
+Each ring's U1 is two equal ratioed stages (an NMOS at L = 0.2 um against an always-on PMOS load) and an inverter. The ratioed stages switch in moderate inversion even at ss, 0.9 V and 0 C, where a minimum-length inverter crossing VDD/2 has both devices below threshold and its delay grows into an offset that the trim cannot remove. R1 is 800 kOhm, 20 rppd units whose bodies sit on n-wells tied to the ring's driven end n3, so R1's own capacitance does not load x. The reference is 143 fixed cells of one 11.2 fF cap_cmim and 31 trim units. A unit is two cells from x to its own plate node, one more cell from that node to vss, and its own transmission gate to the driven plate, so an off unit floats and loads x by about 0.38 of a unit.
+
+The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold for its sg13_lv devices, so corcdc runs from 0.9 V and up. The higher supply keeps the gain of U1 and the drive of U2 and U3 large enough that the delays which do not scale with the sensor stay a small part of the RC period, because those delays act as an offset that the one-point trim cannot remove. The timing node x swings beyond both rails: at fast_hot (1.3 V, 70 C) with an 8 pF sensor it spans -0.79 V to 1.74 V (schematic, ring run F3_fast_hot_1.3_70_8p of the offset study in the design notes). The host must allow for this at the `sns_x` pad, which must not conduct from -0.8 V to 1.5 VDD, and should keep en low between bursts of conversions. A trim change is made with en low, because a plate that is switched off while running keeps the level it had and is pushed past the rails (trim_period).
 
 ## Interface
 
@@ -34,32 +36,61 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | done | out | code valid, falls once start is low |
 | overflow | out | count saturated or sensor ring stopped |
 
+## Layout
+
+![cdc_core layout](doc/cdc_core_layout.png)
+
+`layout/cdc_core.py` draws cdc_core with gdstk from the kit's PCells, which KLayout makes one at a time (`make gds`, and `make layout-png` for the picture above). Each device's nets and sizes are read from the netlists, and LVS checks the result. The two ring blocks sit above one row of resistors, in which the R1 and R2 units of the two rings are interleaved between dummies. The reference chain runs the other way, so each ring's x and R2 sit under its own block and both rings carry equal n3 wires. The reference array is a common-centroid array of unit tiles inside a dummy ring. Every trim unit has the same wiring and its own switch pair under its cells, so each floating plate node carries 5.3 to 5.5 fF of extracted wiring.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area | 37,503 um2 | signoff/cdc_core.toml |
+| DRC (kit's KLayout deck) | clean | signoff/cdc_core.toml |
+| LVS | 391 devices and 12 ports match | signoff/cdc_core.toml |
+| Extracted wiring, C only | 4.19 pF in all, 0.52 fF on sns_x, 11.7 fF on the sensor ring's g1 | signoff/cdc_core.toml and the trim_period netlist |
+| Sensor frequency against the equation, 4 pF | -0.61 % (typ) to -2.68 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
+| Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
+
+These come from the clean-clone run of `.ci/run` on 2026-12-20 (commit 092ab05), in which signoff/cdc_core.toml ends with SIGNOFF PASS.
+
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), simulated in ngspice at the specification's corners by the whole sign-off run, `make check` of this commit on a clean clone on 2026-12-19. The conversion rows run both transistor rings with the SystemVerilog counter through d_cosim.
+The figures below come from the same clean-clone run, in which signoff/corcdc.toml simulates the extracted netlist of the drawn core at the specification's corners. Where a row's runs stalled in ngspice ("timestep too small"), the row is unmeasured in this landing and stands on `signoff/pending`. Figures marked schematic come from runs of single benches named in the design notes and `doc/attempts.rst`.
 
-| Row | Limit | Result | Conditions |
+| Row | Limit | Result | Source |
 |---|---|---|---|
-| Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles | every corner, supply ramp and late en |
-| Sensor frequency against the equation | within 10 % | -7.70 %, -2.63 %, -1.33 % | 1, 4, 10 pF, typ |
-| Code minus 128 times the ring ratio | within 2 counts | -0.62, +0.63, +0.53 counts (codes 67, 257, 633) | 1, 4, 10 pF, typ |
-| Code at 4 pF against the ring ratio | within 1 % | +0.24 %, -0.23 %, -0.16 % | typ, slow_cold, fast_hot |
-| Ratio error after one-point trim | at most 1.5 % FS | 0.68 to 1.12 % FS, except 4.91 % FS at slow_cold 0.9 V 0 C and 2.14 % FS at slow_cold 0.9 V 70 C (not met) | 0.9 and 1.3 V, 0 and 70 C, every corner |
-| Ratio error after trim, mismatch | at most 1.5 % FS | 0.71 to 0.99 % FS | 10 samples, typ |
-| Ratio error before trim, mismatch (reported) | none | 0.97 to 1.72 % FS | 10 samples, typ |
-| Trim range, smaller side | at least 15 % | 15.23 to 15.25 % | every corner, by charge |
-| Largest trim step | at most 1 % | 0.985 to 0.988 % | every corner, by charge |
-| INL after two-point calibration | at most 0.5 % FS | 0.083, 0.268, 0.082 % FS | typ, slow_cold, fast_hot |
-| Power, 10 pF | at most 80 uW | 20.1 uW | typ |
-| Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles | typ |
-| Largest trim step over mismatch (own stretch row) | at most 1 % | 0.986 to 1.005 %, 3 of 10 samples over | typ |
+| Start-up, 1 and 10 pF | at most 20 cycles | unmeasured: four runs stalled, and the bench's probe of the U1 gate has no name in the extracted netlist | extracted |
+| Sensor frequency against the equation | within 10 % | unmeasured at 1, 4 and 10 pF (stalls); -0.61 % at 4 pF in the analog configuration | extracted |
+| Code minus 128 times the ring ratio | within 2 counts | unmeasured (stalls) | extracted |
+| Code at 4 pF against the ring ratio | within 1 % | unmeasured (stalls) | extracted |
+| Ratio error after one-point trim | at most 1.5 % FS | 0.70 % FS (fast_hot, 0.9 V, 70 C) and 0.45 % FS (fast_hot, 1.3 V, 70 C), the other ten points unmeasured | extracted |
+| Ratio error after one-point trim | at most 1.5 % FS | 0.83, 0.62 and 0.25 % FS at slow_cold (0.9 V 0 C, 0.9 V 70 C, 1.3 V 70 C) | schematic, attempt 2 |
+| Ratio error after trim, mismatch | at most 1.5 % FS | one sample of ten measured, the rest unmeasured | extracted |
+| Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic, by charge |
+| Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic, by charge |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.057 step at typ (bench run), the whole run's three corners unmeasured | extracted |
+| INL after two-point calibration | at most 0.5 % FS | unmeasured (stalls) | extracted |
+| Power, 10 pF | at most 80 uW | unmeasured (stall); 23.5 uW in a backward-Euler run of the ring study | extracted, schematic |
+| Start-up at 0.6 V (stretch) | at most 20 cycles | unmeasured | extracted |
+| Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic |
 | Model agreement, logic bench, flow, resolution | | not built yet | |
 
-The timing node swings beyond both rails. At fast_hot (1.3 V, 70 C) with a 10 pF sensor, x and the U1 gate peak at 1.91 V and fall to -0.59 V. At typical they span -0.47 V to 1.48 V. The host should therefore keep en low between conversions, and the `sns_x` pad must not conduct within -VDD/2 to 1.5 VDD.
+The sensor ring's offset c0, fitted from its periods, is 25.9 fF at typical and moves by at most 4.2 fF over supply and temperature at any corner (schematic, attempt 2), against 82 fF at typical and 167 fF at slow_cold, 0.9 V and 0 C in the first cut. The trim bench fitted 25.5 and 25.7 fF on the extracted core at fast_hot.
 
-The whole sign-off takes 38 minutes (260 CPU minutes) on 8 cores. The longest single run is the 10 pF conversion at typical, about 15 minutes. This is well over the 15 minutes planned, because the kit's transistor models cost about 1 ms a Newton iteration and the rings need a 1 ns step ceiling (see `doc/design_notes.rst`).
+ngspice stalls on this core because a Newton iteration at a ring's regenerative switch diverges and the kit's Verilog-A models restart every shorter step from the diverged voltages (design notes, Cross-check stalls on the drawn core). A tighter truncation tolerance (trtol 0.5) ran through where trtol 1 stalled and read the same ratio within 0.003 %, which is how the next landing will carry these rows.
 
-The ratio error after trim misses its limit at slow_cold and 0.9 V. The delays that do not scale with the sensor act as an offset of 82 fF at typical and 167 fF at slow_cold, and a one-point gain trim leaves their drift in place. The row stays open on `signoff/pending`, with the attempt recorded in `doc/attempts.rst`. Where a trim or linearity point stalled in ngspice with gear integration, the bench ran it again with backward Euler and printed that it did so. Such a point's ratio reads 0.1 to 0.4 % high.
+The models configuration took about 212 CPU minutes in that run, and its spec check 38.5 minutes of wall time on 8 cores, with many runs cut short by their stalls. The longest run was the 4 pF conversion at slow_cold, 27 minutes of CPU. Both are over the 120 CPU minutes and the 10 minutes a run that the project aims at.
+
+| Bench | CPU minutes |
+|---|---|
+| trim | 106.9 |
+| convert | 42.3 |
+| trim_period | 20.1 |
+| startup | 19.8 |
+| linearity | 10.4 |
+| power | 4.8 |
+| trim_array | 4.3 |
+| frequency | 3.5 |
 
 ## Use
 
@@ -71,7 +102,7 @@ The second builds everything from source, runs the unit tests and then the whole
 
     make check
 
-Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
+Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, GNU make, a python3 with venv (`make setup` makes the project's own environment in `.venv`, with numpy, gdstk and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner on the drawn core's extracted netlist, and `signoff run signoff/cdc_core.toml` checks the drawn core itself (DRC, LVS, extraction, one row and the layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
 
 ## Files
 
@@ -83,5 +114,7 @@ Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, GNU m
 | Counter and its d_cosim wrapper | `rtl/cdc_counter.sv`, `rtl/cdc_counter_cosim.sv` |
 | Trim search, calibration, measurements | `corcdc/` |
 | Benches | `benches/` (one ngspice deck or script each) |
-| Sign-off configuration and open items | `signoff/corcdc.toml`, `signoff/pending` |
-| Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
+| Layout script and its picture | `layout/cdc_core.py`, `layout/pcells.py`, `layout/plot.py` |
+| Sign-off configurations and open items | `signoff/corcdc.toml`, `signoff/cdc_core.toml`, `signoff/pending` |
+| Planted faults | `tests/faults/` |
+| Design review, design notes and attempts | `doc/design_review.rst`, `doc/design_notes.rst`, `doc/attempts.rst` |
