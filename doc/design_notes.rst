@@ -1026,3 +1026,23 @@ Fix
    0.25, which read -0.6099 and -0.6106 % against the equation where the
    analog configuration's run at trtol = 1 read -0.6068 % (runs
    build/lead/stall3). trtol = 0.5 about doubled the CPU.
+
+Start-up probe on the extracted netlist
+---------------------------------------
+
+Failure
+   In the whole run on the drawn core the start-up bench failed at fast_hot
+   with 1 pF, and at the two 0.6 V points, on ngspice's ``wrdata`` line rather
+   than in its transient (clean-clone run of commit 092ab05). The other three
+   start-up runs stalled.
+
+Cause
+   The bench writes its own deck and saves ``v(xdut.xsns.g1)``, the U1 gate of
+   the sensor ring. signoff renames such hierarchical probes in deck benches,
+   where the extracted netlist calls that net ``xsns_g1``, but a command
+   bench's own deck is passed as it is.
+
+Fix
+   Not made in this landing, because it changes a bench that the whole run had
+   already judged. The bench must take the probe's name from the netlist it is
+   given (``xsns_g1`` when the netlist is extracted).

@@ -238,3 +238,54 @@ named here are on the schematic unless a row says extracted.
      - make setup makes the project's own virtual environment.
      - .ci/run puts the system Python first on PATH and passes (clean-clone
        run of this commit).
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at crossings that the
+specification's ranges allow, besides the three sign-off corners.
+
+The ring's frequency deck at 1 pF ran on the extracted core at eight
+crossings, with a private copy of the deck at trtol 0.5 (run
+build/lead/crossed, configuration build/lead/crossed/crossed.toml). Every run
+oscillated and stayed within 10 % of the equation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Against the equation
+     - x, lowest and highest
+   * - ss, 0.9 V, 0 C, res and cap wcs
+     - -4.07 %
+     - -0.28 to 1.28 V
+   * - ff, 0.9 V, 70 C, res and cap bcs
+     - -2.95 %
+     - -0.41 to 1.17 V
+   * - ss, 1.0 V, 27 C, res and cap bcs
+     - -2.95 %
+     - -0.36 to 1.38 V
+   * - ff, 1.0 V, 27 C, res and cap wcs
+     - -2.54 %
+     - -0.45 to 1.31 V
+   * - sf, 1.0 V, 27 C
+     - -2.37 %
+     - -0.37 to 1.38 V
+   * - fs, 1.0 V, 27 C
+     - -2.76 %
+     - -0.44 to 1.31 V
+   * - sf, 0.9 V, 0 C, res and cap wcs
+     - -3.36 %
+     - -0.29 to 1.28 V
+   * - fs, 1.3 V, 70 C, res and cap bcs
+     - -4.49 %
+     - -0.67 to 1.60 V
+
+trim_array ran on the first sizing of the array (141 fixed cells, with
+estimated plate loads, schematic) at ss with cap bcs, ff with cap wcs,
+fast_hot at 0.9 V and slow_cold at 1.3 V and 70 C: range 15.10 to 15.17 % and
+largest step 0.9953 %, all met. It was not rerun on the 143-cell array.
+
+Not run at the crossings: start-up (its bench's probe of the U1 gate fails on
+the extracted netlist), the conversion and the trim search, which stall in
+ngspice on this core as in the sign-off run.
