@@ -1031,10 +1031,10 @@ Start-up probe on the extracted netlist
 ---------------------------------------
 
 Failure
-   In the whole run on the drawn core the start-up bench failed at fast_hot
-   with 1 pF, and at the two 0.6 V points, on ngspice's ``wrdata`` line rather
-   than in its transient (clean-clone run of commit 092ab05). The other three
-   start-up runs stalled.
+   In the whole run on the drawn core the start-up bench failed at typ and
+   fast_hot with 1 pF, and at both 0.6 V points, on ngspice's ``wrdata`` line
+   rather than in its transient (clean-clone run of commit 092ab05). Its other
+   four runs stalled.
 
 Cause
    The bench writes its own deck and saves ``v(xdut.xsns.g1)``, the U1 gate of
