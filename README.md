@@ -68,7 +68,7 @@ The figures below come from the same clean-clone run, in which signoff/corcdc.to
 | Ratio error after trim, mismatch | at most 1.5 % FS | one sample of ten measured, the rest unmeasured | extracted |
 | Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic, by charge |
 | Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic, by charge |
-| Ring periods against C_ring, own row | at most 0.1 step | 0.057 step at typ (bench run), the whole run's three corners unmeasured | extracted |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.057 step at typ; slow_cold and fast_hot gave no value | extracted |
 | INL after two-point calibration | at most 0.5 % FS | unmeasured (stalls) | extracted |
 | Power, 10 pF | at most 80 uW | unmeasured (stall); 23.5 uW in a backward-Euler run of the ring study | extracted, schematic |
 | Start-up at 0.6 V (stretch) | at most 20 cycles | unmeasured | extracted |
