@@ -1046,3 +1046,25 @@ Fix
    Not made in this landing, because it changes a bench that the whole run had
    already judged. The bench must take the probe's name from the netlist it is
    given (``xsns_g1`` when the netlist is extracted).
+
+Conversions at 800 kOhm
+-----------------------
+
+Failure
+   The 4 pF conversion at typical stalled in ngspice ("timestep too small")
+   before the counter was done: at 24 us on the extracted core with the
+   default trtol (whole run), at 62.7 us on the schematic with the default
+   trtol (run build/lead/conv_sch), and at 16.5 us on the extracted core with
+   trtol = 0.5 (run build/lead/conv05, a private copy of the deck). All three
+   conversions at typical and the 4 pF conversions at the other two corners
+   stalled in the whole run.
+
+Cause
+   The same divergence at a ring's regenerative switch as in the other
+   benches (Cross-check stalls on the drawn core). A conversion holds about
+   two thousand ring switches, so a setting that carries a frequency run
+   through still meets one that stalls.
+
+Fix
+   None yet. The conversion rows stay pending, and the README says that
+   ``make convert`` ends without a code on this design.

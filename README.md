@@ -98,6 +98,8 @@ Two commands set up a fresh machine and run the IP. The first converts a 4 pF se
 
     make convert
 
+On the present design this conversion stops in ngspice with "timestep too small" before the counter is done, on the extracted core and on the schematic alike, so it ends without a code. The conversion rows are on `signoff/pending` for that reason, and the design notes record the runs.
+
 The second builds everything from source, runs the unit tests and then the whole sign-off:
 
     make check
