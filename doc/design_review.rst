@@ -22,8 +22,9 @@ the schematic unless a row says otherwise.
        through its own switch, so the reference period moves 1.5 to 3 % at
        1.3 V and 70 C and the step moves 15 to 20 % between corners.
      - high
-     - Off plates are pulled to vss by an NMOS instead of floating behind a
-       shunt MIM. No plate but x leaves the rails.
+     - The first cut pulled off plates to vss, which broke the trim law
+       (L1). Each off plate now floats behind a shunt cell of half a unit,
+       which holds it near the rails (L6).
      - trim_array at typ, slow_cold and fast_hot prints offplate_peak_mv: 76,
        155 and 55 mV in the whole sign-off run. ratio_error at 1.3 V and 70 C
        runs at every corner (README results).
@@ -50,8 +51,9 @@ the schematic unless a row says otherwise.
      - 2 pF fixed plus 31 units of 20 fF is 2.31 pF at mid-code with a 0.87 %
        step and a range of 13.4 %.
      - medium
-     - C_nom = 2.0 pF at mid-code from 40 fixed units and 31 trim units of one
-       32.3 fF cell. Mid-code is (C(0) + C(31))/2.
+     - C_nom = 2.0 pF at mid-code, now from 143 fixed cells and 31 trim units
+       of two 11.2 fF cells each (the first cut had 40 fixed units and 31 trim
+       units of 32.3 fF). Mid-code is (C(0) + C(31))/2.
      - trim_array at every corner (trim_range, trim_step, met): range 15.23 to
        15.25 %, step 0.985 to 0.988 %. The trim codes land at 8 (slow_cold),
        15 (typ) and 25 (fast_hot).
@@ -65,10 +67,11 @@ the schematic unless a row says otherwise.
      - Unit mismatch gives the 15 to 16 carry a sigma of about 1.4 % of a step,
        so some parts exceed the 1 % step.
      - medium
-     - The unit is fixed at 21 um2 by the step, which gives a carry sigma of
-       about 1 % of a step. Not fixed.
+     - The unit is two 7.2 um2 cells, sized by the step and the floating
+       share. Not fixed.
      - trim_step_mismatch, a stretch row of the project's own with 10 samples:
-       0.986 to 1.005 %, 3 of 10 samples over 1 %. Listed as a miss.
+       0.993 to 1.015 %, 1 of 10 samples over 1 % in the whole run of commit
+       092ab05 (schematic). Listed as a miss.
    * - 7
      - x reaches 1.5 VDD, 1.95 V on the U1 gate at 1.3 V, and a standard ESD
        diode on sns_x would conduct.
@@ -114,9 +117,10 @@ the schematic unless a row says otherwise.
    * - R1
      - The step measured as charge into x alone is not the step the ring sees.
      - medium
-     - Capacitance is C_dx + 0.39 C_xg, both by charge, for the unit size,
-       trim_range and trim_step.
-     - trim_array. The period cross-check is not built yet (pending).
+     - Capacitance is C_ring from C_dx and C_xg, both by charge, for the
+       unit size, trim_range and trim_step (the linear 0.39 of the first cut
+       was 7 % wrong, L1).
+     - trim_array, and the period cross-check trim_period (L1).
    * - R2
      - A short low on start is seen by one clock domain only and ends in a
        false overflow.
