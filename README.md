@@ -92,6 +92,8 @@ The models configuration took about 212 CPU minutes in that run, and its spec ch
 | trim_array | 4.3 |
 | frequency | 3.5 |
 
+Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The design review lists each crossing.
+
 ## Use
 
 Two commands set up a fresh machine and run the IP. The first converts a 4 pF sensor at the typical corner, with both transistor rings and the counter in ngspice, and prints the code with the ring frequency ratio measured in the same run:
