@@ -171,7 +171,7 @@ class Row:
         down = self.polarity == "n"
         for mos, offset in self.placed:
             x = x0 + offset
-            y = self.y if down else self.y
+            y = self.y
             cell.add(gdstk.Reference(self.devices.cells[mos.cell], (snap(x), snap(y))))
             finger = mos.finger
             # gate bar on the channel side and its contact pad past the right edge
@@ -542,11 +542,9 @@ class TileArray:
 
     def draw(self, cell, x0, y0):
         """x0 is the left edge of the track spines, y0 the bottom of the first row's channel."""
-        devices = self.devices
         spine = {net: snap(x0 + (index + 0.5) * 0.5) for index, net in enumerate(ARRAY_NETS)}
         first = x0 + len(ARRAY_NETS) * 0.5 + 2.0
         self.spine = spine
-        self.units = {}
         bars = []
         reach = {}
         unit_count = {bit: 0 for bit in range(BITS)}
@@ -672,7 +670,6 @@ class TileArray:
                      max(dy + mos.finger + 0.31, tie_y + 0.63))
                 well_tie(cell, tie_x, dy + mos.finger / 2, "n")
                 self.down(cell, channel, "vdd", tie_x, dy + mos.finger / 2 - 0.3)
-        self.units[(bit, unit)] = (a, y_m)
 
     def down(self, cell, channel, net, x, y_from):
         """M1 from a terminal down to its track in the row's channel."""
