@@ -8,8 +8,7 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 * RECORD AND STEP CEILING
 * Both follow from R1 and the capacitances it drives, so a new R1 is a one-line change.
 * The run stops at done, and tstop only bounds a conversion that never ends.
-* Conversions keep the default trtol with a ceiling of R1 Cref/200, because trtol=1
-* stalled twice in 10 pF conversions where this setting ran through (bench notes).
+* Ceiling R1 Cref/200 and the ring benches' tolerances (see the .options line).
 .param r1_nominal=800k
 .param tstop={3u + 175*2.4*r1_nominal*csens}
 .param tmax={r1_nominal*2p/200}
@@ -55,6 +54,10 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 + t_rise=100p t_fall=100p
 
 .tran {tmax} {tstop} 0 {tmax}
+* Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
+* default chgtol of 10 fC, so only a smaller one lets their truncation error cut the
+* step before U1's regenerative flip, where Newton otherwise failed (bench notes)
+.options chgtol=1e-16
 
 .control
 save vdd clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10

@@ -11,7 +11,8 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 6*period}
-.param tmax={r1_nominal*min(csens, 2p)/100}
+.param ceiling_scale=1
+.param tmax={ceiling_scale*r1_nominal*min(csens, 2p)/100}
 
 * SUPPLY AND HOST
 vsup  vs 0 pwl(0 0 1u {vdd})
@@ -34,9 +35,10 @@ vr2   r2 0 {vdd}
 xr2   r2 0 0 rppd w=0.5u l=15.5u
 
 .tran {tmax} {tstop} 0 {tmax}
-* trtol=1 lets the truncation test see U1's regenerative onset, which stalled
-* runs with the default at larger steps (bench notes)
-.options trtol=1
+* Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
+* default chgtol of 10 fC, so only a smaller one lets their truncation error cut the
+* step before U1's regenerative flip, where Newton otherwise failed (bench notes)
+.options chgtol=1e-16
 
 * FREQUENCY OVER 3 SETTLED PERIODS
 .meas tran t_first when v(clk_sns)={vdd/2} rise=1 from={tsettle}

@@ -5,6 +5,7 @@ from pathlib import Path
 from corcdc import MeasurementError
 from corcdc.calibration import TwoPoint, fitted_offset, inl_pct_fs
 from corcdc.netlist import node_capacitance
+import ringsim
 from ringsim import cpu_seconds, frequencies
 
 SENSORS = (1e-12, 2.5e-12, 4e-12, 7e-12, 10e-12)
@@ -40,4 +41,5 @@ netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 if "extracted" in netlist:
     print(f"x_wiring_ff = {node_capacitance(netlist, 'cdc_core', 'sns_x') * 1e15:.2f}")
     print(f"g1_wiring_ff = {node_capacitance(netlist, 'cdc_core', 'xsns_g1') * 1e15:.2f}")
+print(f"stalled_runs = {len(ringsim.STALLS)}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")

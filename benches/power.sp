@@ -10,7 +10,8 @@ corcdc supply power with both rings running
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
 .param tstop={tsettle + 4.5*period}
-.param tmax={r1_nominal*min(csens, 2p)/100}
+.param ceiling_scale=1
+.param tmax={ceiling_scale*r1_nominal*min(csens, 2p)/100}
 .csparam settle_time={tsettle}
 
 * SUPPLY AND HOST
@@ -28,9 +29,10 @@ xlds clk_sns vld 0 clock_load
 xldr clk_ref vld 0 clock_load
 
 .tran {tmax} {tstop} 0 {tmax}
-* trtol=1 lets the truncation test see U1's regenerative onset, which stalled
-* runs with the default at larger steps (bench notes)
-.options trtol=1
+* Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
+* default chgtol of 10 fC, so only a smaller one lets their truncation error cut the
+* step before U1's regenerative flip, where Newton otherwise failed (bench notes)
+.options chgtol=1e-16
 
 * AVERAGE OVER 3 SENSOR PERIODS
 .control

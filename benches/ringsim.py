@@ -15,7 +15,9 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 R1 = 800e3  # ring's R1, nominal
 C_REFERENCE = 2e-12  # reference ring at mid-code
 STEPS_PER_TAU = 100  # step ceiling is R1 C/100 of the faster ring
-TRTOL = 1  # truncation test tight enough to see U1's regenerative onset
+CHGTOL = 1e-16  # charge tolerance under the U1 stages' few fC, so their truncation error steers the step
+ATTEMPTS = 3  # runs of one point: the first, and two more after a stall
+RETRY_SCALE = 0.8  # each new run after a stall has its ceiling scaled by this
 RAMP = 1e-6  # supply ramp
 SETTLE_PERIODS = 1  # after the ramp
 MEASURE_PERIODS = 2
@@ -34,6 +36,14 @@ def ceiling(csens):
     return R1 * min(csens, C_REFERENCE) / STEPS_PER_TAU
 
 
+class Stalled(MeasurementError):
+    """ngspice stopped with 'timestep too small': the run is unmeasured."""
+
+
+# every stall met by frequencies(), as the folder of the run that stalled; benches print the count
+STALLS = []
+
+
 def deck(csens, code, vdd=None, temp=None, enable=None):
     """cdc_core with its sensor and loads, and no analysis. vdd and temp override the corner's own.
 
@@ -43,7 +53,7 @@ def deck(csens, code, vdd=None, temp=None, enable=None):
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    overrides = [f".options trtol={TRTOL}"]
+    overrides = [f".options chgtol={CHGTOL:g}"]
     if temp is not None:
         overrides.append(f".temp {temp}")
     if vdd is not None:
@@ -81,8 +91,9 @@ xldr clk_ref {loads} 0 clock_load
 class Session:
     """One interactive ngspice process, driven line by line through its pipe mode."""
 
-    def __init__(self, folder, text, saves=("v(clk_sns)", "v(clk_ref)", "v(vdd)")):
+    def __init__(self, folder, text, saves=("v(clk_sns)", "v(clk_ref)", "v(vdd)"), scale=1.0):
         self.folder = Path(folder)
+        self.scale = scale  # of the step ceiling
         self.saves = " ".join(saves)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "run.sp").write_text(text)
@@ -112,13 +123,13 @@ class Session:
 
         # A stalled run is unmeasured, never a number.
         if "Timestep too small" in output:
-            raise MeasurementError(f"ngspice stalled (timestep too small) in {self.folder}")
+            raise Stalled(f"ngspice stalled (timestep too small) in {self.folder}")
         if "rror" in output or "failed" in output:
             raise MeasurementError(f"ngspice failed on '{line}' in {self.folder}, see run.log")
         return output
 
     def transient(self, pause, csens, limit):
-        step = ceiling(csens)
+        step = ceiling(csens) * self.scale
         self.command(f"stop when time > {pause:.6g}")
         self.command(f"tran {step:.6g} {limit:.6g} 0 {step:.6g}")
 
@@ -218,26 +229,48 @@ def frequencies(folder, points, vdd=None, temp=None):
     Each point is one transient from the supply ramp. Where a point lists more than one
     code, the trim pins step to the next code while the rings run. The result maps
     (csens, code) to (f_sensor, f_reference).
+
+    A point whose run stalls is run again from its start in a new process with the step
+    ceiling scaled by RETRY_SCALE, the integration method and tolerances unchanged, up to
+    ATTEMPTS runs in all for the call. Every stall is kept in STALLS.
     """
     results = {}
+    folder = Path(folder)
+    for attempt in range(ATTEMPTS):
+        left = [(csens, codes) for csens, codes in points if any((csens, code) not in results for code in codes)]
+        if not left:
+            break
+        where = folder if attempt == 0 else folder.with_name(f"{folder.name}_rerun{attempt}")
+        try:
+            _run_points(where, left, vdd, temp, RETRY_SCALE ** attempt, results)
+        except Stalled as error:
+            STALLS.append(where)
+            print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
+            if attempt == ATTEMPTS - 1:
+                raise
+    return results
+
+
+def _run_points(folder, points, vdd, temp, scale, results):
     session = None
     level = vdd_level(vdd)
     try:
         for csens, codes in points:
             if session is None:
-                session = Session(folder, deck(csens, codes[0], vdd, temp))
+                session = Session(folder, deck(csens, codes[0], vdd, temp), scale=scale)
             else:
                 session.command("delete all")
                 session.command(f"alterparam csens={csens:g}")
                 session.command("reset")
                 session.set_code(codes[0], level)
             walk = CodeWalk(session, csens, level, codes[0], label=f"{csens * 1e12:g}pf_trial")
+            found = {}
             for code in codes:
-                results[(csens, code)] = walk.measure(code)
+                found[(csens, code)] = walk.measure(code)
+            results.update(found)
     finally:
         if session is not None:
             session.close()
-    return results
 
 
 def cpu_seconds():

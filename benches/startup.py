@@ -7,7 +7,8 @@ import numpy as np
 
 from corcdc import MeasurementError
 from corcdc.edges import edge_times, startup_cycles
-from ringsim import C_REFERENCE, RAMP, Session, cpu_seconds, deck, nominal_period
+from corcdc.netlist import inner_node
+from ringsim import ATTEMPTS, C_REFERENCE, RAMP, RETRY_SCALE, Session, Stalled, cpu_seconds, deck, nominal_period
 
 CODE = 16
 LATE_EN = 2e-6  # en rises this long after the ramp starts, in the second case
@@ -22,7 +23,9 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 csens = float(os.environ["SIGNOFF_CSENS"])
 rings = (("sensor", 0, csens), ("reference", 1, C_REFERENCE))
 slower = nominal_period(max(csens, C_REFERENCE))
-SAVES = ("v(clk_sns)", "v(clk_ref)", "v(vdd)", "v(en)", "v(sx)", "v(xdut.xsns.g1)")
+# the U1 gate of the sensor ring, named as the netlist under test names it (schematic or extracted)
+G1 = "xdut." + inner_node(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cdc_core", "xsns", "g1")
+SAVES = ("v(clk_sns)", "v(clk_ref)", "v(vdd)", "v(en)", "v(sx)", f"v({G1})")
 
 
 def count(time, clocks, start):
@@ -63,9 +66,9 @@ def run_case(session, case, start_column, pause):
     raise MeasurementError(f"{case}: no verdict after {MAX_LOOKS} looks")
 
 
-try:
-    # SUPPLY RAMP, EN WITH IT
-    session = Session(folder / "startup", deck(csens, CODE, enable=(0.0, RAMP)), saves=SAVES)
+def both_cases(where, scale):
+    """Supply-ramp case and late-en case in one ngspice process."""
+    session = Session(where, deck(csens, CODE, enable=(0.0, RAMP)), saves=SAVES, scale=scale)
     try:
         ramp, time, values = run_case(session, "startup_ramp", 2, RAMP + FIRST_LOOK * slower)
 
@@ -82,6 +85,23 @@ try:
         late_en, _, _ = run_case(session, "startup_en", 3, LATE_EN + FIRST_LOOK * slower)
     finally:
         session.close()
+    return ramp, late_en, peaks
+
+
+# A stalled run is run again from the start with a smaller step ceiling, method and
+# tolerances unchanged, up to ATTEMPTS runs.
+stalls = 0
+try:
+    for attempt in range(ATTEMPTS):
+        where = folder / ("startup" if attempt == 0 else f"startup_rerun{attempt}")
+        try:
+            ramp, late_en, peaks = both_cases(where, RETRY_SCALE ** attempt)
+            break
+        except Stalled as error:
+            stalls += 1
+            print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
+            if attempt == ATTEMPTS - 1:
+                raise
 except MeasurementError as error:
     print(f"startup: {error}", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.1f}")
@@ -93,4 +113,5 @@ for case, results in (("ramp", ramp), ("en", late_en)):
     for name, _, _ in rings:
         print(f"{name}_{case}_cycles = {results[name]}")
         print(f"cycles = {results[name]}")
+print(f"stalled_runs = {stalls}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -5,7 +5,8 @@ from pathlib import Path
 from corcdc import MeasurementError
 from corcdc.calibration import fitted_offset
 from corcdc.trim import balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
-from ringsim import CodeWalk, Session, cpu_seconds, deck, frequencies
+import ringsim
+from ringsim import ATTEMPTS, RETRY_SCALE, CodeWalk, Session, Stalled, cpu_seconds, deck, frequencies
 
 # Offset of the sensor ring at typ, fitted from cdc_core periods at 2 and 8 pF (schematic)
 C_OFFSET = 25.9e-15
@@ -27,22 +28,31 @@ def worst_predicted(ratio):
 
 try:
     # ONE-POINT TRIM AT 1.0 V, 27 C AND 4 PF
-    # one transient, the trim pins stepped from trial to trial
-    session = Session(folder / "trim", deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP))
-    try:
-        walk = CodeWalk(session, C_TRIM, TRIM_VDD, 0)
-        measured = {}
+    # one transient, the trim pins stepped from trial to trial; a stalled search is run
+    # again from the start with a smaller ceiling, as ringsim.frequencies does
+    for attempt in range(ATTEMPTS):
+        where = folder / ("trim" if attempt == 0 else f"trim_rerun{attempt}")
+        session = Session(where, deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP), scale=RETRY_SCALE ** attempt)
+        try:
+            walk = CodeWalk(session, C_TRIM, TRIM_VDD, 0)
+            measured = {}
 
-        def ratio_at(code):
-            sensor, reference = walk.measure(code)
-            measured[code] = (sensor, reference)
-            return reference / sensor
+            def ratio_at(code):
+                sensor, reference = walk.measure(code)
+                measured[code] = (sensor, reference)
+                return reference / sensor
 
-        trim = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
-        if at_trim_point and UNTRIMMED_CODE not in measured:
-            ratio_at(UNTRIMMED_CODE)
-    finally:
-        session.close()
+            trim = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
+            if at_trim_point and UNTRIMMED_CODE not in measured:
+                ratio_at(UNTRIMMED_CODE)
+            break
+        except Stalled as error:
+            ringsim.STALLS.append(where)
+            print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
+            if attempt == ATTEMPTS - 1:
+                raise
+        finally:
+            session.close()
     print(f"trim_code = {trim.code}")
     print(f"trim_trials = {len(trim.trials)}")
     print(f"predicted_error_pct_fs = {worst_predicted(trim.ratio):.4f}")
@@ -78,4 +88,5 @@ for code in codes:
 # T = k (C + c0) through the sensor periods at 1, 4 and 10 pF
 periods = [(sensor_c, 1 / results[(sensor_c, trim.code)][0]) for sensor_c in SENSORS]
 print(f"offset_ff = {fitted_offset(periods) * 1e15:.2f}")
+print(f"stalled_runs = {len(ringsim.STALLS)}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")

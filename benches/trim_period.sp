@@ -12,7 +12,8 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 .param ten=1.2u
 .param settle={2*ref_period}
 .param window={settle + 4*ref_period}
-.param tmax={r1_nominal*2p/100}
+.param ceiling_scale=1
+.param tmax={ceiling_scale*r1_nominal*2p/100}
 .param tedge=1n
 .param t1={ten + window}
 .param t2={ten + 2*window}
@@ -80,9 +81,10 @@ ccharge charge 0 1p
 rcharge charge 0 1e15
 
 .tran {tmax} {tstop} 0 {tmax}
-* Gear with a ceiling of R1 C/100 and trtol = 0.5. On the drawn core at typical
-* trtol = 1 stalled at 92 us, and so did a halved ceiling, KLU and itl4 = 40.
-.options trtol=0.5
+* Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
+* default chgtol of 10 fC, so only a smaller one lets their truncation error cut the
+* step before U1's regenerative flip, where Newton otherwise failed (bench notes)
+.options chgtol=1e-16
 
 .control
 set num_threads=1

@@ -66,3 +66,38 @@ def node_capacitance(text, subckt, node):
     if not touched:
         raise MeasurementError(f"no capacitor on node {node} in {subckt}")
     return total
+
+
+def inner_node(text, subckt, instance, node):
+    """Name of `node` inside sub-circuit instance `instance` of `subckt`, as the netlist has it.
+
+    An extracted netlist is flat and names the net `instance_node`; a schematic keeps the
+    instance, so the net is `instance.node`. Neither is an error, since a probe of a net
+    that does not exist would read nothing.
+    """
+    flat = f"{instance}_{node}"
+    inside = False
+    seen = False
+    has_instance = False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        terminals = [word for word in words[1:] if "=" not in word]
+        if flat in terminals:
+            return flat
+        if keyword == instance.lower():
+            has_instance = True
+    if not seen:
+        raise MeasurementError(f"no .subckt {subckt} in the netlist")
+    if has_instance:
+        return f"{instance}.{node}"
+    raise MeasurementError(f"neither net {flat} nor instance {instance} in {subckt}")

@@ -1043,9 +1043,11 @@ Cause
    bench's own deck is passed as it is.
 
 Fix
-   Not made in this landing, because it changes a bench that the whole run had
-   already judged. The bench must take the probe's name from the netlist it is
-   given (``xsns_g1`` when the netlist is extracted).
+   The bench takes the probe's name from the netlist it is given
+   (``corcdc.netlist.inner_node``: ``xsns_g1`` when the netlist is flat,
+   ``xsns.g1`` when it keeps the ring's instance), and fails when neither is
+   there. At typ on the extracted core the 1 pF runs then read 2 cycles for
+   both rings in both cases, at 1.0 V and at 0.6 V (run build/sim_a).
 
 Conversions at 800 kOhm
 -----------------------
@@ -1068,3 +1070,95 @@ Cause
 Fix
    None yet. The conversion rows stay pending, and the README says that
    ``make convert`` ends without a code on this design.
+
+Stalls on the drawn core
+------------------------
+
+Failure
+   In the whole run of the drawn core most ring runs stopped with "timestep
+   too small" and gave no value (Cross-check stalls on the drawn core,
+   Conversions at 800 kOhm). A stall repeats exactly: the 1 pF frequency run
+   at typ stalled at 12.8492 us both in the whole run and in a private copy
+   of its deck (run exp/v0, gear, trtol = 1).
+
+Cause
+   Newton fails at a ring's regenerative flip and, as far as read in the
+   ngspice source, every shorter retry then starts from the diverged iterate
+   (Cross-check stalls on the drawn core). The default charge tolerance
+   chgtol is 10 fC, more than the few fC that U1's internal nodes hold, so
+   their truncation error never limits the step, and the step runs into the
+   flip unchecked. Raising trtol's weight (trtol = 1, 0.5) shrinks every
+   step instead, which costs CPU everywhere and still missed some flips.
+
+Fix
+   All ring benches and conversions run gear with the default trtol and
+   chgtol = 1e-16, so the U1 nodes' own truncation error cuts the step before
+   the flip. Private copies of the whole run's decks on the extracted core at
+   typ (runs exp/v*, exp/A_*, exp/B_*; A is trtol = 0.5, B is chgtol = 1e-16;
+   conversion copies stopped at 150 us):
+
+   ===========================  =======================  =======================
+   run                          trtol = 0.5 (A)          chgtol = 1e-16 (B)
+   ===========================  =======================  =======================
+   frequency, 1 pF              -2.3714 %, 131 s         -2.3739 %, 142 s
+   frequency, 4 pF              -0.6099 %, 270 s         -0.6110 %, 233 s
+   frequency, 10 pF             -0.0896 %, 526 s         stalled at 79.3 us
+   power, 10 pF                 ran through, 422 s       ran through, 379 s
+   conversion 1 pF, 150 us      stalled at 118 us        no stall in 26 min
+   conversion 4 pF, 150 us      stalled at 16.5 us       ran through, 1052 s
+   conversion 10 pF, 150 us     hung at its start        ran through, 912 s
+   conversion 4 pF fast_hot     ran through, 886 s       ran through, 1200 s
+   trim_period fast_hot         stalled at 36.3 us       ran through, 713 s
+   ===========================  =======================  =======================
+
+   At 1 pF, trtol = 1 with chgtol = 1e-16 read -2.3774 % (215 s), trtol = 1
+   with chgtol = 1e-15 -2.3747 % (157 s) and chgtol = 1e-17 -2.3760 %
+   (162 s), so over six settings the figure moved by 0.006 % of frequency,
+   and by 0.001 % at 4 pF between A and B: both are inside the 0.05 % that
+   one integration method a figure must hold. A shunt capacitance on every
+   node (cshunt = 1e-17) made the 1 pF run stall earlier, at 3.74 us, and
+   ngspice's ``resume`` after a stall starts the run again from zero.
+
+   B still stalled once in eight runs, so a bench runs a stalled point again
+   from its start with the step ceiling scaled by 0.8, and by 0.64 the third
+   time, with method and tolerances unchanged, and prints how many runs
+   stalled (``stalled_runs``). A smaller ceiling only lowers the integration
+   error. The start-up, trim and linearity benches do this in their own
+   ngspice sessions, and the frequency, power and cross-check decks run
+   through ``benches/deckrun.py``, which renders the deck on the netlist
+   under test and reads only a run that reached its end, since signoff voids
+   a deck's log that shows a stall.
+
+Co-simulation hang at start
+---------------------------
+
+Failure
+   Two of the nineteen conversion copies above (exp/A_c10, and a cshunt
+   copy of exp/A_c4) never started their transient: ngspice sat at 1.5 s of
+   CPU with both of its threads waiting on a futex, and only the run's
+   time-out would have ended them.
+
+Cause
+   Not found. It happens before the first time step, inside the d_cosim
+   start of Icarus, while seven other ngspice runs were starting beside it.
+
+Fix
+   None. A hung conversion ends at the bench's time-out and is unmeasured.
+
+Header fault on the drawn core
+------------------------------
+
+Failure
+   The planted header fault patches the ring's schematic, but the models
+   configuration simulates the extraction of the GDS, which the fault's copy
+   did not rebuild, so the faulty run simulated the good core.
+
+Cause
+   The fault had no build step; the layout script reads every device's nets
+   from the netlists, so only a new GDS carries the patched gate.
+
+Fix
+   The fault builds with ``make gds``. LVS of a patched copy against its
+   patched schematic matched (run /work/ft, ``signoff run
+   signoff/cdc_core.toml --only lvs``), so the drawn header then takes en on
+   its gate.

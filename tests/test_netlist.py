@@ -1,7 +1,7 @@
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.netlist import node_capacitance, spice_value
+from corcdc.netlist import inner_node, node_capacitance, spice_value
 
 EXTRACTED = """* cdc_core, extracted
 .subckt cdc_core vdd vss sns_x
@@ -53,3 +53,21 @@ def test_values(token, value):
 def test_missing_or_garbled_input_fails(text, node, message):
     with pytest.raises(MeasurementError, match=message):
         node_capacitance(text, "cdc_core", node)
+
+
+SCHEMATIC = """.subckt cdc_core vdd vss sns_x
+xsns vdd vss sns_x cdc_ring
+.ends cdc_core
+"""
+
+
+def test_inner_node_flat_and_hierarchical():
+    assert inner_node(EXTRACTED, "cdc_core", "xsns", "g1") == "xsns_g1"
+    assert inner_node(SCHEMATIC, "cdc_core", "xsns", "g1") == "xsns.g1"
+
+
+def test_inner_node_missing_is_an_error():
+    with pytest.raises(MeasurementError):
+        inner_node(SCHEMATIC, "cdc_core", "xref", "g1")
+    with pytest.raises(MeasurementError):
+        inner_node(SCHEMATIC, "nokit_core", "xsns", "g1")

@@ -1,7 +1,7 @@
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.runlog import analysis_seconds
+from corcdc.runlog import analysis_seconds, measurements
 
 ONE_RUN = """
 No. of Data Rows : 16125
@@ -40,3 +40,32 @@ def test_runs_add_up_and_elapsed_time_is_not_counted():
 def test_missing_or_garbled_time_raises(text):
     with pytest.raises(MeasurementError):
         analysis_seconds(text)
+
+
+LOG = """Node                                   Voltage
+vdd                                    1.0
+Measurements for Transient Analysis
+t_first             =  4.216300e-05 at=  4.216300e-05
+sensor_hz           =  3.512e+04
+x_peak_v            =  failed
+meas tran g1_peak_v max v(xdut.xsns_g1) from=1u to=2u failed!
+g1_peak_v           =  0.91
+total_uw = 2.3168960000e+01
+mean_switch         =  5.467998e-10 from=  1.200000e-06 to=  8.250713e-06
+Stack = 0 bytes.
+No. of Data Rows : 4208
+Total analysis time (seconds) = 131.4
+sensor_hz           =  3.513e+04
+"""
+
+
+def test_measurements_keep_the_last_value_and_drop_failures():
+    found = measurements(LOG)
+    assert found == {"t_first": "4.216300e-05", "sensor_hz": "3.513e+04", "total_uw": "2.3168960000e+01",
+                     "mean_switch": "5.467998e-10"}
+
+
+def test_measurements_of_an_empty_log():
+    assert measurements("") == {}
+    with pytest.raises(MeasurementError):
+        measurements(None)

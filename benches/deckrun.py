@@ -1,0 +1,90 @@
+"""Runs one of the plain decks in benches/ as a command bench, so that a stalled run can run again.
+
+    deckrun.py DECK [POST]
+
+ngspice finds its start-up file (one thread, the kit's device models) through
+signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under test ($SIGNOFF_HEADER and $SIGNOFF_NETLIST, the same
+files that ringsim's decks use) in $SIGNOFF_DIR/run. When ngspice stops with 'timestep too
+small', the deck runs again from its start in $SIGNOFF_DIR/rerunN with its ceiling_scale
+parameter at RETRY_SCALE**N, method and tolerances unchanged, up to ATTEMPTS runs. Only the
+run that reached its end is read: its measurements are printed as name = value, a failed
+measurement is not printed, and POST (a script) is run on that run's folder.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from corcdc import MeasurementError
+from corcdc.netlist import inner_node
+from corcdc.runlog import measurements
+from ringsim import ATTEMPTS, RETRY_SCALE, ROOT, STDCELLS, cpu_seconds
+
+_CORE = ".include ../circuits/cdc_core.spice"
+_FIXTURE = ".include fixture.spice"
+
+
+def render(deck_text, header, netlist, scale):
+    """The deck with the netlist under test in place of the schematic, and the row's parameters last."""
+    lines = deck_text.splitlines()
+    if _CORE not in lines or _FIXTURE not in lines:
+        raise MeasurementError(f"the deck has no '{_CORE}' or no '{_FIXTURE}' line")
+    header_text = Path(header).read_text()
+    g1 = "xdut." + inner_node(Path(netlist).read_text(), "cdc_core", "xsns", "g1")
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        if line == _CORE:
+            body.append(f".include {netlist}")
+            body.append(f".include {os.path.expandvars(STDCELLS)}")
+        elif line == _FIXTURE:
+            body.append(f".include {ROOT}/benches/fixture.spice")
+        else:
+            body.append(line.replace("xdut.xsns.g1", g1))
+    # the row's own parameters (vdd, csens) override the deck's defaults, as signoff does for decks
+    overrides = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
+    overrides.append(f".param ceiling_scale={scale:g}")
+    return "\n".join([lines[0], f".include {header}"] + body + overrides + [".end", ""])
+
+
+def main():
+    deck, post = Path(sys.argv[1]), (sys.argv[2] if len(sys.argv) > 2 else None)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    stalls = 0
+    for attempt in range(ATTEMPTS):
+        where = folder / ("run" if attempt == 0 else f"rerun{attempt}")
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "run.sp").write_text(render(deck.read_text(), os.environ["SIGNOFF_HEADER"],
+                                             os.environ["SIGNOFF_NETLIST"], RETRY_SCALE ** attempt))
+        with open(where / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+        text = (where / "run.log").read_text(errors="replace")
+        if "Timestep too small" in text:
+            stalls += 1
+            print(f"ngspice stalled (timestep too small) in {where}; {ATTEMPTS - attempt - 1} more runs allowed")
+            continue
+        if done.returncode != 0 or re.search(r"simulation\(s\) aborted|^\s*Error", text, re.M):
+            raise MeasurementError(f"ngspice failed in {where}, see run.log")
+        break
+    else:
+        raise MeasurementError(f"all {ATTEMPTS} runs stalled")
+
+    for name, value in measurements(text).items():
+        print(f"{name} = {value}")
+    sys.stdout.flush()
+    if post:
+        environment = dict(os.environ, SIGNOFF_DIR=str(where))
+        subprocess.run([sys.executable, post], env=environment, check=True)
+    print(f"stalled_runs = {stalls}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"deckrun: {error}", file=sys.stderr)
+        print(f"cpu_seconds = {cpu_seconds():.1f}")
+        sys.exit(1)
