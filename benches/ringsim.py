@@ -124,8 +124,12 @@ class Session:
         # A stalled run is unmeasured, never a number.
         if "Timestep too small" in output:
             raise Stalled(f"ngspice stalled (timestep too small) in {self.folder}")
-        if "rror" in output or "failed" in output:
-            raise MeasurementError(f"ngspice failed on '{line}' in {self.folder}, see run.log")
+        # "Warning: Dynamic gmin stepping failed" before a completed true gmin stepping is an
+        # operating point found, so warnings and notes do not count as failures
+        failures = [text for text in output.splitlines()
+                    if ("rror" in text or "failed" in text) and not text.lstrip().startswith(("Warning", "Note"))]
+        if failures:
+            raise MeasurementError(f"ngspice failed on '{line}' in {self.folder}: {failures[0].strip()}")
         return output
 
     def transient(self, pause, csens, limit):
