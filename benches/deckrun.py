@@ -22,6 +22,19 @@ from corcdc.runlog import measurements
 from ringsim import ATTEMPTS, RETRY_SCALE, ROOT, STDCELLS, cpu_seconds
 
 _CORE = ".include ../circuits/cdc_core.spice"
+_PROBE = re.compile(r"\bxdut\.(\w+)\.(\w+)\b")
+
+
+def _schematic_blocks():
+    """The files that circuits/cdc_core.spice includes: the blocks below the core."""
+    names = []
+    for line in (ROOT / "circuits" / "cdc_core.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            names.append(words[1])
+    if not names:
+        raise MeasurementError("circuits/cdc_core.spice includes no blocks")
+    return names
 _FIXTURE = ".include fixture.spice"
 
 
@@ -31,18 +44,26 @@ def render(deck_text, header, netlist, scale):
     if _CORE not in lines or _FIXTURE not in lines:
         raise MeasurementError(f"the deck has no '{_CORE}' or no '{_FIXTURE}' line")
     header_text = Path(header).read_text()
-    g1 = "xdut." + inner_node(Path(netlist).read_text(), "cdc_core", "xsns", "g1")
+    netlist_text = Path(netlist).read_text()
+
+    def probe(match):
+        # xdut.INSTANCE.NODE named as the netlist under test has it (flat when extracted)
+        return "xdut." + inner_node(netlist_text, "cdc_core", match.group(1), match.group(2))
+
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".end":
             continue
         if line == _CORE:
+            # the schematic's blocks (a bench may use one, as trim_period's driven copy of the
+            # array does), then the netlist under test, whose cdc_core is the one simulated
+            body.extend(f".include {ROOT / 'circuits' / name}" for name in _schematic_blocks())
             body.append(f".include {netlist}")
             body.append(f".include {os.path.expandvars(STDCELLS)}")
         elif line == _FIXTURE:
             body.append(f".include {ROOT}/benches/fixture.spice")
         else:
-            body.append(line.replace("xdut.xsns.g1", g1))
+            body.append(_PROBE.sub(probe, line))
     # the row's own parameters (vdd, csens) override the deck's defaults, as signoff does for decks
     overrides = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
     overrides.append(f".param ceiling_scale={scale:g}")

@@ -86,7 +86,31 @@ Attempt 2
    25.7 fF) and 0.45 % FS at 1.3 V and 70 C (c0 25.5 fF). Its other ten points
    and nine of its ten mismatch samples stalled in ngspice and gave no value.
 
-   Next: run the remaining points and the mismatch samples. At 800 kOhm that
-   needs the benches' run time cut first, and a way round their stalls
-   (design notes, long runs stall at 800 kOhm, and cross-check stalls on the
-   drawn core, where trtol = 0.5 ran through).
+   The whole sign-off run of commit e76a38e on the drawn core (clean clone,
+   extracted netlist, trim bench with gear, the default trtol and chgtol =
+   1e-16, a stalled point run again with a smaller ceiling) measured all
+   twelve points. Errors at 1, 4 and 10 pF after the one-point trim at 1.0 V
+   and 27 C, against 1.5 % FS:
+
+   =========== ============= ========= ============================ ==========
+   Corner      Point         Trim code Errors at 1, 4 and 10 pF     % FS
+   =========== ============= ========= ============================ ==========
+   typ         0.9 V, 0 C    9         0.217, 0.010, 0.553          0.55
+   typ         1.3 V, 0 C    9         0.200, 0.046, 0.359          0.36
+   typ         0.9 V, 70 C   9         0.207, 0.057, 0.743          0.74
+   typ         1.3 V, 70 C   9         0.215, 0.058, 0.603          0.60
+   slow_cold   0.9 V, 0 C    1         0.247, 0.068, 0.446          0.45
+   slow_cold   1.3 V, 0 C    1         0.232, 0.220, 0.027          0.23
+   slow_cold   0.9 V, 70 C   1         0.251, 0.090, 0.383          0.38
+   slow_cold   1.3 V, 70 C   1         0.235, 0.146, 0.104          0.23
+   fast_hot    0.9 V, 0 C    18        0.260, 0.204, 0.052          0.26
+   fast_hot    1.3 V, 0 C    18        0.250, 0.235, 0.006          0.25
+   fast_hot    0.9 V, 70 C   18        0.195, 0.006, 0.622          0.62
+   fast_hot    1.3 V, 70 C   18        0.189, 0.013, 0.460          0.46
+   =========== ============= ========= ============================ ==========
+
+   The worst point is typ at 0.9 V and 70 C, 0.74 % FS, at 10 pF; the
+   fitted sensor-ring offset ranged from 25.4 to 33.0 fF over the twelve
+   points. The row is met on the drawn core with attempt 2, so no third
+   attempt was made. One of the twelve runs met a stall and ran its points
+   again with a smaller ceiling (stalled_runs in each run's output).

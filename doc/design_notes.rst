@@ -1071,6 +1071,19 @@ Fix
    None yet. The conversion rows stay pending, and the README says that
    ``make convert`` ends without a code on this design.
 
+   With chgtol = 1e-16 (Stalls on the drawn core) copies of the conversion
+   deck ran through their first 150 us at typ with 4 and 10 pF and at
+   fast_hot with 4 pF (runs exp/B_c4, exp/B_c10, exp/B_c4fh), but at 912 to
+   1,200 s of CPU each: the extracted core costs about 23 ms of CPU an
+   accepted time point (4.5 Newton iterations of 3.6 ms of device loading
+   and 1 ms of factoring, 1,340 equations, ``rusage all`` of run exp/ru), and
+   a conversion takes about 300 to 420 points a microsecond. A whole
+   conversion is 132 sensor periods, 0.23 ms at 1 pF, 0.93 ms at 4 pF and
+   2.3 ms at 10 pF, so about 1, 2 and 5 hours of CPU. The convert bench
+   therefore ends at a 10-minute time-out in the sign-off, and its rows are
+   listed. ``make short`` needs 2047 reference periods, about 7.2 ms, and is
+   not run on this design; the counter's testbench covers its watchdog.
+
 Stalls on the drawn core
 ------------------------
 
@@ -1129,36 +1142,79 @@ Fix
    under test and reads only a run that reached its end, since signoff voids
    a deck's log that shows a stall.
 
-Co-simulation hang at start
----------------------------
+Co-simulation hang in copies of the conversion deck
+----------------------------------------------------
 
 Failure
    Two of the nineteen conversion copies above (exp/A_c10, and a cshunt
    copy of exp/A_c4) never started their transient: ngspice sat at 1.5 s of
-   CPU with both of its threads waiting on a futex, and only the run's
-   time-out would have ended them.
+   CPU with both of its threads waiting on a futex.
 
 Cause
-   Not found. It happens before the first time step, inside the d_cosim
-   start of Icarus, while seven other ngspice runs were starting beside it.
+   The copies were made from the whole run's rendered decks without the
+   compiled counter that signoff places beside each deck, so Icarus could
+   not open its input in any of them (run exp/L_typ_csens_1e-12 logs
+   "Unable to open input file"). Most copies ran their rings on without a
+   counter, and two hung in the co-simulation's start. The sign-off's own
+   conversion runs have the counter and were not seen to hang.
 
 Fix
-   None. A hung conversion ends at the bench's time-out and is unmeasured.
+   None needed in the product. The conversion copies above measure the
+   rings' stalls and CPU time only; none of them gives a code. The 1 pF
+   copy ran its whole 339 us record without a stall in 4,121 s of CPU.
 
-Header fault on the drawn core
-------------------------------
+Cross-check at fast_hot
+-----------------------
 
 Failure
-   The planted header fault patches the ring's schematic, but the models
-   configuration simulates the extraction of the GDS, which the fault's copy
-   did not rebuild, so the faulty run simulated the good core.
+   With chgtol = 1e-16 trim_period ran through at fast_hot (1.3 V, 70 C) on
+   the extracted core and read 0.30 of a step (run exp/B_tpfh), against 0.057
+   at typ (run build/sim_a, the same setting) and the row's 0.1. The worst
+   residuals sit in the windows right after en rises (code 0, +0.21) and
+   after the first trim changes (code 1, -0.30; code 16, +0.22).
 
 Cause
-   The fault had no build step; the layout script reads every device's nets
-   from the netlists, so only a new GDS carries the patched gate.
+   Off plates take many reference periods to settle after en rises or a
+   trim bit changes at fast_hot: a plate pushed 0.2 to 0.4 V past a rail
+   clips on its off switch's junction (236 mV below vss after en, 376 mV
+   after a change, switch peaks 0.9 to 3.5 uA), and the ring's period moves
+   until the plates have reached their periodic levels. The cross-check
+   settles only two reference periods after each change. With a settling
+   time of four periods the same run read 0.19 of a step, and codes 16, 30
+   and 31 then agreed within 0.06 (run exp/S_tpfh); code 0 and code 1, the
+   first two windows, kept +0.13 and -0.19. With eight periods it read 0.12
+   of a step, codes 0 and 1 within 0.05 and code 15 the worst at +0.12 (run
+   exp/S8_tpfh, 1,246 s of CPU). So most of the residual is settling, and
+   what is left at eight periods was not separated from a real difference
+   between the clipping ring and the charge measurement.
 
 Fix
-   The fault builds with ``make gds``. LVS of a patched copy against its
-   patched schematic matched (run /work/ft, ``signoff run
-   signoff/cdc_core.toml --only lvs``), so the drawn header then takes en on
-   its gate.
+   None yet. The cross-check stays listed with its figure; the next step is
+   a settling time of eight or more periods in the bench at every corner. A
+   product trim at
+   fast_hot must wait out this settling after en and after each trim change,
+   and the conversion's four skipped sensor cycles cover only about two
+   reference periods at 1 pF, so the first conversion after en at fast_hot
+   may read differently from later ones; neither was measured yet.
+
+Cross-check deck through the deck runner
+----------------------------------------
+
+Failure
+   In the whole run of commit e76a38e all three trim_period runs ended at
+   once with "unknown subckt: xcopy ... cdc_ref_trim", so the cross-check
+   gave no value.
+
+Cause
+   benches/deckrun.py put only the netlist under test in place of the
+   schematic's include. The extracted netlist holds cdc_core alone, and the
+   cross-check's driven copy of the array needs the schematic's
+   cdc_ref_trim, which signoff's own deck rendering keeps. Its probes of
+   ``xdut.xtrim.bottom0_0`` would also have missed, because signoff renames
+   such names for deck benches and the runner did so only for the U1 gate.
+
+Fix
+   The runner includes the blocks that circuits/cdc_core.spice includes
+   before the netlist under test, and names every ``xdut.INSTANCE.NODE``
+   probe as the netlist has it (``corcdc.netlist.inner_node``). The three
+   corners were run again after the whole run (run build/sim_tp).

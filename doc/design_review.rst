@@ -165,9 +165,12 @@ named here are on the schematic unless a row says extracted.
        range and step from C_ring. Each unit has its own switch pair and plate
        node, drawn alike, so the drawn array keeps the law.
      - trim_array at every corner: range 15.18 to 15.20 %, step 0.993 to
-       0.994 % (runs build/lead/ta2_*, met). trim_period checks the extracted
-       ring's periods at six codes against C_ring: 0.057 of a step at typ
-       (run build/lead/stall2/v_trtol05). Other corners: the whole run.
+       0.994 % (runs build/lead/ta2_*, met; the same in the whole run of
+       commit e76a38e). trim_period checks the extracted ring's periods at
+       six codes against C_ring: 0.057 of a step at typ, 0.084 at slow_cold
+       and 0.30 at fast_hot (run build/sim_tp), missed at fast_hot, where the
+       off plates settle slowly after each change (design notes, Cross-check
+       at fast_hot). Listed in signoff/pending.
    * - L2
      - c0 rose from 82 fF at typ to 167 fF at slow_cold, 0.9 V and 0 C, and
        ratio_error reached 4.91 % FS there.
@@ -178,8 +181,9 @@ named here are on the schematic unless a row says extracted.
      - c0 at every corner and every supply and temperature point of
        ratio_error (attempt 2 in doc/attempts.rst): 25.9 fF at typ, drift at
        most 4.2 fF. ratio_error at slow_cold, 0.9 V and 0 C: 0.83 % FS
-       (schematic). On the drawn core 0.70 and 0.45 % FS at fast_hot, 70 C;
-       the other points stalled in ngspice and stay pending.
+       (schematic). On the drawn core all twelve points ran in the whole run
+       of commit e76a38e: at most 0.74 % FS (typ, 0.9 V, 70 C), met; c0
+       fitted 25.4 to 33.0 fF.
    * - L3
      - The static offset and half a trim step already took 1.36 % FS at
        10 pF, and the lead's 60 fF had not been counted.
@@ -196,21 +200,27 @@ named here are on the schematic unless a row says extracted.
      - high
      - Gear with a tight truncation test, a step ceiling from R1 C, and
        records only as long as each figure needs (design notes).
-     - Not met. The clean-clone run of commit 092ab05 took about 212 CPU
-       minutes for the models configuration and 38.5 minutes of wall time
-       for its spec check on 8 cores, with many runs cut short by stalls. The
-       longest run, the 4 pF conversion at slow_cold, took 27 minutes of CPU.
-       The README lists each bench's share.
+     - Not met. The clean-clone run of commit e76a38e, the first in which
+       the ring runs ran through, took about 640 CPU minutes for the models
+       configuration (150 of them the five conversions at their time-out)
+       and 78 minutes of wall time for its spec check on 8 cores. The
+       longest finished run, start-up at fast_hot with 10 pF and two stalls,
+       took 40 minutes of CPU. The extracted core costs about 23 ms of CPU a
+       time point, so a whole conversion takes hours (design notes,
+       Conversions at 800 kOhm). The README lists each bench's share.
    * - L5
      - Stalled gear points were rerun with backward Euler, which reads ratios
        0.1 to 0.4 % high, so one figure could mix two integrators.
      - medium
-     - Every figure uses gear. The rerun is gone, and a stalled run is
-       unmeasured and fails its row. Each bench's step and truncation
-       tolerance come from a measured comparison in the design notes.
+     - Every figure uses gear. The backward-Euler rerun is gone. Every ring
+       bench runs gear with the default trtol and chgtol = 1e-16, and a
+       stalled point runs again from its start with the same method and
+       tolerances and a ceiling scaled by 0.8, then 0.64; a point that
+       stalls three times is unmeasured and fails its row.
      - The comparisons in the design notes (Integration method and step
-       ceiling). Stalled runs of the whole run are unmeasured and their rows
-       stand in signoff/pending.
+       ceiling; Stalls on the drawn core): six settings read the 1 pF
+       frequency within 0.006 %, and trtol = 0.5 against chgtol = 1e-16
+       within 0.001 % at 4 pF and 10 pF. Each bench prints stalled_runs.
    * - L6
      - A floating plate with a small shunt swings past the rails at
        fast_hot, and its off NMOS clamps it.
@@ -221,8 +231,8 @@ named here are on the schematic unless a row says extracted.
        on the drawn core: 167 mV below vss after en, 381 mV above vdd after
        the change from 15 to 16, switch peak 1.5 uA. fast_hot in the whole
        run: 236 mV below vss after en, 77 mV below vss settled, switch peak
-       0.9 uA; its window after the trim change gave no figure, because its
-       charge windows failed, and it is listed.
+       0.9 uA; after the trim change 376 mV below vss and 3.5 uA (run
+       build/sim_tp). slow_cold: at most 103 mV past a rail, 0.6 uA.
    * - L7
      - A model with a fixed slope misses the ring by 1.8 to 2 % at 1 pF.
      - high
@@ -241,7 +251,7 @@ named here are on the schematic unless a row says extracted.
      - low
      - make setup makes the project's own virtual environment.
      - .ci/run puts the system Python first on PATH and passes (clean-clone
-       run of this commit).
+       run of commit e76a38e).
 
 Crossed corners
 ---------------
@@ -290,6 +300,48 @@ estimated plate loads, schematic) at ss with cap bcs, ff with cap wcs,
 fast_hot at 0.9 V and slow_cold at 1.3 V and 70 C: range 15.10 to 15.17 % and
 largest step 0.9953 %, all met. It was not rerun on the 143-cell array.
 
-Not run at the crossings: start-up (its bench's probe of the U1 gate fails on
-the extracted netlist), the conversion and the trim search, which stall in
-ngspice on this core as in the sign-off run.
+The start-up bench at 1 pF ran on the extracted core at the same eight
+crossings with its bench's settings of this landing (gear, chgtol = 1e-16,
+runs build/lead/crossed2/out and build/lead/crossed2/out_ss, configuration
+build/lead/crossed2/crossed.toml). Both rings started in 2 cycles in the
+supply-ramp case and in the late-en case at every crossing, and no run
+stalled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cycles, ramp and late en
+     - x, lowest and highest
+   * - ss, 0.9 V, 0 C, res and cap wcs
+     - 2 and 2
+     - -0.28 to 1.28 V
+   * - ff, 0.9 V, 70 C, res and cap bcs
+     - 2 and 2
+     - -0.41 to 1.17 V
+   * - ss, 1.0 V, 27 C, res and cap bcs
+     - 2 and 2
+     - -0.36 to 1.38 V
+   * - ff, 1.0 V, 27 C, res and cap wcs
+     - 2 and 2
+     - -0.45 to 1.31 V
+   * - sf, 1.0 V, 27 C
+     - 2 and 2
+     - -0.37 to 1.38 V
+   * - fs, 1.0 V, 27 C
+     - 2 and 2
+     - -0.44 to 1.31 V
+   * - sf, 0.9 V, 0 C, res and cap wcs
+     - 2 and 2
+     - -0.29 to 1.28 V
+   * - fs, 1.3 V, 70 C, res and cap bcs
+     - 2 and 2
+     - -0.67 to 1.60 V
+
+The first run at ss, 0.9 V and 0 C failed in the bench, not in the circuit:
+the bench took ngspice's "Dynamic gmin stepping failed" warning, which comes
+before a completed true gmin stepping, for a failed run. The bench now reads
+warnings and notes as such, and that crossing was run again.
+
+Not run at the crossings: the conversion, which takes hours of CPU a run on
+this core, and the trim search.

@@ -51,46 +51,47 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ) to -2.68 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-20 (commit 092ab05), in which signoff/cdc_core.toml ends with SIGNOFF PASS.
+These come from the clean-clone run of `.ci/run` on 2026-12-20 (commit e76a38e), in which signoff/cdc_core.toml ends with SIGNOFF PASS.
 
 ## Results
 
-The figures below come from the same clean-clone run, in which signoff/corcdc.toml simulates the extracted netlist of the drawn core at the specification's corners. Where a row's runs stalled in ngspice ("timestep too small"), the row is unmeasured in this landing and stands on `signoff/pending`. Figures marked schematic come from runs of single benches named in the design notes and `doc/attempts.rst`.
+The figures below come from the same clean-clone run, in which signoff/corcdc.toml simulates the extracted netlist of the drawn core at the specification's corners and ends with SIGNOFF OPEN. Figures marked schematic come from runs of single benches named in the design notes and `doc/attempts.rst`.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Start-up, 1 and 10 pF | at most 20 cycles | unmeasured: four runs stalled, and the bench's probe of the U1 gate has no name in the extracted netlist | extracted |
-| Sensor frequency against the equation | within 10 % | unmeasured at 1, 4 and 10 pF (stalls); -0.61 % at 4 pF in the analog configuration | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | unmeasured (stalls) | extracted |
-| Code at 4 pF against the ring ratio | within 1 % | unmeasured (stalls) | extracted |
-| Ratio error after one-point trim | at most 1.5 % FS | 0.70 % FS (fast_hot, 0.9 V, 70 C) and 0.45 % FS (fast_hot, 1.3 V, 70 C), the other ten points unmeasured | extracted |
-| Ratio error after one-point trim | at most 1.5 % FS | 0.83, 0.62 and 0.25 % FS at slow_cold (0.9 V 0 C, 0.9 V 70 C, 1.3 V 70 C) | schematic, attempt 2 |
-| Ratio error after trim, mismatch | at most 1.5 % FS | one sample of ten measured, the rest unmeasured | extracted |
-| Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic, by charge |
-| Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic, by charge |
-| Ring periods against C_ring, own row | at most 0.1 step | 0.057 step at typ; slow_cold and fast_hot gave no value | extracted |
-| INL after two-point calibration | at most 0.5 % FS | unmeasured (stalls) | extracted |
-| Power, 10 pF | at most 80 uW | unmeasured (stall); 23.5 uW in a backward-Euler run of the ring study | extracted, schematic |
-| Start-up at 0.6 V (stretch) | at most 20 cycles | unmeasured | extracted |
-| Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic |
+| Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
+| Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.09 % at typ | extracted |
+| Code minus 128 times the ring ratio | within 2 counts | unmeasured: a whole conversion takes 1 to 5 hours of CPU on this netlist, and the bench ends at its time-out | extracted |
+| Code at 4 pF against the ring ratio | within 1 % | unmeasured, as above | extracted |
+| Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
+| Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.51 % FS over ten samples at typ | extracted |
+| Ratio error before trim, mismatch (reported) | no limit | 7.8 to 8.4 % FS at mid-code over the same samples | extracted |
+| Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic of the array, by charge |
+| Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic of the array, by charge |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.057 (typ), 0.084 (slow_cold) and 0.30 (fast_hot) of a step, missed at fast_hot; from run build/sim_tp after the whole run, whose three runs failed in the bench's deck runner (design notes) | extracted |
+| INL after two-point calibration | at most 0.5 % FS | 0.10 % FS (slow_cold), 0.11 % FS (typ), 0.15 % FS (fast_hot) | extracted |
+| Power, 10 pF | at most 80 uW | 23.2 uW | extracted |
+| Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
+| Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic of the array |
+| Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads at least 23 cycles with the fault | extracted |
 | Model agreement, logic bench, flow, resolution | | not built yet | |
 
-The sensor ring's offset c0, fitted from its periods, is 25.9 fF at typical and moves by at most 4.2 fF over supply and temperature at any corner (schematic, attempt 2), against 82 fF at typical and 167 fF at slow_cold, 0.9 V and 0 C in the first cut. The trim bench fitted 25.5 and 25.7 fF on the extracted core at fast_hot.
+The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 25.4 to 33.0 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, so at slow_cold the 15 % range has one code left.
 
-ngspice stalls on this core because a Newton iteration at a ring's regenerative switch diverges and the kit's Verilog-A models restart every shorter step from the diverged voltages (design notes, Cross-check stalls on the drawn core). A tighter truncation tolerance (trtol 0.5) ran through where trtol 1 stalled and read the same ratio within 0.003 %, which is how the next landing will carry these rows.
+Every ring bench runs gear with the default trtol and chgtol = 1e-16, and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 37 start-up, frequency, power, trim and linearity runs met a stall once or twice and then ran through, and none stalled three times.
 
-The models configuration took about 212 CPU minutes in that run, and its spec check 38.5 minutes of wall time on 8 cores, with many runs cut short by their stalls. The longest run was the 4 pF conversion at slow_cold, 27 minutes of CPU. Both are over the 120 CPU minutes and the 10 minutes a run that the project aims at.
+The models configuration took about 640 CPU minutes in that run, and its spec check 78 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point, four times the schematic, and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
 
-| Bench | CPU minutes |
-|---|---|
-| trim | 106.9 |
-| convert | 42.3 |
-| trim_period | 20.1 |
-| startup | 19.8 |
-| linearity | 10.4 |
-| power | 4.8 |
-| trim_array | 4.3 |
-| frequency | 3.5 |
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| trim | 22 | 299.9 | 15.4 |
+| convert | 5 | about 150 (time-outs) | 30 |
+| startup | 8 | 123.9 | 40.1 (fast_hot, 10 pF, two stalls) |
+| linearity | 3 | 39.3 | 13.3 |
+| trim_period | 3 | 27.8 (run build/sim_tp; failed at once in the whole run) | 10.3 |
+| frequency | 3 | 17.9 | 11.9 |
+| power | 1 | 6.2 | 6.2 |
+| trim_array | 13 | 3.9 | 0.4 |
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The design review lists each crossing.
 
@@ -100,7 +101,7 @@ Two commands set up a fresh machine and run the IP. The first converts a 4 pF se
 
     make convert
 
-On the present design this conversion stops in ngspice with "timestep too small" before the counter is done, on the extracted core and on the schematic alike, so it ends without a code. The conversion rows are on `signoff/pending` for that reason, and the design notes record the runs.
+On the drawn core a whole conversion costs about 2 hours of CPU at 4 pF (23 ms a time point of the extracted netlist, and 132 sensor periods of 7 us), and the convert bench ends at its time-out (10 minutes, 30 with signoff's patience), so `make convert` ends without a code. The conversion rows are on `signoff/pending` for that reason, and the design notes (Conversions at 800 kOhm) record the runs. The real-number model that comes next is the view that runs whole conversions.
 
 The second builds everything from source, runs the unit tests and then the whole sign-off:
 
