@@ -95,9 +95,12 @@ the schematic unless a row says otherwise.
        closed gate raise overflow and done. en low clears the sequence.
      - Counter testbench cases with clk_sns held and stopped mid-gate (pass).
        ``make short`` runs one conversion at typ with a 1 Ohm sensor, which
-       needs about 1 ms of simulated time for the 2047-edge watchdog. Its
-       first run hit signoff's 30-minute limit, and its second was stopped
-       unfinished after 11 minutes of CPU. Not recorded yet.
+       needed about 1 ms of simulated time for the 2047-edge watchdog at
+       100 kOhm, and one run there read done = 1 and overflow = 1 at
+       923.9 us (bench notes). At 800 kOhm the watchdog needs about 7.2 ms,
+       some 14 hours of CPU on the extracted core at 23 ms a time point,
+       and the convert bench's time-out ends it, so ``make short`` was not
+       run on this design. Not met.
    * - 10
      - Start-up counted from the ramp's start or end hides a slow start, and a
        bridge threshold at 0.9 V equals the slow_cold supply.

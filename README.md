@@ -80,7 +80,7 @@ The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 37 start-up, frequency, power, trim and linearity runs met a stall once or twice and then ran through, and none stalled three times.
 
-The models configuration took about 640 CPU minutes in that run, and its spec check 78 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point, four times the schematic, and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
+The models configuration took about 640 CPU minutes in that run, and its spec check 78 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point (its device loading takes about four times the schematic's a Newton iteration), and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
@@ -93,7 +93,7 @@ The models configuration took about 640 CPU minutes in that run, and its spec ch
 | power | 1 | 6.2 | 6.2 |
 | trim_array | 13 | 3.9 | 0.4 |
 
-Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The design review lists each crossing.
+Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF, with this landing's settings, ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. The design review lists each crossing.
 
 ## Use
 
