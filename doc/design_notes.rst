@@ -1134,7 +1134,7 @@ Fix
    node (cshunt = 1e-17) made the 1 pF run stall earlier, at 3.74 us, and
    ngspice's ``resume`` after a stall starts the run again from zero.
 
-   B still stalled once in eight runs, so a bench runs a stalled point again
+   B still stalled once in nine runs, so a bench runs a stalled point again
    from its start with the step ceiling scaled by 0.8, and by 0.64 the third
    time, with method and tolerances unchanged, and prints how many runs
    stalled (``stalled_runs``). A smaller ceiling only lowers the integration
@@ -1143,6 +1143,14 @@ Fix
    through ``benches/deckrun.py``, which renders the deck on the netlist
    under test and reads only a run that reached its end, since signoff voids
    a deck's log that shows a stall.
+
+   In the whole run of commit e76a38e, 7 of the 37 start-up, frequency,
+   power, trim and linearity runs met a stall: the 10 pF start-up at typ and
+   at fast_hot twice each (their third runs, at 0.64 of the ceiling, ran
+   through), and the 10 pF frequency run, one trim point, two mismatch
+   samples and the typ linearity run once. None stalled three times. The
+   rerun of the 10 pF frequency run read -0.0906 % against the equation,
+   where a trtol = 0.5 run at the full ceiling read -0.0896 %.
 
 Co-simulation hang in copies of the conversion deck
 ----------------------------------------------------
