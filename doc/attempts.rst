@@ -113,4 +113,5 @@ Attempt 2
    fitted sensor-ring offset ranged from 25.4 to 33.0 fF over the twelve
    points. The row is met on the drawn core with attempt 2, so no third
    attempt was made. One of the twelve runs met a stall and ran its points
-   again with a smaller ceiling (stalled_runs in each run's output).
+   again with a smaller ceiling (stalled_runs in each run's output). The
+   whole run of commit 6031249 read the same twelve figures.

@@ -1227,4 +1227,6 @@ Fix
    The runner includes the blocks that circuits/cdc_core.spice includes
    before the netlist under test, and names every ``xdut.INSTANCE.NODE``
    probe as the netlist has it (``corcdc.netlist.inner_node``). The three
-   corners were run again after the whole run (run build/sim_tp).
+   corners were run again after the whole run (run build/sim_tp), and the
+   whole run of commit 6031249 read the same: 0.057, 0.084 and 0.30 of a
+   step at typ, slow_cold and fast_hot.

@@ -171,7 +171,8 @@ named here are on the schematic unless a row says extracted.
        0.994 % (runs build/lead/ta2_*, met; the same in the whole run of
        commit e76a38e). trim_period checks the extracted ring's periods at
        six codes against C_ring: 0.057 of a step at typ, 0.084 at slow_cold
-       and 0.30 at fast_hot (run build/sim_tp), missed at fast_hot, where the
+       and 0.30 at fast_hot (run build/sim_tp, and the whole run of commit
+       6031249), missed at fast_hot, where the
        off plates settle slowly after each change (design notes, Cross-check
        at fast_hot). Listed in signoff/pending.
    * - L2
@@ -203,12 +204,11 @@ named here are on the schematic unless a row says extracted.
      - high
      - Gear with a tight truncation test, a step ceiling from R1 C, and
        records only as long as each figure needs (design notes).
-     - Not met. The clean-clone run of commit e76a38e, the first in which
-       the ring runs ran through, took about 640 CPU minutes for the models
-       configuration (150 of them the five conversions at their time-out)
-       and 78 minutes of wall time for its spec check on 8 cores. The
-       longest finished run, start-up at fast_hot with 10 pF and two stalls,
-       took 40 minutes of CPU. The extracted core costs about 23 ms of CPU a
+     - Not met. The clean-clone run of commit 6031249 took about 620 CPU
+       minutes for the models configuration (150 of them the five
+       conversions at their time-out) and 71 minutes of wall time for its
+       spec check on 8 cores. The longest finished run, start-up at fast_hot
+       with 10 pF and two stalls, took 37 minutes of CPU. The extracted core costs about 23 ms of CPU a
        time point, so a whole conversion takes hours (design notes,
        Conversions at 800 kOhm). The README lists each bench's share.
    * - L5
@@ -254,7 +254,7 @@ named here are on the schematic unless a row says extracted.
      - low
      - make setup makes the project's own virtual environment.
      - .ci/run puts the system Python first on PATH and passes (clean-clone
-       run of commit e76a38e).
+       runs of commits e76a38e and 6031249).
 
 Crossed corners
 ---------------

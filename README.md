@@ -51,7 +51,7 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ) to -2.68 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-20 (commit e76a38e), in which signoff/cdc_core.toml ends with SIGNOFF PASS.
+These come from the clean-clone run of `.ci/run` on 2026-12-20 of commit 6031249, in which signoff/cdc_core.toml ends with SIGNOFF PASS. The run of the commit before it, e76a38e, read the same figures.
 
 ## Results
 
@@ -68,7 +68,7 @@ The figures below come from the same clean-clone run, in which signoff/corcdc.to
 | Ratio error before trim, mismatch (reported) | no limit | 7.8 to 8.4 % FS at mid-code over the same samples | extracted |
 | Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic of the array, by charge |
 | Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic of the array, by charge |
-| Ring periods against C_ring, own row | at most 0.1 step | 0.057 (typ), 0.084 (slow_cold) and 0.30 (fast_hot) of a step, missed at fast_hot; from run build/sim_tp after the whole run, whose three runs failed in the bench's deck runner (design notes) | extracted |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.057 (typ), 0.084 (slow_cold) and 0.30 (fast_hot) of a step, missed at fast_hot, where the off plates settle slowly after each change (design notes, Cross-check at fast_hot) | extracted |
 | INL after two-point calibration | at most 0.5 % FS | 0.10 % FS (slow_cold), 0.11 % FS (typ), 0.15 % FS (fast_hot) | extracted |
 | Power, 10 pF | at most 80 uW | 23.2 uW | extracted |
 | Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
@@ -80,18 +80,18 @@ The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 37 start-up, frequency, power, trim and linearity runs met a stall once or twice and then ran through, and none stalled three times.
 
-The models configuration took about 640 CPU minutes in that run, and its spec check 78 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point (its device loading takes about four times the schematic's a Newton iteration), and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
+The models configuration took about 620 CPU minutes in that run, and its spec check 71 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point (its device loading takes about four times the schematic's a Newton iteration), and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 22 | 299.9 | 15.4 |
+| trim | 22 | 265.2 | 14.1 |
 | convert | 5 | about 150 (time-outs) | 30 |
-| startup | 8 | 123.9 | 40.1 (fast_hot, 10 pF, two stalls) |
-| linearity | 3 | 39.3 | 13.3 |
-| trim_period | 3 | 27.8 (run build/sim_tp; failed at once in the whole run) | 10.3 |
-| frequency | 3 | 17.9 | 11.9 |
-| power | 1 | 6.2 | 6.2 |
-| trim_array | 13 | 3.9 | 0.4 |
+| startup | 8 | 118.3 | 36.6 (fast_hot, 10 pF, two stalls) |
+| linearity | 3 | 37.8 | 12.6 |
+| trim_period | 3 | 24.9 | 9.3 |
+| frequency | 3 | 17.4 | 11.8 |
+| power | 1 | 5.9 | 5.9 |
+| trim_array | 13 | 3.5 | 0.3 |
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF, with this landing's settings, ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. The design review lists each crossing.
 
