@@ -51,9 +51,10 @@ convert: setup rtl gds
 	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --out build/convert
 
 # a shorted sensor stops its ring, and the counter must end with overflow and done
+# after 2047 reference edges, about 7.2 ms at 800 kOhm
 # signoff sim reports the conversion rows as unmeasured here, because an overflow is no code
 short: setup rtl gds
-	-signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=1.2e-3 --out build/short
+	-signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=8e-3 --out build/short
 	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/run.log
 	grep -q "^overflow = 1" build/short/spec/convert/*/run.log
 	grep -q "^done = 1" build/short/spec/convert/*/run.log

@@ -3,11 +3,12 @@
     deckrun.py DECK [POST]
 
 ngspice finds its start-up file (one thread, the kit's device models) through
-signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under test ($SIGNOFF_HEADER and $SIGNOFF_NETLIST, the same
-files that ringsim's decks use) in $SIGNOFF_DIR/run. When ngspice stops with 'timestep too
-small', the deck runs again from its start in $SIGNOFF_DIR/rerunN with its ceiling_scale
-parameter at RETRY_SCALE**N, method and tolerances unchanged, up to ATTEMPTS runs. Only the
-run that reached its end is read: its measurements are printed as name = value, a failed
+signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under test
+($SIGNOFF_HEADER and $SIGNOFF_NETLIST, the same files that ringsim's decks use) in
+$SIGNOFF_DIR/run. When ngspice stops with 'timestep too small', the deck runs again from
+its start in $SIGNOFF_DIR/run_rerunN with its ceiling_scale parameter at RETRY_SCALE**N,
+method and tolerances unchanged (ringsim.with_reruns). Only the run that reached its end
+is read: its measurements are printed as name = value, a failed
 measurement is not printed, and POST (a script) is run on that run's folder.
 """
 import os
@@ -19,9 +20,11 @@ from pathlib import Path
 from corcdc import MeasurementError
 from corcdc.netlist import inner_node
 from corcdc.runlog import measurements
-from ringsim import ATTEMPTS, RETRY_SCALE, ROOT, STDCELLS, cpu_seconds
+import ringsim
+from ringsim import ROOT, STDCELLS, Stalled, cpu_seconds, with_reruns
 
 _CORE = ".include ../circuits/cdc_core.spice"
+_FIXTURE = ".include fixture.spice"
 _PROBE = re.compile(r"\bxdut\.(\w+)\.(\w+)\b")
 
 
@@ -35,7 +38,6 @@ def _schematic_blocks():
     if not names:
         raise MeasurementError("circuits/cdc_core.spice includes no blocks")
     return names
-_FIXTURE = ".include fixture.spice"
 
 
 def render(deck_text, header, netlist, scale):
@@ -70,27 +72,26 @@ def render(deck_text, header, netlist, scale):
     return "\n".join([lines[0], f".include {header}"] + body + overrides + [".end", ""])
 
 
-def main():
-    deck, post = Path(sys.argv[1]), (sys.argv[2] if len(sys.argv) > 2 else None)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    stalls = 0
-    for attempt in range(ATTEMPTS):
-        where = folder / ("run" if attempt == 0 else f"rerun{attempt}")
+def run_deck(deck_text):
+    """A run function for ringsim.with_reruns: the deck rendered at the given scale, in where."""
+    def run(where, scale):
         where.mkdir(parents=True, exist_ok=True)
-        (where / "run.sp").write_text(render(deck.read_text(), os.environ["SIGNOFF_HEADER"],
-                                             os.environ["SIGNOFF_NETLIST"], RETRY_SCALE ** attempt))
+        (where / "run.sp").write_text(render(deck_text, os.environ["SIGNOFF_HEADER"],
+                                             os.environ["SIGNOFF_NETLIST"], scale))
         with open(where / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
         text = (where / "run.log").read_text(errors="replace")
         if "Timestep too small" in text:
-            stalls += 1
-            print(f"ngspice stalled (timestep too small) in {where}; {ATTEMPTS - attempt - 1} more runs allowed")
-            continue
+            raise Stalled(f"ngspice stalled (timestep too small) in {where}")
         if done.returncode != 0 or re.search(r"simulation\(s\) aborted|^\s*Error", text, re.M):
             raise MeasurementError(f"ngspice failed in {where}, see run.log")
-        break
-    else:
-        raise MeasurementError(f"all {ATTEMPTS} runs stalled")
+        return where, text
+    return run
+
+
+def main():
+    deck, post = Path(sys.argv[1]), (sys.argv[2] if len(sys.argv) > 2 else None)
+    where, text = with_reruns(run_deck(deck.read_text()), Path(os.environ["SIGNOFF_DIR"]), "run")
 
     for name, value in measurements(text).items():
         print(f"{name} = {value}")
@@ -98,7 +99,7 @@ def main():
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(where))
         subprocess.run([sys.executable, post], env=environment, check=True)
-    print(f"stalled_runs = {stalls}")
+    print(f"stalled_runs = {len(ringsim.STALLS)}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
 
 

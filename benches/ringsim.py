@@ -40,7 +40,7 @@ class Stalled(MeasurementError):
     """ngspice stopped with 'timestep too small': the run is unmeasured."""
 
 
-# every stall met by frequencies(), as the folder of the run that stalled; benches print the count
+# every stall met by with_reruns(), as the folder of the run that stalled; benches print the count
 STALLS = []
 
 
@@ -227,31 +227,42 @@ class CodeWalk:
         return self.sensor, reference
 
 
-def frequencies(folder, points, vdd=None, temp=None):
-    """Ring frequencies at (csens, codes) points, all in one ngspice process.
+def with_reruns(run, folder, name):
+    """run(where, scale) in folder/name; a run that stalls runs again from its start.
 
-    Each point is one transient from the supply ramp. Where a point lists more than one
-    code, the trim pins step to the next code while the rings run. The result maps
-    (csens, code) to (f_sensor, f_reference).
-
-    A point whose run stalls is run again from its start in a new process with the step
-    ceiling scaled by RETRY_SCALE, the integration method and tolerances unchanged, up to
-    ATTEMPTS runs in all for the call. Every stall is kept in STALLS.
+    Each new run has its own folder (name_rerunN) and the step ceiling scaled by
+    RETRY_SCALE**N, with the integration method and tolerances unchanged, up to ATTEMPTS
+    runs. Every stall is kept in STALLS, and the last one is raised.
     """
-    results = {}
     folder = Path(folder)
     for attempt in range(ATTEMPTS):
-        left = [(csens, codes) for csens, codes in points if any((csens, code) not in results for code in codes)]
-        if not left:
-            break
-        where = folder if attempt == 0 else folder.with_name(f"{folder.name}_rerun{attempt}")
+        where = folder / (name if attempt == 0 else f"{name}_rerun{attempt}")
         try:
-            _run_points(where, left, vdd, temp, RETRY_SCALE ** attempt, results)
+            return run(where, RETRY_SCALE ** attempt)
         except Stalled as error:
             STALLS.append(where)
             print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
             if attempt == ATTEMPTS - 1:
                 raise
+    raise AssertionError("unreachable")
+
+
+def frequencies(folder, points, vdd=None, temp=None):
+    """Ring frequencies at (csens, codes) points, all in one ngspice process.
+
+    Each point is one transient from the supply ramp. Where a point lists more than one
+    code, the trim pins step to the next code while the rings run. The result maps
+    (csens, code) to (f_sensor, f_reference). A stalled run goes through with_reruns, and
+    the new run takes only the points that the stalled one had not finished.
+    """
+    results = {}
+    folder = Path(folder)
+
+    def run(where, scale):
+        left = [(csens, codes) for csens, codes in points if any((csens, code) not in results for code in codes)]
+        _run_points(where, left, vdd, temp, scale, results)
+
+    with_reruns(run, folder.parent, folder.name)
     return results
 
 

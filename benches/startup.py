@@ -8,7 +8,8 @@ import numpy as np
 from corcdc import MeasurementError
 from corcdc.edges import edge_times, startup_cycles
 from corcdc.netlist import inner_node
-from ringsim import ATTEMPTS, C_REFERENCE, RAMP, RETRY_SCALE, Session, Stalled, cpu_seconds, deck, nominal_period
+import ringsim
+from ringsim import C_REFERENCE, RAMP, Session, cpu_seconds, deck, nominal_period, with_reruns
 
 CODE = 16
 LATE_EN = 2e-6  # en rises this long after the ramp starts, in the second case
@@ -88,20 +89,9 @@ def both_cases(where, scale):
     return ramp, late_en, peaks
 
 
-# A stalled run is run again from the start with a smaller step ceiling, method and
-# tolerances unchanged, up to ATTEMPTS runs.
-stalls = 0
+# A stalled run is run again from the start with a smaller step ceiling (ringsim.with_reruns)
 try:
-    for attempt in range(ATTEMPTS):
-        where = folder / ("startup" if attempt == 0 else f"startup_rerun{attempt}")
-        try:
-            ramp, late_en, peaks = both_cases(where, RETRY_SCALE ** attempt)
-            break
-        except Stalled as error:
-            stalls += 1
-            print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
-            if attempt == ATTEMPTS - 1:
-                raise
+    ramp, late_en, peaks = with_reruns(both_cases, folder, "startup")
 except MeasurementError as error:
     print(f"startup: {error}", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.1f}")
@@ -113,5 +103,5 @@ for case, results in (("ramp", ramp), ("en", late_en)):
     for name, _, _ in rings:
         print(f"{name}_{case}_cycles = {results[name]}")
         print(f"cycles = {results[name]}")
-print(f"stalled_runs = {stalls}")
+print(f"stalled_runs = {len(ringsim.STALLS)}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -6,7 +6,7 @@ from corcdc import MeasurementError
 from corcdc.calibration import fitted_offset
 from corcdc.trim import balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
 import ringsim
-from ringsim import ATTEMPTS, RETRY_SCALE, CodeWalk, Session, Stalled, cpu_seconds, deck, frequencies
+from ringsim import CodeWalk, Session, cpu_seconds, deck, frequencies, with_reruns
 
 # Offset of the sensor ring at typ, fitted from cdc_core periods at 2 and 8 pF (schematic)
 C_OFFSET = 25.9e-15
@@ -28,31 +28,28 @@ def worst_predicted(ratio):
 
 try:
     # ONE-POINT TRIM AT 1.0 V, 27 C AND 4 PF
-    # one transient, the trim pins stepped from trial to trial; a stalled search is run
-    # again from the start with a smaller ceiling, as ringsim.frequencies does
-    for attempt in range(ATTEMPTS):
-        where = folder / ("trim" if attempt == 0 else f"trim_rerun{attempt}")
-        session = Session(where, deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP), scale=RETRY_SCALE ** attempt)
+    # one transient, the trim pins stepped from trial to trial
+    measured = {}
+
+    def trim_search(where, scale):
+        measured.clear()
+        session = Session(where, deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP), scale=scale)
         try:
             walk = CodeWalk(session, C_TRIM, TRIM_VDD, 0)
-            measured = {}
 
             def ratio_at(code):
                 sensor, reference = walk.measure(code)
                 measured[code] = (sensor, reference)
                 return reference / sensor
 
-            trim = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
+            found = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
             if at_trim_point and UNTRIMMED_CODE not in measured:
                 ratio_at(UNTRIMMED_CODE)
-            break
-        except Stalled as error:
-            ringsim.STALLS.append(where)
-            print(f"{error}; {ATTEMPTS - attempt - 1} more runs allowed")
-            if attempt == ATTEMPTS - 1:
-                raise
+            return found
         finally:
             session.close()
+
+    trim = with_reruns(trim_search, folder, "trim")
     print(f"trim_code = {trim.code}")
     print(f"trim_trials = {len(trim.trials)}")
     print(f"predicted_error_pct_fs = {worst_predicted(trim.ratio):.4f}")

@@ -38,9 +38,14 @@ xdut drv x trim0 trim1 trim2 trim3 trim4 vdd 0 cdc_ref_trim
 * The source current is integrated on a capacitor in the circuit, so the
 * charge follows the integration method's own currents. A trapezoid sum of
 * i(vx) after the run needed a 20 ps ceiling to resolve a step.
+* rcharge gives the meter its DC path. The off switches' leakage through the
+* source at the operating point sets the meter's level at I R: at fast_hot
+* 11.7 pA, which 1e15 Ohm made 11.7 kV, and KLU then read C_ring 2.4 fF off.
+* 1e11 Ohm keeps the level near a volt, and its 0.1 s time constant leaks
+* under 10 ppm of a charge within a reading (design notes, Charge meter level).
 fcharge 0 charge vx 1
 ccharge charge 0 1p
-rcharge charge 0 1e15
+rcharge charge 0 1e11
 
 .save v(charge) v(drv) v(x) v(vdd)
 .save v(xdut.bottom0_0) v(xdut.bottom1_0) v(xdut.bottom2_0) v(xdut.bottom3_0) v(xdut.bottom4_0)

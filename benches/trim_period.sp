@@ -6,24 +6,39 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 * The first part of each window settles the ring after the change, the rest
 * is measured. A driven copy of the array on the same trim pins gives C_ring
 * by charge at the start of each window, as in trim_array.
+*
+* SETTLING
+* A unit that turns off leaves its plate floating behind the shunt MIM, and at
+* fast_hot that plate takes tens of reference periods to reach its periodic
+* level (design notes, Cross-check at fast_hot); a unit that turns on is driven
+* through its switch and settles within a period. So the windows that follow a
+* turn-off (code 0 after en, every unit off, and code 16, bits 0 to 3 off) settle
+* for settle_off, and the others for settle_on. Every window is a whole number
+* of short windows, so the copy's charge pulses, one a short window, open each
+* window.
 .param csens=10p
 .param r1_nominal=800k
 .param ref_period={2.2*r1_nominal*2p}
 .param ten=1.2u
-.param settle={2*ref_period}
-.param window={settle + 4*ref_period}
+.param measure={4*ref_period}
+.param short_windows=4
+.param settle_on={2*ref_period}
+.param window={settle_on + measure}
+.param settle_off={short_windows*window - measure}
 .param ceiling_scale=1
 .param tmax={ceiling_scale*r1_nominal*2p/100}
 .param tedge=1n
-.param t1={ten + window}
-.param t2={ten + 2*window}
-.param t3={ten + 3*window}
-.param t4={ten + 4*window}
-.param t5={ten + 5*window}
-.param tstop={ten + 6*window}
+.param t1={ten + short_windows*window}
+.param t2={t1 + window}
+.param t3={t2 + window}
+.param t4={t3 + short_windows*window}
+.param t5={t4 + window}
+.param tstop={t5 + window}
 .csparam enable_time={ten}
 .csparam window_length={window}
-.csparam settle_length={settle}
+.csparam settle_on_length={settle_on}
+.csparam settle_off_length={settle_off}
+.csparam off_windows={short_windows}
 
 * SUPPLY AND HOST
 vsup vs 0 pwl(0 0 1u {vdd})
@@ -76,9 +91,14 @@ xrn rpn trim0 rd 0 sg13_lv_nmos w=0.5u l=0.13u ng=2 ad=0.095p pd=1.26u as=0.17p 
 xrp rpp rg rd vdd sg13_lv_pmos w=1u l=0.13u ng=2 ad=0.19p pd=1.76u as=0.34p ps=3.36u
 
 * CHARGE METER
+* rcharge gives the meter its DC path. The off switches' leakage through the
+* source at the operating point sets the meter's level at I R: at fast_hot
+* 11.7 pA, which 1e15 Ohm made 11.7 kV, and KLU then read C_ring 2.4 fF off.
+* 1e11 Ohm keeps the level near a volt, and its 0.1 s time constant leaks
+* under 10 ppm of a charge within a reading (design notes, Charge meter level).
 fcharge 0 charge vcx 1
 ccharge charge 0 1p
-rcharge charge 0 1e15
+rcharge charge 0 1e11
 
 .tran {tmax} {tstop} 0 {tmax}
 * Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
@@ -102,9 +122,19 @@ let codes[3] = 16
 let codes[4] = 30
 let codes[5] = 31
 echo "code start measure stop c_ring" > trim_period_codes.txt
+* window starts and settling times, in short windows from en
+let first = vector(6)
+let first[1] = off_windows
+let first[2] = off_windows + 1
+let first[3] = off_windows + 2
+let first[4] = 2*off_windows + 2
+let first[5] = 2*off_windows + 3
+let settles = vector(6)*0 + settle_on_length
+let settles[0] = settle_off_length
+let settles[3] = settle_off_length
 let k = 0
 while k < 6
-  let t0 = enable_time + k*window_length
+  let t0 = enable_time + first[k]*window_length
   let ta = t0 + 100n
   let tb = t0 + 300n
   let tc = t0 + 500n
@@ -123,8 +153,8 @@ while k < 6
   let ctot = 1e-12*((qe - qd) - (qc - qb))/(2*(x_high - x_low))
   let cring = ctot*ln(1 + 2*cdx/ctot)/ln(3)
   let code = codes[k]
-  let tm = t0 + settle_length
-  let tz = t0 + window_length
+  let tm = t0 + settles[k]
+  let tz = tm + (window_length - settle_on_length)
   echo "$&code $&t0 $&tm $&tz $&cring" >> trim_period_codes.txt
   let k = k + 1
 end
@@ -143,14 +173,14 @@ let span_from = vector(5)
 let span_to = vector(5)
 let span_code = vector(5)
 let span_from[0] = enable_time
-let span_to[0] = enable_time + settle_length
-let span_from[1] = enable_time + 3*window_length
-let span_to[1] = span_from[1] + settle_length
+let span_to[0] = enable_time + settle_off_length
+let span_from[1] = enable_time + first[3]*window_length
+let span_to[1] = span_from[1] + settle_off_length
 let span_code[1] = 16
 let k = 0
 while k < 3
-  let span_from[k+2] = enable_time + k*window_length + settle_length
-  let span_to[k+2] = enable_time + (k+1)*window_length
+  let span_from[k+2] = enable_time + first[k]*window_length + settles[k]
+  let span_to[k+2] = enable_time + first[k+1]*window_length
   let span_code[k+2] = codes[k]
   let k = k + 1
 end

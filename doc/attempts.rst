@@ -115,3 +115,76 @@ Attempt 2
    attempt was made. One of the twelve runs met a stall and ran its points
    again with a smaller ceiling (stalled_runs in each run's output). The
    whole run of commit 6031249 read the same twelve figures.
+
+Ring-period cross-check
+-----------------------
+
+The project's own row trim_period_crosscheck holds the reference ring's
+periods at codes 0, 1, 15, 16, 30 and 31 against C_ring by charge, within a
+tenth of a step after fitting gain and ring offset. The attempts below are on
+the bench's settling; the array itself was not changed.
+
+Attempt 1
+   Two reference periods of settling in every window. Whole run of commit
+   6031249 on the drawn core: 0.057 of a step at typ, 0.084 at slow_cold and
+   0.30 at fast_hot, the largest residuals in the windows right after en and
+   after the first trim changes.
+
+Attempt 2
+   Four and eight periods in every window, on copies of the deck at fast_hot
+   (runs exp/S_tpfh and exp/S8_tpfh): 0.19 and 0.12 of a step.
+
+Attempt 3
+   32 periods in the two windows that follow a turn-off and two in the
+   others (run exp/tp6_fh, fast_hot): 0.118 of a step, with every period
+   settled (design notes, Cross-check at fast_hot). The residuals bow, -0.07
+   at codes 0 and 31 and +0.10 to +0.12 at codes 15 and 16, so longer
+   settling no longer helps. The bench keeps 20 periods after a turn-off,
+   and as committed (with KLU and the charge meter's new level) it read
+   0.092 at typ, 0.076 at slow_cold and 0.121 at fast_hot (run exp/tp5).
+
+Analysis
+   Settling explains the first two attempts, and what remains is a real
+   difference at fast_hot between the ring and the charge measurement, where
+   the off plates still pass the rails by 140 and 204 mV in steady state.
+   Only the array can move it (a larger shunt MIM, a new trim law and
+   layout), which was not tried. The row stays listed with its best figure.
+
+Run time
+--------
+
+The plan asks for the models configuration in 120 CPU minutes or less, with no
+single run over 10 minutes. This is a target of the plan rather than a row of
+the specification, and it stays listed in signoff/pending as run_time.
+
+Attempt 1
+   The first whole circuit, on the schematic: 260 CPU minutes, and a
+   clean-clone run failed on a time-out of the 10 pF start-up at fast_hot
+   (design review, L4).
+
+Attempt 2
+   Records only as long as each figure needs, one transient for a trim
+   search, and a step ceiling from R1 C (design notes, Where the time goes).
+   About 220 CPU minutes were expected on the schematic. On the drawn core
+   the whole run of commit 6031249 took about 620 CPU minutes, 150 of them
+   the five conversions at their time-out, with the longest finished run at
+   37 minutes (start-up at fast_hot with 10 pF and two stalls): the
+   extracted core costs about four times the schematic's device loading a
+   Newton iteration, and chgtol = 1e-16, which ended the stalls, keeps the
+   steps short.
+
+Attempt 3
+   KLU as the linear solver (design notes, Linear solver): 2.4 ms an
+   iteration against 3.2 ms at 10 pF, and 86 s against 109 s for the 1 pF
+   frequency run, with the same frequencies. The whole run's figures are in
+   the README.
+
+Analysis
+   Device loading is 70 to 80 % of every run on the extracted core, and a
+   ring flip costs about 60 to 130 steps of three to five Newton iterations
+   each, whatever the step ceiling between flips. The conversion rows need
+   whole conversions, 132 sensor periods with 400 to 1,600 ring flips, on
+   the transistors at every corner, and each of them alone is over 10
+   minutes of CPU on the extracted core. The target is out of reach with
+   whole conversions on the extracted netlist in the models configuration;
+   the plan's real-number model is the view for long records.

@@ -1086,6 +1086,21 @@ Fix
    this design. The counter's testbench runs the watchdog on the RTL alone
    (clk_sns held, and stopped mid-gate), not with the transistor rings.
 
+   One whole conversion has since run on the extracted core, outside CI: a
+   copy of the convert deck at typ with 1 pF, the step ceiling raised from
+   R1 2 pF/200 (8 ns) to 1 us and everything else as in the whole run of
+   commit 6031249, default solver (run exp/cv/tnone). It read code 60, done
+   = 1 and overflow = 0 at 330 us, against 128 times the ring ratio of
+   60.716 over the same 128 sensor periods: -0.72 counts, inside the row's
+   2 counts. It took 3,017 s of CPU for 300,428 time points, 28 % of them
+   rejected, so the ceiling between flips was not what set the cost. Copies
+   with ceilings of 8, 40 and 80 ns and with chgtol = 1e-15 were stopped
+   unfinished after 28 minutes each, and one with the default chgtol stalled
+   at 33 us. Because the code and the ratio come from the same waveforms,
+   this figure does not depend on the integration error of the ring's
+   period, but the ceiling of 1 us has no comparison behind it and is not
+   used in the bench.
+
 Stalls on the drawn core
 ------------------------
 
@@ -1199,13 +1214,115 @@ Cause
    between the clipping ring and the charge measurement.
 
 Fix
-   None yet. The cross-check stays listed with its figure; the next step is
-   a settling time of eight or more periods in the bench at every corner. A
-   product trim at
-   fast_hot must wait out this settling after en and after each trim change,
-   and the conversion's four skipped sensor cycles cover only about two
-   reference periods at 1 pF, so the first conversion after en at fast_hot
-   may read differently from later ones; neither was measured yet.
+   The deck now settles for 20 reference periods in the two windows that
+   follow a turn-off (code 0 after en, every unit off, and code 16, where
+   bits 0 to 3 turn off) and for two in the others, where units only turn on
+   and are driven through their switches. A run with 32 periods in those
+   windows (run exp/tp6_fh, fast_hot, 1,638 s of CPU) showed where the
+   period stops moving: code 0 falls from about 2,733 ns to 2,714.0 ns within
+   15 periods of en, code 16 from about 3,215 ns to 3,206.4 ns within 11
+   periods of its change, and codes 1, 15, 30 and 31 stay within 2 ns of
+   their first full period.
+
+   Settled, the cross-check still read 0.118 of a step at fast_hot, and the
+   residuals form a bow rather than a settling tail: -0.069 and -0.040 at
+   codes 0 and 1, +0.102 and +0.118 at codes 15 and 16, -0.040 and -0.071
+   at codes 30 and 31. In steady state the plate of an off unit still
+   reaches 140 mV above vdd and 204 mV below vss there. What is left is
+   therefore a real difference between the ring's period and C_ring by
+   charge at fast_hot, and the row stays listed (attempts, Ring-period
+   cross-check). The bench as committed (20 periods, KLU, the charge meter
+   below) read 0.092 at typ, 0.076 at slow_cold and 0.121 at fast_hot (run
+   exp/tp5), each with the same bow, largest at code 15 or 16. With two
+   periods typ had read 0.057: there the settling had partly cancelled the
+   bow. The way in is the array itself: a larger shunt
+   MIM keeps the off plates inside the rails, at the cost of the off load
+   that sets the trim law, so it means a new array, layout and trim law.
+
+   A product trim at fast_hot must wait out this settling after en and after
+   each change that turns units off, and the conversion's four skipped
+   sensor cycles cover only about two reference periods at 1 pF, so the
+   first conversion after en at fast_hot may read differently from later
+   ones. The counts that a trim averages come from conversions back to back
+   with en held high, which the model's logic bench is to check. Whole
+   conversions on the transistors were not run for this.
+
+Ring-period windows of the trim bench
+-------------------------------------
+
+Failure
+   Copies of the ring deck at fast_hot, 4 pF, code 18, run from the supply
+   ramp for 26 reference periods (runs exp/settle), showed two things that
+   the trim bench's windows (one period of settling after the ramp or a trim
+   change, two measured) do not average out. At 1.0 V and 27 C, the trim
+   point, the reference period fell by 0.16 % over its first eight periods
+   (3,272 to 3,266.9 ns, the mean of each pair of periods). At both 1.0 V
+   and 1.3 V the sensor ring's successive periods differed by up to 0.19 %
+   (6,351.7 to 6,363.8 ns at 1.3 V and 70 C) in a pattern that follows the
+   reference ring's edges, while at 1.3 V and 70 C the reference period held
+   within 0.03 % from its second period on.
+
+Cause
+   The two rings share the supply behind the bench's 10 Ohm, so each ring's
+   edges move the other's next crossing a little, and a two-period window
+   sees that beat. The settling at 1.0 V and 27 C is the off plates' (code
+   18 has 13 units off), as in the cross-check.
+
+Fix
+   None in this landing. A trim-bench ratio may be off by about 0.1 to 0.2 %
+   from either cause, which is up to about 0.2 % FS at 10 pF, against
+   measured errors of 0.23 to 0.74 % FS and the row's 1.5 % FS. Longer
+   windows would remove it at a cost in CPU that the run-time target does
+   not allow yet; the product itself counts over 128 sensor cycles.
+
+Linear solver
+-------------
+
+Failure
+   A 1 pF frequency run on the extracted core at typ took 109.0 s, of which
+   ``rusage all`` counted 76.4 s of device loading and 2.9 s of solving; the
+   other 30 s lay outside both.
+
+Cause
+   The extracted netlist has 1,340 equations, with 1,326 wiring capacitors
+   and one inner node in each of its 314 MIM units, and the default sparse
+   solver's work on it is part of those 30 s. How they split was not
+   measured further.
+
+Fix
+   KLU (``.options klu``, in the [spice] options of both configurations).
+   Measured on copies of the frequency deck on the extracted core at typ
+   (runs exp/klu): at 1 pF the default solver took 109.0 s and KLU 86.2 s
+   (76.4 and 70.5 s of loading, 30 and 14 s outside loading and solving),
+   both 557,697 Hz (equation error -2.37389 against -2.37388 %) with 8,488
+   and 8,493 time points; at 10 pF, where both copies stalled at the first
+   ceiling as the whole run's first try had, KLU took 2.4 ms an iteration
+   against 3.2 ms. Through signoff sim the 1 pF frequency run took 80.3 s
+   against 111.8 s in the whole run of commit 6031249, with the same figure.
+
+Charge meter level
+------------------
+
+Failure
+   With KLU the cross-check's C_ring at code 0 at fast_hot read 1.53643 pF,
+   against 1.53403 pF with the default solver in the same circuit at the
+   same time (copies of the first window, runs exp/qm), 2.4 fF or 0.14 of a
+   step.
+
+Cause
+   The charge meter (a current-controlled source into 1 pF) had 1e15 Ohm as
+   its DC path. At the operating point the off switches' leakage through the
+   drive source, 11.7 pA at fast_hot, set the meter's node at 11.7 kV, and
+   the readings are differences of a few volts on that level through a
+   1e-15 S conductance. The two solvers lost different amounts of it.
+
+Fix
+   1e11 Ohm, in the cross-check and in trim_array: the level stays near a
+   volt, and the 0.1 s time constant leaks under 10 ppm of a charge within a
+   reading. The same window then read 1.534025 pF with both solvers (within
+   0.3 aF of each other), where the default solver with 1e15 Ohm had read
+   1.534026 pF. The runs before KLU, and the figures they gave, used the
+   default solver.
 
 Cross-check deck through the deck runner
 ----------------------------------------
