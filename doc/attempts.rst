@@ -144,11 +144,12 @@ Attempt 3
    0.092 at typ, 0.076 at slow_cold and 0.121 at fast_hot (run exp/tp5).
 
 Analysis
-   Settling explains the first two attempts, and what remains is a real
-   difference at fast_hot between the ring and the charge measurement, where
-   the off plates still pass the rails by 140 and 204 mV in steady state.
-   Only the array can move it (a larger shunt MIM, a new trim law and
-   layout), which was not tried. The row stays listed with its best figure.
+   Settling explains the first two attempts. What remains is a bow between
+   the ring's periods and C_ring by charge at every corner (0.076 to 0.121
+   of a step), which neither the charge reading, nor the threshold in the
+   law, nor the plates' clipping explains (design notes, Cross-check at
+   fast_hot). Its cause is not known, so no design change was tried. The
+   row stays listed with its best figure.
 
 Run time
 --------
@@ -176,8 +177,11 @@ Attempt 2
 Attempt 3
    KLU as the linear solver (design notes, Linear solver): 2.4 ms an
    iteration against 3.2 ms at 10 pF, and 86 s against 109 s for the 1 pF
-   frequency run, with the same frequencies. The whole run's figures are in
-   the README.
+   frequency run, with the same frequencies. The whole run of commit
+   7dc5486 took about 490 CPU minutes, 150 of them the conversions at their
+   time-out, and its longest finished run 13 minutes (trim_period at
+   fast_hot, whose settling after a turn-off grew in the same commit); the
+   README has each bench's share.
 
 Analysis
    Device loading is 70 to 80 % of every run on the extracted core, and a

@@ -1227,17 +1227,25 @@ Fix
    Settled, the cross-check still read 0.118 of a step at fast_hot, and the
    residuals form a bow rather than a settling tail: -0.069 and -0.040 at
    codes 0 and 1, +0.102 and +0.118 at codes 15 and 16, -0.040 and -0.071
-   at codes 30 and 31. In steady state the plate of an off unit still
-   reaches 140 mV above vdd and 204 mV below vss there. What is left is
-   therefore a real difference between the ring's period and C_ring by
-   charge at fast_hot, and the row stays listed (attempts, Ring-period
-   cross-check). The bench as committed (20 periods, KLU, the charge meter
-   below) read 0.092 at typ, 0.076 at slow_cold and 0.121 at fast_hot (run
-   exp/tp5), each with the same bow, largest at code 15 or 16. With two
-   periods typ had read 0.057: there the settling had partly cancelled the
-   bow. The way in is the array itself: a larger shunt
-   MIM keeps the off plates inside the rails, at the cost of the off load
-   that sets the trim law, so it means a new array, layout and trim law.
+   at codes 30 and 31. What is left is therefore a difference between the
+   ring's period and C_ring by charge, and the row stays listed (attempts,
+   Ring-period cross-check). The bench as committed (20 periods, KLU, the
+   charge meter below) read 0.092 at typ, 0.076 at slow_cold and 0.121 at
+   fast_hot (run exp/tp5, and the same in the whole run of commit 7dc5486),
+   each with the same bow, largest at code 15 or 16. With two periods typ
+   had read 0.057: there the settling had partly cancelled the bow.
+
+   Three explanations were ruled out. The driven copy's C_ring holds within
+   0.02 fF over the four pulse pairs of each long window (run exp/qw,
+   fast_hot), so the charge reading does not drift. A U1 threshold anywhere
+   from 0.3 to 0.7 VDD in place of VDD/2 in the law moved the worst
+   residual by under 0.001 of a step at every corner (k = C_dx/C_tot spans
+   only 0.87 to 1.0 over the six codes). Clipping does not explain it
+   either: in steady state bit 0's off plate rises 140 mV above vdd at
+   fast_hot, but at slow_cold it stays 104 to 122 mV inside both rails and
+   the bow is still 0.076 of a step. The cause is not known. One difference
+   left to test is the swing: the charge bench steps x from VDD/2 to
+   1.5 VDD, while the ring's x runs from below vss to above vdd.
 
    A product trim at fast_hot must wait out this settling after en and after
    each change that turns units off, and the conversion's four skipped

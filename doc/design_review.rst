@@ -169,12 +169,13 @@ named here are on the schematic unless a row says extracted.
        node, drawn alike, so the drawn array keeps the law.
      - trim_array at every corner: range 15.18 to 15.20 %, step 0.993 to
        0.994 % (runs build/lead/ta2_*, met; the same in the whole run of
-       commit e76a38e). trim_period checks the extracted ring's periods at
-       six codes against C_ring: 0.057 of a step at typ, 0.084 at slow_cold
-       and 0.30 at fast_hot (run build/sim_tp, and the whole run of commit
-       6031249), missed at fast_hot, where the
-       off plates settle slowly after each change (design notes, Cross-check
-       at fast_hot). Listed in signoff/pending.
+       commit e76a38e, and in the whole run of commit 7dc5486 15.18 to
+       15.20 % and 0.993 to 0.994 %). trim_period checks the extracted
+       ring's periods at six codes against C_ring, settled for 20 periods
+       after each turn-off: 0.092 of a step at typ, 0.076 at slow_cold and
+       0.121 at fast_hot in the whole run of commit 7dc5486, missed at
+       fast_hot. The residuals bow at every corner, for a cause not yet known
+       (design notes, Cross-check at fast_hot). Listed in signoff/pending.
    * - L2
      - c0 rose from 82 fF at typ to 167 fF at slow_cold, 0.9 V and 0 C, and
        ratio_error reached 4.91 % FS there.
@@ -206,11 +207,14 @@ named here are on the schematic unless a row says extracted.
        records only as long as each figure needs (design notes).
      - Not met. The clean-clone run of commit 6031249 took about 620 CPU
        minutes for the models configuration (150 of them the five
-       conversions at their time-out) and 71 minutes of wall time for its
-       spec check on 8 cores. The longest finished run, start-up at fast_hot
-       with 10 pF and two stalls, took 37 minutes of CPU. The extracted core costs about 23 ms of CPU a
-       time point, so a whole conversion takes hours (design notes,
-       Conversions at 800 kOhm). The README lists each bench's share.
+       conversions at their time-out), and that of commit 7dc5486, with KLU
+       as the linear solver, about 490 (the same 150), with 58 minutes of
+       wall time for its spec check on 8 cores and 13 minutes of CPU for its
+       longest finished run (trim_period at fast_hot). A whole conversion on
+       the extracted core took 50 CPU minutes at 1 pF outside CI, and takes
+       longer at larger sensors (design notes, Conversions at 800 kOhm). Three attempts are in doc/attempts.rst (Run
+       time), and the target is listed in signoff/pending as run_time. The
+       README lists each bench's share.
    * - L5
      - Stalled gear points were rerun with backward Euler, which reads ratios
        0.1 to 0.4 % high, so one figure could mix two integrators.
@@ -230,12 +234,13 @@ named here are on the schematic unless a row says extracted.
      - high
      - The shunt is one cell, half a unit, so a plate stays near the rails.
      - trim_period prints the plate peaks and the off switch current at
-       every corner, settled, after en rises and after a trim change. At typ
-       on the drawn core: 167 mV below vss after en, 381 mV above vdd after
-       the change from 15 to 16, switch peak 1.5 uA. fast_hot in the whole
-       run: 236 mV below vss after en, 77 mV below vss settled, switch peak
-       0.9 uA; after the trim change 376 mV below vss and 3.5 uA (run
-       build/sim_tp). slow_cold: at most 103 mV past a rail, 0.6 uA.
+       every corner, settled, after en rises and after a trim change. In the
+       whole run of commit 7dc5486, with 20 periods of settling after each
+       turn-off: at typ 167 mV below vss after en, 364 mV above vdd after
+       the change from 15 to 16 (switch peak 0.99 uA), and 139 mV below vss
+       settled; at fast_hot 236 mV below vss after en, 232 mV above vdd
+       after the change (1.53 uA), and 140 mV above vdd settled (0.91 uA); at
+       slow_cold at most 104 mV past a rail (0.95 uA).
    * - L7
      - A model with a fixed slope misses the ring by 1.8 to 2 % at 1 pF.
      - high

@@ -48,10 +48,10 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | DRC (kit's KLayout deck) | clean | signoff/cdc_core.toml |
 | LVS | 391 devices and 12 ports match | signoff/cdc_core.toml |
 | Extracted wiring, C only | 4.19 pF in all, 0.52 fF on sns_x, 11.7 fF on the sensor ring's g1 | signoff/cdc_core.toml and the trim_period netlist |
-| Sensor frequency against the equation, 4 pF | -0.61 % (typ) to -2.68 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
+| Sensor frequency against the equation, 4 pF | -0.61 % (typ), -2.08 % (slow_cold), -2.78 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-20 of commit 6031249, in which signoff/cdc_core.toml ends with SIGNOFF PASS. The run of the commit before it, e76a38e, read the same figures.
+These come from the clean-clone run of `.ci/run` on 2026-12-20 of commit 7dc5486, in which signoff/cdc_core.toml ends with SIGNOFF PASS.
 
 ## Results
 
@@ -61,37 +61,37 @@ The figures below come from the same clean-clone run, in which signoff/corcdc.to
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
 | Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.09 % at typ | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | unmeasured: a whole conversion takes 1 to 5 hours of CPU on this netlist, and the bench ends at its time-out | extracted |
+| Code minus 128 times the ring ratio | within 2 counts | unmeasured in CI: a whole conversion takes about 1 to 5 hours of CPU on this netlist, and the bench ends at its time-out. One 1 pF conversion at typ ran outside CI on a copy of the deck with a 1 us step ceiling: -0.72 counts (design notes, Conversions at 800 kOhm) | extracted |
 | Code at 4 pF against the ring ratio | within 1 % | unmeasured, as above | extracted |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
-| Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.51 % FS over ten samples at typ | extracted |
-| Ratio error before trim, mismatch (reported) | no limit | 7.8 to 8.4 % FS at mid-code over the same samples | extracted |
+| Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
+| Ratio error before trim, mismatch (reported) | no limit | 7.7 to 8.4 % FS at mid-code over the same samples | extracted |
 | Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic of the array, by charge |
 | Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic of the array, by charge |
-| Ring periods against C_ring, own row | at most 0.1 step | 0.057 (typ), 0.084 (slow_cold) and 0.30 (fast_hot) of a step, missed at fast_hot, where the off plates settle slowly after each change (design notes, Cross-check at fast_hot) | extracted |
-| INL after two-point calibration | at most 0.5 % FS | 0.10 % FS (slow_cold), 0.11 % FS (typ), 0.15 % FS (fast_hot) | extracted |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.092 (typ), 0.076 (slow_cold) and 0.121 (fast_hot) of a step with every period settled, missed at fast_hot; the residuals bow at every corner, for a cause not yet known (design notes, Cross-check at fast_hot) | extracted |
+| INL after two-point calibration | at most 0.5 % FS | 0.10 % FS (slow_cold), 0.11 % FS (typ), 0.13 % FS (fast_hot) | extracted |
 | Power, 10 pF | at most 80 uW | 23.2 uW | extracted |
 | Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
 | Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic of the array |
 | Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads at least 23 cycles with the fault | extracted |
 | Model agreement, logic bench, flow, resolution | | not built yet | |
 
-The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 25.4 to 33.0 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, so at slow_cold the 15 % range has one code left.
+The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, so at slow_cold the 15 % range has one code left.
 
-Every ring bench runs gear with the default trtol and chgtol = 1e-16, and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 37 start-up, frequency, power, trim and linearity runs met a stall once or twice and then ran through, and none stalled three times.
+Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver), and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 40 start-up, frequency, power, trim, linearity and trim_period runs met a stall once and then ran through, and none stalled three times. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The models configuration took about 620 CPU minutes in that run, and its spec check 71 minutes of wall time on 8 cores. That is far over the 120 CPU minutes and 10 minutes a run that the project aims at: the extracted core costs about 23 ms of CPU a time point (its device loading takes about four times the schematic's a Newton iteration), and the 10 pF start-up and trim runs need hundreds of microseconds of record. The five conversions are counted at their 30-minute time-out.
+The models configuration took about 490 CPU minutes in that run, 150 of them the five conversions at their 30-minute time-out, and its spec check 58 minutes of wall time on 8 cores (the whole `.ci/run` 65 minutes). That is far over the 120 CPU minutes and 10 minutes a run that the project aims at (signoff/pending, run_time; attempts, Run time): a ring flip on the extracted core costs 60 to 130 time steps of a few Newton iterations each, and device loading is 70 to 80 % of every run. The ring benches took about 340 CPU minutes, against about 470 in the run of commit 6031249, with KLU in place and trim_period's longer settling added.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 22 | 265.2 | 14.1 |
+| trim | 22 | 204.6 | 11.6 |
 | convert | 5 | about 150 (time-outs) | 30 |
-| startup | 8 | 118.3 | 36.6 (fast_hot, 10 pF, two stalls) |
-| linearity | 3 | 37.8 | 12.6 |
-| trim_period | 3 | 24.9 | 9.3 |
-| frequency | 3 | 17.4 | 11.8 |
-| power | 1 | 5.9 | 5.9 |
-| trim_array | 13 | 3.5 | 0.3 |
+| startup | 8 | 59.4 | 12.6 (typ, 10 pF, one stall) |
+| trim_period | 3 | 34.4 | 13.0 (fast_hot) |
+| linearity | 3 | 23.4 | 8.2 |
+| frequency | 3 | 10.9 | 7.0 (10 pF, one stall) |
+| power | 1 | 5.6 | 5.6 |
+| trim_array | 13 | 3.0 | 0.3 |
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF, with this landing's settings, ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. The design review lists each crossing.
 
