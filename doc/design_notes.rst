@@ -1274,7 +1274,11 @@ Cause
    The two rings share the supply behind the bench's 10 Ohm, so each ring's
    edges move the other's next crossing a little, and a two-period window
    sees that beat. The settling at 1.0 V and 27 C is the off plates' (code
-   18 has 13 units off), as in the cross-check.
+   18 has 13 units off), as in the cross-check. The frequency bench at
+   10 pF, over three measured periods, moved by 0.075 %, of the same order:
+   it read -0.09 % from the equation in the whole run of commit 6031249 and
+   -0.015 % in that of commit 7dc5486, where only the linear solver
+   differed (both on their rerun at 0.8 of the ceiling after a stall).
 
 Fix
    None in this landing. A trim-bench ratio may be off by about 0.1 to 0.2 %

@@ -60,7 +60,7 @@ The figures below come from the same clean-clone run, in which signoff/corcdc.to
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
-| Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.09 % at typ | extracted |
+| Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ (the 10 pF run of commit 6031249 read -0.09 %, inside the rings' period-to-period beat) | extracted |
 | Code minus 128 times the ring ratio | within 2 counts | unmeasured in CI: a whole conversion takes about 1 to 5 hours of CPU on this netlist, and the bench ends at its time-out. One 1 pF conversion at typ ran outside CI on a copy of the deck with a 1 us step ceiling: -0.72 counts (design notes, Conversions at 800 kOhm) | extracted |
 | Code at 4 pF against the ring ratio | within 1 % | unmeasured, as above | extracted |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
@@ -80,7 +80,7 @@ The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver), and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 40 start-up, frequency, power, trim, linearity and trim_period runs met a stall once and then ran through, and none stalled three times. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The models configuration took about 490 CPU minutes in that run, 150 of them the five conversions at their 30-minute time-out, and its spec check 58 minutes of wall time on 8 cores (the whole `.ci/run` 65 minutes). That is far over the 120 CPU minutes and 10 minutes a run that the project aims at (signoff/pending, run_time; attempts, Run time): a ring flip on the extracted core costs 60 to 130 time steps of a few Newton iterations each, and device loading is 70 to 80 % of every run. The ring benches took about 340 CPU minutes, against about 470 in the run of commit 6031249, with KLU in place and trim_period's longer settling added.
+The models configuration took about 490 CPU minutes in that run, 150 of them the five conversions at their 30-minute time-out, and its spec check 58 minutes of wall time on 8 cores (the whole `.ci/run` 65 minutes). That is far over the 120 CPU minutes and 10 minutes a run that the project aims at (signoff/pending, run_time; attempts, Run time): a ring flip on the extracted core costs 60 to 130 time steps of a few Newton iterations each, and device loading is 70 to 80 % of every run. The ring benches took about 340 CPU minutes, against about 470 in the run of commit 6031249, with KLU in place and trim_period's longer settling added. The clean-clone run of commit 0a0bb45, which changed only the docs and signoff/pending's reasons, read every figure the same; on a busier host its ring benches took 433 CPU minutes (longest run 19.3, trim_period at fast_hot) and its spec check 72 minutes of wall time, so these CPU minutes move by about a quarter from run to run.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
