@@ -8,8 +8,8 @@ signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under 
 $SIGNOFF_DIR/run. When ngspice stops with 'timestep too small', the deck runs again from
 its start in $SIGNOFF_DIR/run_rerunN with its ceiling_scale parameter at RETRY_SCALE**N,
 method and tolerances unchanged (ringsim.with_reruns). Only the run that reached its end
-is read: its measurements are printed as name = value, a failed
-measurement is not printed, and POST (a script) is run on that run's folder.
+is read: its measurements are printed as name = value, a failed measurement is not
+printed, and POST (a script) is run on that run's folder.
 """
 import os
 import re

@@ -35,10 +35,15 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 .param t5={t4 + window}
 .param tstop={t5 + window}
 .csparam enable_time={ten}
-.csparam window_length={window}
+.csparam measure_length={measure}
 .csparam settle_on_length={settle_on}
 .csparam settle_off_length={settle_off}
-.csparam off_windows={short_windows}
+.csparam start1={t1}
+.csparam start2={t2}
+.csparam start3={t3}
+.csparam start4={t4}
+.csparam start5={t5}
+.csparam stop_time={tstop}
 
 * SUPPLY AND HOST
 vsup vs 0 pwl(0 0 1u {vdd})
@@ -122,19 +127,21 @@ let codes[3] = 16
 let codes[4] = 30
 let codes[5] = 31
 echo "code start measure stop c_ring" > trim_period_codes.txt
-* window starts and settling times, in short windows from en
-let first = vector(6)
-let first[1] = off_windows
-let first[2] = off_windows + 1
-let first[3] = off_windows + 2
-let first[4] = 2*off_windows + 2
-let first[5] = 2*off_windows + 3
+* window starts (the trim pins' change times t1 to t5) and settling times
+let starts = vector(7)
+let starts[0] = enable_time
+let starts[1] = start1
+let starts[2] = start2
+let starts[3] = start3
+let starts[4] = start4
+let starts[5] = start5
+let starts[6] = stop_time
 let settles = vector(6)*0 + settle_on_length
 let settles[0] = settle_off_length
 let settles[3] = settle_off_length
 let k = 0
 while k < 6
-  let t0 = enable_time + first[k]*window_length
+  let t0 = starts[k]
   let ta = t0 + 100n
   let tb = t0 + 300n
   let tc = t0 + 500n
@@ -154,7 +161,7 @@ while k < 6
   let cring = ctot*ln(1 + 2*cdx/ctot)/ln(3)
   let code = codes[k]
   let tm = t0 + settles[k]
-  let tz = tm + (window_length - settle_on_length)
+  let tz = tm + measure_length
   echo "$&code $&t0 $&tm $&tz $&cring" >> trim_period_codes.txt
   let k = k + 1
 end
@@ -174,13 +181,13 @@ let span_to = vector(5)
 let span_code = vector(5)
 let span_from[0] = enable_time
 let span_to[0] = enable_time + settle_off_length
-let span_from[1] = enable_time + first[3]*window_length
+let span_from[1] = starts[3]
 let span_to[1] = span_from[1] + settle_off_length
 let span_code[1] = 16
 let k = 0
 while k < 3
-  let span_from[k+2] = enable_time + first[k]*window_length + settles[k]
-  let span_to[k+2] = enable_time + first[k+1]*window_length
+  let span_from[k+2] = starts[k] + settles[k]
+  let span_to[k+2] = starts[k+1]
   let span_code[k+2] = codes[k]
   let k = k + 1
 end
