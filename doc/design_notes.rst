@@ -1167,6 +1167,44 @@ Fix
    rerun of the 10 pF frequency run read -0.0906 % against the equation,
    where a trtol = 0.5 run at the full ceiling read -0.0896 %.
 
+Why a stalled step never recovers
+---------------------------------
+
+Failure
+   A ring run that stalls stops with "timestep too small" after the step has
+   been cut from nanoseconds to the minimum, and no smaller ceiling, larger
+   itl4 or gmin, node damping or shunt capacitance rescued the same point.
+
+Cause
+   Read in ngspice's source (a public copy of the current tree, functions
+   NIiter, DCtran and OSDIload), and not tested by a rebuild of the 45 release
+   installed here:
+
+   - NIiter returns E_ITERLIM from inside its Newton loop, before the swap at
+     the end of a pass, so the solution vector that the devices take as the
+     previous solve still holds the last diverged iterate.
+   - DCtran's branch for a failed step moves the time back, divides the step
+     by eight and sets first order, and restores no solution vector. The next
+     attempt starts in MODEINITPRED.
+   - OSDIload passes that vector to every OSDI device as its previous solve
+     and never reads MODEINITPRED, so an OSDI device has no predictor. The
+     kit's PSP 103 MOS and r3_cmc resistors are OSDI devices, and neither uses
+     $limit.
+
+   So every shorter retry of a failed flip starts Newton from the diverged
+   voltages (the r3_cmc warnings above 9.9e9 V are those iterates), which is
+   why no step size recovers. No runtime option changes this: itl4 is raised
+   to at least 100 in NIiter, itl3 is not read in a transient, and node
+   damping acts only in an operating point. The predictor is a compile-time
+   switch.
+
+Fix
+   None in the circuit, because the circuit is not at fault. The mitigation
+   stays: chgtol = 1e-16 lets the U1 nodes' truncation error shorten the step
+   before a flip, which makes a failed Newton step rare, and a run that stalls
+   anyway runs again from its start with the ceiling scaled by 0.8 and then
+   0.64 (Stalls on the drawn core).
+
 Co-simulation hang in copies of the conversion deck
 ----------------------------------------------------
 

@@ -306,7 +306,13 @@ oscillated and stayed within 10 % of the equation:
 trim_array ran on the first sizing of the array (141 fixed cells, with
 estimated plate loads, schematic) at ss with cap bcs, ff with cap wcs,
 fast_hot at 0.9 V and slow_cold at 1.3 V and 70 C: range 15.10 to 15.17 % and
-largest step 0.9953 %, all met. It was not rerun on the 143-cell array.
+largest step 0.9953 %, all met. On the 143-cell array (schematic, by
+charge) it ran again at all eight crossings below (run build/lead/crossed3,
+configuration build/lead/crossed3/crossed.toml with the array alone): range
+15.17 % (ff, 0.9 V, 70 C, cap bcs) to 15.20 %, largest step 0.9926 to
+0.9947 % (ff, 1.0 V, 27 C, cap wcs), every crossing met. In that bench, whose x
+swings only from VDD/2 to 1.5 VDD, no off plate went more than 1.6 mV past a
+rail.
 
 The start-up bench at 1 pF ran on the extracted core at the same eight
 crossings with its bench's settings of this landing (gear, chgtol = 1e-16,
