@@ -34,6 +34,22 @@ rx   x_in   x   10
 
 xdut drv x trim0 trim1 trim2 trim3 trim4 vdd 0 cdc_ref_trim
 
+* OFF PLATES AT THE START
+* Every bit is clear at the operating point, and a clear bit's plates have no DC
+* path but their off switches' leakage. At slow_cold the stepping methods failed
+* on them and ngspice's transient fallback left them near 0.29 V. They start at
+* 0 V instead, the level a plate keeps when its switch opens with drv low, as
+* every bit that clears later in the run does.
+.ic v(xdut.bottom0_0)=0
+.ic v(xdut.bottom1_0)=0 v(xdut.bottom1_1)=0
+.ic v(xdut.bottom2_0)=0 v(xdut.bottom2_1)=0 v(xdut.bottom2_2)=0 v(xdut.bottom2_3)=0
+.ic v(xdut.bottom3_0)=0 v(xdut.bottom3_1)=0 v(xdut.bottom3_2)=0 v(xdut.bottom3_3)=0
+.ic v(xdut.bottom3_4)=0 v(xdut.bottom3_5)=0 v(xdut.bottom3_6)=0 v(xdut.bottom3_7)=0
+.ic v(xdut.bottom4_0)=0 v(xdut.bottom4_1)=0 v(xdut.bottom4_2)=0 v(xdut.bottom4_3)=0
+.ic v(xdut.bottom4_4)=0 v(xdut.bottom4_5)=0 v(xdut.bottom4_6)=0 v(xdut.bottom4_7)=0
+.ic v(xdut.bottom4_8)=0 v(xdut.bottom4_9)=0 v(xdut.bottom4_10)=0 v(xdut.bottom4_11)=0
+.ic v(xdut.bottom4_12)=0 v(xdut.bottom4_13)=0 v(xdut.bottom4_14)=0 v(xdut.bottom4_15)=0
+
 * CHARGE METER
 * The source current is integrated on a capacitor in the circuit, so the
 * charge follows the integration method's own currents. A trapezoid sum of

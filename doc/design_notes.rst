@@ -1359,3 +1359,39 @@ Fix
    corners were run again after the whole run (run build/sim_tp), and the
    whole run of commit 6031249 read the same: 0.057, 0.084 and 0.30 of a
    step at typ, slow_cold and fast_hot.
+
+Operating point of the charge bench
+-----------------------------------
+
+Failure
+   At slow_cold, trim_array's operating point failed in dynamic and true gmin
+   stepping and in source stepping, and ngspice's transient fallback found it
+   with every off plate at 0.286 to 0.287 V (run build/p_ta0_sc, the deck
+   before this change, and every one of its ten mismatch samples). At typ and
+   fast_hot the operating point converged directly, with the plates at 7 and
+   2 mV (runs build/p_ta0 and build/p_ta0_fh).
+
+Cause
+   Every bit is clear at the start of the walk, and a clear bit's plates have
+   no DC path but the off switches' leakage. At slow_cold that leakage is too
+   small for the stepping methods, and the plates' junctions then start from
+   wherever the fallback stopped.
+
+Fix
+   The deck starts every plate at 0 V with ``.ic``, the level that a plate
+   keeps when its switch opens with drv low, as every bit that clears later
+   in the walk does. The operating point then converges at all three corners
+   without the fallback (runs build/p_ta1_sc, build/p_ta1_typ and
+   build/p_ta1_fh, schematic), and the figures hardly move:
+
+   =========  ===================  ===================  ======================
+   Corner     range_pct            step_pct             share_off
+   =========  ===================  ===================  ======================
+   typ        15.1894 (15.1894)    0.99416 (0.99414)    0.35083 (0.35083)
+   slow_cold  15.198 (15.195)      0.99459 (0.99444)    0.34967 (0.35002)
+   fast_hot   15.176 (15.176)      0.99293 (0.99294)    0.35072 (0.35073)
+   =========  ===================  ===================  ======================
+
+   The figures in brackets are from the deck before the change. The largest
+   step over the ten mismatch samples at slow_cold moved from 1.0149 to
+   1.0155 %.
