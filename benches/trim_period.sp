@@ -7,6 +7,12 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 * is measured. A driven copy of the array on the same trim pins gives C_ring
 * by charge at the start of each window, as in trim_array.
 *
+* A 1 nF sensor holds the sensor ring still. Its first half period is near a
+* millisecond, longer than the run, so its edges neither beat with the
+* reference ring through the shared supply nor cost time steps. With a running
+* sensor ring the reference steps read up to 0.04 % of mid-code off (design
+* notes, Reference ring with the sensor ring held still).
+*
 * SETTLING
 * A unit that turns off leaves its plate floating behind the shunt MIM, and at
 * fast_hot that plate takes tens of reference periods to reach its periodic
@@ -16,12 +22,13 @@ trim_period: reference ring periods at six trim codes against C_ring by charge
 * for settle_off, and the others for settle_on. Every window is a whole number
 * of short windows, so the copy's charge pulses, one a short window, open each
 * window.
-.param csens=10p
+.param csens=1n
 .param r1_nominal=800k
 .param ref_period={2.2*r1_nominal*2p}
 .param ten=1.2u
-.param measure={4*ref_period}
-.param short_windows=4
+* three edges or more at the longest period, code 31 at slow_cold
+.param measure={5*ref_period}
+.param short_windows=3
 .param settle_on={2*ref_period}
 .param window={settle_on + measure}
 .param settle_off={short_windows*window - measure}
@@ -113,11 +120,11 @@ rcharge charge 0 1e11
 
 .control
 set num_threads=1
-save v(clk_ref) v(vdd) v(charge) v(cdrv) v(cx)
+save v(clk_ref) v(clk_sns) v(vdd) v(charge) v(cdrv) v(cx)
 save v(xdut.xtrim.bottom0_0) i(vnmeas) i(vpmeas)
 run
 rusage totiter traniter tranpoints trancuts time
-wrdata trim_period_clock.txt v(clk_ref)
+wrdata trim_period_clock.txt v(clk_ref) v(clk_sns)
 
 * C_RING BY CHARGE, EVERY WINDOW
 let codes = vector(6)

@@ -3,9 +3,10 @@
 * carries top plates and wire only, never a junction.
 * A trim unit is two cells on its own plate node, and one more cell shunts
 * that node to vss. A clear bit leaves the node floating, so an off unit loads
-* x by about 0.38 of a unit (measured with an estimated strap, which the drawn
-* wiring replaces), and the ring's step falls by about 3 % from code 0 to 31. A smaller shunt would let the floating plate swing
-* its off NMOS on at fast_hot.
+* x by 0.35 of a unit, and by 0.38 with the drawn plate wiring. The steps
+* therefore fall from code 0 to 31, by 2.5 % in C_ring and by 4 to 6 % in the
+* drawn reference ring's period. A smaller shunt would straighten them but let
+* the floating plate swing its off switches on at fast_hot.
 .param side=2.685u  $ 11.2 fF, 143 fixed cells put mid-code at 2.0 pF
 .param lsw=0.13u
 

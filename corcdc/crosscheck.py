@@ -52,6 +52,29 @@ def period_fit(capacitance, period, step):
     return slope, intercept / slope, residual
 
 
+def trim_law(values):
+    """Steps and range of a figure read at codes 0, 1, 15, 16, 30 and 31, in % of mid-code.
+
+    Mid-code is halfway between codes 0 and 31, as trim_array has it, and the
+    range is the smaller side around it. The largest step is the largest of the
+    three steps read (0 to 1, the carry from 15 to 16, and 30 to 31).
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape != (6,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("the law needs six finite, positive values at codes 0, 1, 15, 16, 30 and 31")
+    mid = (values[0] + values[5]) / 2
+    steps = 100 * (values[[1, 3, 5]] - values[[0, 2, 4]]) / mid
+    if np.any(steps <= 0):
+        raise MeasurementError(f"a step does not rise with the code: {steps} % of mid-code")
+    return {
+        "step_pct": float(np.max(steps)),
+        "range_pct": float(100 * min(mid - values[0], values[5] - mid) / mid),
+        "first_step_pct": float(steps[0]),
+        "carry_step_pct": float(steps[1]),
+        "last_step_pct": float(steps[2]),
+    }
+
+
 def worst_residual(residual):
     residual = np.asarray(residual, dtype=float)
     if residual.ndim != 1 or residual.size == 0 or not np.all(np.isfinite(residual)):

@@ -122,7 +122,7 @@ Ring-period cross-check
 The project's own row trim_period_crosscheck holds the reference ring's
 periods at codes 0, 1, 15, 16, 30 and 31 against C_ring by charge, within a
 tenth of a step after fitting gain and ring offset. The attempts below are on
-the bench's settling; the array itself was not changed.
+the bench's settling and reading. The array itself was not changed.
 
 Attempt 1
    Two reference periods of settling in every window. Whole run of commit
@@ -143,13 +143,37 @@ Attempt 3
    and as committed (with KLU and the charge meter's new level) it read
    0.092 at typ, 0.076 at slow_cold and 0.121 at fast_hot (run exp/tp5).
 
+Attempt 4
+   The sensor ring held still by a 1 nF sensor, five nominal periods
+   measured a code, and the ring's own largest step and range printed beside
+   the charge figures (design notes, Reference ring with the sensor ring
+   held still). On the extracted core the cross-check read 0.059 at typ,
+   0.055 at slow_cold and 0.108 at fast_hot (runs build/p_tp3_typ,
+   build/p_tp3_sc and build/p_tp3_fh). The ring's largest step read 1.0077,
+   1.0006 and 0.9862 % and its range 15.182, 15.107 and 14.746 %, so the
+   new rows trim_period_step (at typ and slow_cold) and trim_period_range
+   (at fast_hot) are not met. The bow was traced by hand calculation and
+   short simulations to the drawn array's plate and x wiring, which the
+   schematic copy lacks, and to the ring itself, which bends by 0.013 of a
+   step beyond its own C_ring at typ and by 0.06 at fast_hot (design notes,
+   Trim law of the drawn array). No count of fixed cells meets both new rows
+   at every corner, because typ needs the steps 0.8 % smaller and fast_hot
+   1.7 % larger, and a smaller shunt, which would straighten the law, lets
+   the floating plates swing further past the rails at fast_hot. The array
+   was not changed.
+
 Analysis
-   Settling explains the first two attempts. What remains is a bow between
-   the ring's periods and C_ring by charge at every corner (0.076 to 0.121
-   of a step), which neither the charge reading, nor the threshold in the
-   law, nor the plates' clipping explains (design notes, Cross-check at
-   fast_hot). Its cause is not known, so no design change was tried. The
-   row stays listed with its best figure.
+   Settling explains the first two attempts. With the sensor ring still,
+   about a third of what remained at typ was the sensor ring's beat. The
+   rest of the bow comes from comparing the extracted ring with a
+   schematic copy of the array, whose plates and x node carry none of the
+   drawn wiring, and from the ring's own bend beyond C_ring, which is
+   largest at fast_hot. The cross-check stays listed with 0.108 of a step at
+   fast_hot. The ring's steps fall by 4.1 to 6.1 % from code 0 to 31 and its
+   offset moves by 54 fF between typ and fast_hot, so its largest step and
+   its range cannot both be met at every corner by sizing the array as
+   drawn. That needs an off unit that loads x less without a floating plate
+   that swings further, and a ring offset that holds across the corners.
 
 Run time
 --------

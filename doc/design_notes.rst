@@ -1395,3 +1395,126 @@ Fix
    The figures in brackets are from the deck before the change. The largest
    step over the ten mismatch samples at slow_cold moved from 1.0149 to
    1.0155 %.
+
+Reference ring with the sensor ring held still
+----------------------------------------------
+
+Failure
+   In the clean-clone run of commit 0a0bb45, trim_period at typ read the
+   reference ring's step from code 0 to 1 as 1.030 % of the mid-code period
+   and the carry from 15 to 16 as 0.923 %, where C_ring by charge in the same
+   run stepped by 0.994 and 0.979 % (design review, Review of the drawn core).
+   The bench read four nominal periods a code with the 10 pF sensor ring
+   running beside it.
+
+Cause
+   The sensor ring's edges move the reference ring's crossings through the
+   shared supply (Ring-period windows of the trim bench), and a window of a
+   few periods sees that beat.
+
+Fix
+   trim_period holds the sensor ring still with a 1 nF sensor, whose first
+   half period is near a millisecond, and fails if a sensor edge falls inside
+   a measured window (``sensor_edges_measured``, 0 in every run below). The
+   reference periods then hold within 0.04 ns from one period to the next in
+   every settled window (run build/p_tp1, typ, extracted), and 4, 3 and 2
+   periods of the same windows give the largest step and the range within
+   0.0002 %. The bench settles for 2 nominal periods after a turn-on and 16
+   after a turn-off, and measures 5 nominal periods, which hold at least
+   three edges at the longest period (5.24 us, code 31 at slow_cold). The
+   deck with 3 measured periods found only two edges there (run
+   build/p_tp2_sc).
+
+   The bench prints the step and range as the ring sees them (``step_pct``,
+   the largest of the steps from 0 to 1, 15 to 16 and 30 to 31, and
+   ``range_pct``, both relative to the period halfway between codes 0 and
+   31), the same figures from C_ring by charge (``charge_step_pct``,
+   ``charge_range_pct``) and the cross-check's residuals. The rows
+   trim_period_step and trim_period_range hold the first two at every corner.
+   Runs build/p_tp3_typ, build/p_tp3_sc and build/p_tp3_fh, extracted core:
+
+   =========  ========  =========  ===========  ============  ==========  =====
+   Corner     step_pct  range_pct  charge_step  charge_range  crosscheck  CPU
+   =========  ========  =========  ===========  ============  ==========  =====
+   typ        1.0077    15.182     0.9940       15.190        0.059       887 s
+   slow_cold  1.0006    15.107     0.9945       15.195        0.055       764 s
+   fast_hot   0.9862    14.746     0.9935       15.191        0.108       960 s
+   =========  ========  =========  ===========  ============  ==========  =====
+
+   Steps and ranges are in % of mid-code, the cross-check in steps.
+
+   The carry's reading depends on where the four cleared plates were left
+   when the trim changed from 15 to 16 with the ring running. At slow_cold,
+   where the plates stay inside the rails and nothing pulls them back, code
+   16 read 4,581.81 ns with 17 nominal periods of settling and 4,581.32 ns
+   with 16 (runs build/p_tp2_sc and build/p_tp3_sc), a carry of 0.968 and
+   0.957 %. The product changes the trim with en low.
+
+Trim law of the drawn array
+---------------------------
+
+Failure
+   With the sensor ring still, the reference ring's steps on the extracted
+   core fall from code 0 to 31 by 4.5 % at typ, 4.1 % at slow_cold and
+   6.1 % at fast_hot, while C_ring of the schematic array by charge falls
+   by 2.4 to 2.5 % at every corner. The largest step reads over 1 % at typ
+   and slow_cold, and the range under 15 % at fast_hot (table above).
+
+Cause
+   The reading is sound (previous note), so the uneven steps are the
+   circuit's. A half period is R1 C_tot ln(1 + 2k), with k = C_dx/C_tot, and
+   a unit that turns on adds to C_dx with the weight 2/((1 + 2k) ln 3), which
+   falls as k rises. An off unit loads x by its share of C_xg, so k rises
+   with the code, and the larger that share, the more the steps fall. A
+   fixed delay, or a fixed capacitance that does not change k, adds an
+   offset that scales every step alike. We worked the law by hand with the
+   drawn parasitics and checked each part on a short simulation:
+
+   - Plate wiring. Each drawn plate node carries 1.88 fF to x, 0.75 fF to
+     drv and 2.8 fF to vss and the static lines (extracted, bit 0's unit).
+     The hand calculation puts the off share at 0.380 instead of 0.351 and
+     the fall of the steps at 3.2 % instead of 2.6 %. A copy of trim_array
+     with those capacitors added to the schematic array read share_off
+     0.380 and steps from 1.0276 to 0.9956 %, a fall of 3.1 % (run
+     build/x_wired, typ).
+   - x wiring. The extracted x node carries 73 fF to vss, about 20 fF to the
+     static trim lines and 69 fF to drv, none of them in the schematic copy.
+     Together they lower k at every code, and by hand calculation add 0.2 %
+     to the fall (3.4 %). This part was not simulated alone.
+   - The ring itself. The schematic core with the wired array and a still
+     sensor ring read steps from 1.0474 to 1.0082 % at typ, a fall of 3.7 %,
+     within 0.013 of a step of its own C_ring by charge after fitting gain
+     and offset (run build/x_sch). At fast_hot the same circuit read 1.0294
+     to 0.9755 %, a fall of 5.2 %, and 0.061 of a step from its charge, with
+     bit 0's off plate rising 147 mV above vdd (run build/x_sch_fh). With
+     a second shunt cell on every plate, whose plate then swung 0.97 V but
+     still rose 119 mV above vdd, the ring read 0.056 of a step from its
+     charge (run build/x_sch_fh2). What bends the ring beyond C_ring at
+     fast_hot was therefore not separated.
+
+   The ring's offset moves between corners as well. Fitted against the
+   schematic copy, it is 1.9 fF at typ, 13.6 fF at slow_cold and 55.8 fF at
+   fast_hot, so at fast_hot every step and the range read about 3 % smaller
+   relative to charge than at typ.
+
+Fix
+   None in this landing. With 31 steps, a range of 15 % below mid-code needs
+   a mean step of at least 0.968 %, so the largest step may be at most 1.033
+   times the mean. The ring reads 1.029 at typ, 1.027 at slow_cold and
+   1.037 at fast_hot. Even with a straight law, the offset's 3 % spread
+   between typ and fast_hot would use up nearly all of that 3.3 %. So no
+   count of fixed cells or size of the unit meets both rows at every
+   corner. Typ needs the steps scaled down by at least 0.8 % and fast_hot needs
+   them scaled up by 1.7 %.
+
+   A smaller shunt straightens the law but lets the off plate follow x
+   further. By hand calculation with the drawn wiring, a shunt of half a
+   cell brings the fall to 1.95 % and the largest step to 1.011 times the
+   mean, and no shunt to 0.6 % and 1.003, but the plate then follows x with
+   0.71 and 0.85 of its swing instead of 0.61. At fast_hot bit 0's off plate
+   at code 0 already swings 1.24 V and rises 140 mV above vdd (run
+   build/p_tp3_fh). It would swing about 1.44 V with half a shunt and
+   1.73 V with none, against a 1.3 V supply, on both its off switches.
+   Neither shunt removes the offset's spread either. The array is not
+   changed, and the rows trim_period_step and trim_period_range stay listed
+   (attempts, Ring-period cross-check).

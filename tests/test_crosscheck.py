@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.crosscheck import period_fit, read_codes, window_period, worst_residual
+from corcdc.crosscheck import period_fit, read_codes, trim_law, window_period, worst_residual
 
 # C_ring at codes 0, 1, 15, 16, 30 and 31 of a 2.0 pF reference with 1 % steps
 C_RING = np.array([1.700, 1.720, 1.980, 2.000, 2.280, 2.300]) * 1e-12
@@ -151,3 +151,27 @@ def test_garbled_codes_file_fails(tmp_path, text):
 def test_missing_codes_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_codes(tmp_path / "absent.txt")
+
+
+# STEP AND RANGE FROM SIX CODES
+
+def test_law_of_even_steps():
+    law = trim_law(C_RING)
+    assert law["step_pct"] == pytest.approx(100 * 0.020 / 2.0)
+    assert law["range_pct"] == pytest.approx(100 * 0.300 / 2.0)
+    assert law["carry_step_pct"] == pytest.approx(1.0)
+
+
+def test_law_takes_the_largest_of_three_steps():
+    values = np.array([1.690, 1.711, 1.980, 1.999, 2.290, 2.308])
+    law = trim_law(values)
+    mid = (1.690 + 2.308) / 2
+    assert law["step_pct"] == pytest.approx(100 * 0.021 / mid)
+    assert law["last_step_pct"] == pytest.approx(100 * 0.018 / mid)
+    assert law["range_pct"] == pytest.approx(100 * (mid - 1.690) / mid)
+
+
+@pytest.mark.parametrize("values", [C_RING[:5], [1.7, 1.72, 1.98, 2.0, 2.28, np.nan], [1.7, 1.69, 1.98, 2.0, 2.28, 2.3]])
+def test_law_refuses_short_unfinite_or_falling_values(values):
+    with pytest.raises(MeasurementError):
+        trim_law(values)
