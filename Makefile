@@ -46,18 +46,19 @@ logic:
 	vvp -n build/logic/cdc_counter_tb.vvp
 
 # CONVERSIONS
-# one 4 pF conversion at typical, transistor rings with the counter
-convert: setup rtl gds
-	signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --out build/convert
+# one 4 pF conversion at typical on the schematic of the rings and the array, with the
+# counter; the simulated time and the count are printed every 20 s while it runs
+convert: setup rtl
+	$(PYTHON) benches/follow.py build/convert signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 -j 1 --out build/convert
 
 # a shorted sensor stops its ring, and the counter must end with overflow and done
 # after 2047 reference edges, about 7.2 ms at 800 kOhm
 # signoff sim reports the conversion rows as unmeasured here, because an overflow is no code
-short: setup rtl gds
-	-signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=8e-3 --out build/short
-	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/run.log
-	grep -q "^overflow = 1" build/short/spec/convert/*/run.log
-	grep -q "^done = 1" build/short/spec/convert/*/run.log
+short: setup rtl
+	-$(PYTHON) benches/follow.py build/short signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=8e-3 -j 1 --out build/short
+	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/command.log
+	grep -q "^overflow = 1" build/short/spec/convert/*/command.log
+	grep -q "^done = 1" build/short/spec/convert/*/command.log
 
 # one bench at one corner while working: make bench BENCH=frequency CORNER=typ
 BENCH ?= frequency

@@ -1,17 +1,24 @@
 import os
+import re
 from pathlib import Path
 
 from corcdc import MeasurementError
 from corcdc.edges import edge_times, frequency, read_wrdata
 from corcdc.readout import parse_conversion
-from corcdc.runlog import analysis_seconds
 
 CYCLES = 128
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 log = (folder / "run.log").read_text(errors="replace")
-print(f"cpu_seconds = {analysis_seconds(log):.1f}")
 code = parse_conversion(log)
+
+# COST
+# time points and Newton iterations do not move with the machine's load, as CPU seconds do
+for name, label in (("time_points", "Transient timepoints"), ("newton_iterations", "Transient iterations")):
+    found = re.findall(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"no '{label}' line in the ngspice log")
+    print(f"{name} = {found[-1]}")
 time, (sensor, reference) = read_wrdata(folder / "convert.txt")
 vdd = float(os.environ["SIGNOFF_VDD"])
 

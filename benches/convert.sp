@@ -1,5 +1,6 @@
 corcdc conversion, both transistor rings with the counter through d_cosim
-.include ../circuits/cdc_core.spice
+.include ../circuits/cdc_ring.spice
+.include ../circuits/cdc_ref_trim.spice
 .include fixture.spice
 
 .param csens=4p
@@ -8,10 +9,12 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 * RECORD AND STEP CEILING
 * Both follow from R1 and the capacitances it drives, so a new R1 is a one-line change.
 * The run stops at done, and tstop only bounds a conversion that never ends.
-* Ceiling R1 Cref/200 and the ring benches' tolerances (see the .options line).
+* ceiling_scale is lowered when a stalled run is run again.
 .param r1_nominal=800k
 .param tstop={3u + 175*2.4*r1_nominal*csens}
-.param tmax={r1_nominal*2p/200}
+.param ceiling_scale=1
+.param tmax={ceiling_scale*r1_nominal*2p/10}
+.csparam tstop={tstop}
 
 * SUPPLY AND HOST
 * start is already high when en rises, so the conversion begins with a ring start-up
@@ -25,9 +28,15 @@ ven    en_s 0 pwl(0 0 2u 0 {2u+1n} {vdd})
 ren    en_s en 1k
 rt4    vs trim4 1k
 
-* CORE, SENSOR AND CLOCK LOADS
+* CORE BLOCKS
+* wired as cdc_core wires them, with trim0 to trim3 at vss and trim4 high (mid-code)
+xdecv 0 vdd 0 0 sg13_lv_nmos w=20u l=8u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
+xsns vdd 0 en sdrv sx clk_sns cdc_ring
+xref vdd 0 en ref_drv ref_x clk_ref cdc_ring
+xtrim ref_drv ref_x 0 0 0 0 trim4 vdd 0 cdc_ref_trim
+
+* SENSOR AND CLOCK LOADS
 * rshort across the sensor stands for a shorted sensor when set to 1 Ohm
-xdut vdd 0 en 0 0 0 0 trim4 sdrv sx clk_sns clk_ref cdc_core
 xsen sdrv sx 0 sensor_model cs={csens}
 rsh  sdrv sx {rshort}
 xlds clk_sns vdd 0 clock_load
@@ -54,21 +63,49 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 + t_rise=100p t_fall=100p
 
 .tran {tmax} {tstop} 0 {tmax}
-* Gear, default trtol, chgtol = 1e-16: the U1 stages hold a few fC, under the
-* default chgtol of 10 fC, so only a smaller one lets their truncation error cut the
-* step before U1's regenerative flip, where Newton otherwise failed (bench notes)
-.options chgtol=1e-16
+* Gear, trtol = 1, chgtol = 1e-15: the U1 stages hold a few fC, under the default
+* chgtol of 10 fC, so only a smaller one lets their truncation error cut the step
+* before U1's regenerative flip, where Newton otherwise failed (design notes,
+* Conversions on the schematic)
+.options chgtol=1e-15
 
 .control
+* ngspice lowers trtol to 1 for a deck with XSPICE devices (the bridges and the
+* counter) unless xtrtol says otherwise; the ring benches' 7 stalled here within 71 us
+set xtrtol=1
 save vdd clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
+
+* RUN TO DONE IN CHUNKS
+* The run pauses every 5 us of simulated time to print the time and the count. A run
+* that ends short of its pause (a stall) or at tstop leaves the loop.
+let chunk = 5u
+let pause = chunk
 stop when v(done) > 0.5
+stop when time > $&pause
 run
-rusage time
+let last = length(time) - 1
+while (v(done)[last] < 0.5) and (time[last] > pause) and (time[last] < tstop)
+  let high = v(vdd)[last] / 2
+  let count = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
+    let count = count + weight * (v(code$bit)[last] gt high)
+    let weight = 2 * weight
+  end
+  let micro = floor(time[last] * 1e6)
+  echo "progress: $&micro us, count $&count"
+  delete all
+  let pause = pause + chunk
+  stop when v(done) > 0.5
+  stop when time > $&pause
+  resume
+  let last = length(time) - 1
+end
+rusage all
 wrdata convert.txt v(clk_sns) v(clk_ref)
 
 * READOUT
 * code is held from the last gated edge, a reference cycle before done rises
-let last = length(time) - 1
 let high = v(vdd)[last] / 2
 let code = 0
 let weight = 1

@@ -5,7 +5,9 @@
 ngspice finds its start-up file (one thread, the kit's device models) through
 signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under test
 ($SIGNOFF_HEADER and $SIGNOFF_NETLIST, the same files that ringsim's decks use) in
-$SIGNOFF_DIR/run. When ngspice stops with 'timestep too small', the deck runs again from
+$SIGNOFF_DIR/run. A deck includes either cdc_core or the blocks below it
+(.include ../circuits/BLOCK.spice), and the netlist under test takes the place of
+those lines; $ROOT in the deck is the project's root, as signoff sets it for decks. When ngspice stops with 'timestep too small', the deck runs again from
 its start in $SIGNOFF_DIR/run_rerunN with its ceiling_scale parameter at RETRY_SCALE**N,
 method and tolerances unchanged (ringsim.with_reruns). Only the run that reached its end
 is read: its measurements are printed as name = value, a failed measurement is not
@@ -24,6 +26,7 @@ import ringsim
 from ringsim import ROOT, STDCELLS, Stalled, cpu_seconds, with_reruns
 
 _CORE = ".include ../circuits/cdc_core.spice"
+_BLOCK = re.compile(r"^\.include \.\./circuits/(\w+)\.spice$")
 _FIXTURE = ".include fixture.spice"
 _PROBE = re.compile(r"\bxdut\.(\w+)\.(\w+)\b")
 
@@ -43,8 +46,11 @@ def _schematic_blocks():
 def render(deck_text, header, netlist, scale):
     """The deck with the netlist under test in place of the schematic, and the row's parameters last."""
     lines = deck_text.splitlines()
-    if _CORE not in lines or _FIXTURE not in lines:
-        raise MeasurementError(f"the deck has no '{_CORE}' or no '{_FIXTURE}' line")
+    blocks = [line for line in lines if _BLOCK.match(line) and line != _CORE]
+    if _FIXTURE not in lines:
+        raise MeasurementError(f"the deck has no '{_FIXTURE}' line")
+    if (_CORE in lines) == bool(blocks):
+        raise MeasurementError(f"the deck must include either cdc_core ('{_CORE}') or the blocks below it")
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
 
@@ -62,10 +68,15 @@ def render(deck_text, header, netlist, scale):
             body.extend(f".include {ROOT / 'circuits' / name}" for name in _schematic_blocks())
             body.append(f".include {netlist}")
             body.append(f".include {os.path.expandvars(STDCELLS)}")
+        elif line in blocks:
+            # the blocks come from the netlist under test, included once in place of the first
+            if line == blocks[0]:
+                body.append(f".include {netlist}")
+                body.append(f".include {os.path.expandvars(STDCELLS)}")
         elif line == _FIXTURE:
             body.append(f".include {ROOT}/benches/fixture.spice")
         else:
-            body.append(_PROBE.sub(probe, line))
+            body.append(_PROBE.sub(probe, line).replace("$ROOT", str(ROOT)))
     # the row's own parameters (vdd, csens) override the deck's defaults, as signoff does for decks
     overrides = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
     overrides.append(f".param ceiling_scale={scale:g}")
@@ -79,7 +90,9 @@ def run_deck(deck_text):
         (where / "run.sp").write_text(render(deck_text, os.environ["SIGNOFF_HEADER"],
                                              os.environ["SIGNOFF_NETLIST"], scale))
         with open(where / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+            # line-buffered, so that a deck's progress lines reach the log while it runs
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=where,
+                                  stdout=log, stderr=subprocess.STDOUT)
         text = (where / "run.log").read_text(errors="replace")
         if "Timestep too small" in text:
             raise Stalled(f"ngspice stalled (timestep too small) in {where}")

@@ -101,3 +101,59 @@ def inner_node(text, subckt, instance, node):
     if has_instance:
         return f"{instance}.{node}"
     raise MeasurementError(f"neither net {flat} nor instance {instance} in {subckt}")
+
+
+def instances(text, subckt=None):
+    """Sub-circuit instances (X lines) as {name: (subcircuit, nodes, parameters)}.
+
+    With subckt None the deck's top level is read, outside every .subckt and the .control
+    block; otherwise the body of .subckt `subckt`. Names are compared in lower case, as
+    ngspice does.
+    """
+    found = {}
+    depth = 0
+    inside = False
+    seen = subckt is None
+    control = False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".control":
+            control = True
+            continue
+        if keyword == ".endc":
+            control = False
+            continue
+        if control:
+            continue
+        if keyword == ".subckt":
+            depth += 1
+            if subckt is not None and len(words) > 1 and words[1].lower() == subckt.lower():
+                inside = seen = True
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            inside = False
+            continue
+        wanted = inside if subckt is not None else depth == 0
+        if not keyword.startswith("x") or not wanted:
+            continue
+        terminals = [word.lower() for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if not terminals:
+            raise MeasurementError(f"instance line {line!r} names no sub-circuit")
+        if keyword in found:
+            raise MeasurementError(f"instance {keyword} appears twice")
+        found[keyword] = (terminals[-1], terminals[:-1], parameters)
+    if not seen:
+        raise MeasurementError(f"no .subckt {subckt} in the netlist")
+    return found
+
+
+def ports(text, subckt):
+    """Port names of .subckt `subckt`, in order and in lower case."""
+    for line in _lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise MeasurementError(f"no .subckt {subckt} in the netlist")
