@@ -63,11 +63,11 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 + t_rise=100p t_fall=100p
 
 .tran {tmax} {tstop} 0 {tmax}
-* Gear, trtol = 1, chgtol = 1e-15: the U1 stages hold a few fC, under the default
+* Gear, trtol = 1, chgtol = 3e-15: the U1 stages hold a few fC, under the default
 * chgtol of 10 fC, so only a smaller one lets their truncation error cut the step
 * before U1's regenerative flip, where Newton otherwise failed (design notes,
 * Conversions on the schematic)
-.options chgtol=1e-15
+.options chgtol=3e-15
 
 .control
 * ngspice lowers trtol to 1 for a deck with XSPICE devices (the bridges and the
