@@ -7,9 +7,10 @@ signoff's SPICE_USERINIT_DIR, as in ringsim. The deck runs on the netlist under 
 ($SIGNOFF_HEADER and $SIGNOFF_NETLIST, the same files that ringsim's decks use) in
 $SIGNOFF_DIR/run. A deck includes either cdc_core or the blocks below it
 (.include ../circuits/BLOCK.spice), and the netlist under test takes the place of
-those lines; $ROOT in the deck is the project's root, as signoff sets it for decks. When ngspice stops with 'timestep too small', the deck runs again from
-its start in $SIGNOFF_DIR/run_rerunN with its ceiling_scale parameter at RETRY_SCALE**N,
-method and tolerances unchanged (ringsim.with_reruns). Only the run that reached its end
+those lines. $ROOT in the deck is the project's root, as signoff sets it for decks.
+When ngspice stops with 'timestep too small', the deck runs again from its start in
+$SIGNOFF_DIR/run_rerunN with its ceiling_scale parameter at RETRY_SCALE**N, method and
+tolerances unchanged (ringsim.with_reruns). Only the run that reached its end
 is read: its measurements are printed as name = value, a failed measurement is not
 printed, and POST (a script) is run on that run's folder.
 """

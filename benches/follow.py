@@ -2,8 +2,9 @@
 
     follow.py FOLDER COMMAND...
 
-Every PERIOD seconds the newest 'progress:' line of each run log under FOLDER is printed
-with the run's folder. At the end the bench's figures are printed from its command logs,
+Every PERIOD seconds the last 'progress:' line of the run log under FOLDER that was
+written last is printed with the run's folder, so a rerun after a stall shows as its own
+folder. At the end the bench's figures are printed from its command logs,
 and the exit code is the command's.
 """
 import re
@@ -16,15 +17,16 @@ PERIOD = 20  # seconds between looks at the logs
 _FIGURE = re.compile(r"^(code|done|overflow|t_done|ratio|code_error_counts|code_error_pct|stalled_runs|cpu_seconds) = ")
 
 
-def newest_progress(folder, shown, since):
-    for log in sorted(Path(folder).glob("**/run*/run.log")):
-        # a log left from an earlier run is not this run's
-        if log.stat().st_mtime < since:
-            continue
-        lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("progress:")]
-        if lines and shown.get(log) != lines[-1]:
-            shown[log] = lines[-1]
-            print(f"{log.parent.relative_to(folder)}: {lines[-1][len('progress:'):].strip()}", flush=True)
+def newest_progress(folder, since):
+    """The last progress line of the run log written last, with the run's folder."""
+    logs = [log for log in Path(folder).glob("**/run*/run.log") if log.stat().st_mtime >= since]
+    if not logs:
+        return None
+    log = max(logs, key=lambda path: path.stat().st_mtime)
+    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("progress:")]
+    if not lines:
+        return None
+    return f"{log.parent.relative_to(folder)}: {lines[-1][len('progress:'):].strip()}"
 
 
 def main():
@@ -32,13 +34,13 @@ def main():
     since = time.time()
     start = time.monotonic()
     process = subprocess.Popen(command)
-    shown = {}
     while process.poll() is None:
         time.sleep(1)
         if time.monotonic() - start >= PERIOD:
             start += PERIOD
-            newest_progress(folder, shown, since)
-    newest_progress(folder, shown, since)
+            progress = newest_progress(folder, since)
+            if progress:
+                print(progress, flush=True)
 
     for log in sorted(folder.glob("**/command.log")):
         if log.stat().st_mtime < since:

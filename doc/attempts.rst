@@ -192,3 +192,37 @@ Analysis
    minutes of CPU on the extracted core. The target is out of reach with
    whole conversions on the extracted netlist in the models configuration;
    the plan's real-number model is the view for long records.
+
+Conversion at 10 pF within 60 CPU minutes
+-----------------------------------------
+
+The plan gives each conversion on the schematic at most 60 CPU minutes, and
+CI ends a run after 60 minutes of wall time. The 10 pF conversion at typ is
+the longest: about 2.68 ms of simulated time and 4,700 ring flips. Runs of the
+convert bench on the schematic, gear, trtol = 1 (ngspice's setting for decks
+with XSPICE devices), reltol = 1e-4, KLU and a 160 ns ceiling (design notes,
+Conversions on the schematic).
+
+Attempt 1
+   chgtol = 1e-15 (run build/m_c10). At 1,135 us it had taken 26.8 CPU
+   minutes, so the whole conversion would have taken about 64. It stalled
+   ("timestep too small") at 1.302 ms after 1,997 s (1,037,339 Newton
+   iterations), and its rerun at 0.8 of the ceiling was stopped at 370 us to
+   free the core.
+
+Attempt 2
+   chgtol = 3e-15, which cut the 4 pF conversion's iterations by 16 % with
+   the same code (run build/exp/c10_chg3). It ran at about 50 us of
+   simulated time a CPU minute, so a whole conversion takes about 54 CPU
+   minutes, but it stalled at 2.334 ms, count 533, after 2,855 s (1,580,926
+   iterations). Its rerun at 0.8 of the ceiling stalled at 77.3 us after
+   92 s, and the third run, at 0.64, @@RERUN2@@
+
+Analysis
+   Without a stall the 10 pF conversion fits in 60 CPU minutes with about
+   10 % to spare, on a machine loaded as ours was. A stall costs the
+   conversion up to that point again, so one stall is enough to pass the
+   limit. Three stalls came in about 7,600 flips of the 10 pF runs, where
+   the three 4 pF runs with chgtol 1e-15 and 3e-15 at typ and slow_cold
+   (about 8,000 flips) met none; these counts are small. A third attempt
+   was not run.

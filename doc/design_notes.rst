@@ -1359,3 +1359,112 @@ Fix
    corners were run again after the whole run (run build/sim_tp), and the
    whole run of commit 6031249 read the same: 0.057, 0.084 and 0.30 of a
    step at typ, slow_cold and fast_hot.
+
+trtol in the conversion deck
+----------------------------
+
+Failure
+   The convert deck was written for gear with the default trtol of 7, as the
+   ring benches run, and the notes above give its conversions that setting.
+   Every conversion log says instead "Reducing trtol to 1 for xspice 'A'
+   devices".
+
+Cause
+   ngspice lowers trtol to 1 in any deck that holds XSPICE devices, here the
+   bridges and the d_cosim counter, unless the variable xtrtol is set. Every
+   conversion so far, on the schematic and on the extracted core, ran with
+   trtol = 1.
+
+Fix
+   trtol = 7 was tried with ``set xtrtol=7`` on the 4 pF conversion at typ
+   (chgtol = 1e-16, 160 ns ceiling, run build/exp/c4_t7). It stalled at
+   4.7 us, its rerun at 0.8 of the ceiling stalled at 70.4 us, and the third
+   run was stopped at 55 us. The deck now says ``set xtrtol=1``, which keeps
+   the setting that every conversion ran with, and the log reads "Override
+   trtol to 1".
+
+Conversions on the schematic
+----------------------------
+
+A conversion is judged on the transistor schematic of the core's blocks.
+cdc_ring and cdc_ref_trim are listed in the models configuration with a
+schematic key alone, beside the drawn cdc_core, and the convert deck
+instantiates them itself: the decoupling device, both rings and the array,
+wired as circuits/cdc_core.spice wires them. ``signoff sim`` reports
+"Schematic of cdc_ring, cdc_ref_trim" for the convert bench, while the
+frequency bench still runs on the extracted cdc_core (run build/m_freq, 1 pF,
+-2.37388 % against the equation, as in the whole run). The unit test
+tests/test_convert_wiring.py maps the core's ports to the deck's nets and
+compares every instance, its sub-circuit, node order and sizes, so the deck
+cannot drift from the core.
+
+The convert bench runs through benches/deckrun.py, which takes the blocks
+from $SIGNOFF_NETLIST in place of the deck's includes and runs a stalled
+conversion again from its start at 0.8 and then 0.64 of the step ceiling. The
+deck pauses every 5 us of simulated time and prints the time and the count,
+and it ends at done.
+
+We compared settings on the 4 pF conversion at typ. Every run is gear with
+trtol = 1 (previous note), reltol = 1e-4 from the [spice] options, KLU and a
+160 ns ceiling between flips (R1 C_ref/10), with the change named. The code
+error is the code minus 128 times the ring ratio measured from the same
+waveforms over the gate. Time points and Newton iterations are from ngspice's
+``rusage all``. CPU seconds moved with the load that other jobs put on the
+machine. A run stopped to free a core, or stalled, has no code.
+
+==================  =========================  ===============  =======  =======  ==========  ====  ========  ======
+Run                 Change                     Outcome          CPU s    Points   Iterations  Code  Ratio     Error
+==================  =========================  ===============  =======  =======  ==========  ====  ========  ======
+build/exp/c4_base   chgtol 1e-16               stopped, 450 us  1,170    ..       ..          ..    ..        ..
+build/exp/c4_chg15  chgtol 1e-15               done             1,951.7  360,846  1,084,654   257   2.004190  +0.464
+build/exp/c4_chg3   chgtol 3e-15               done             1,618.5  291,002  915,613     257   2.004505  +0.423
+build/exp/c4_rel3   chgtol 1e-16, reltol 1e-3  stalled, 95 us   ..       ..       ..          ..    ..        ..
+build/exp/c4_t7     chgtol 1e-16, trtol 7      stalled, 4.7 us  ..       ..       ..          ..    ..        ..
+==================  =========================  ===============  =======  =======  ==========  ====  ========  ======
+
+The runs c4_base, c4_chg15 and c4_rel3 started together. After 22 minutes
+c4_base (chgtol 1e-16) had reached 435 us and c4_chg15 (1e-15) 630 us, so the smaller charge
+tolerance costs about 45 % more a microsecond. Earlier runs of the landed
+deck, which differed only in the ceiling, give the same picture: with
+chgtol 1e-16 an 8 ns ceiling took 3,477 s (code 257, ratio 2.0027, +0.66
+counts) beside a CI run, and 160 ns 2,027 s on a lighter machine (code 257,
+ratio 2.0043, +0.45 counts). At 3e-15 the ratio moved by 0.016 % from
+1e-15 and the error by 0.04 counts, against the row's 2 counts, for 16 %
+fewer iterations.
+
+The ceiling hardly matters. In run build/exp/c4_chg3, 56 % of the 202,835
+accepted points are steps under 100 ps, around the ring flips, and only 851
+(0.4 %) are at the 160 ns ceiling. A flip costs about 85 accepted points and
+a third as many rejected ones, so the cost of a conversion follows its flips.
+
+The bench therefore runs chgtol = 3e-15 with trtol = 1 and the 160 ns
+ceiling. Whole conversions with that deck:
+
+=========  ======  ============================  =====  ========  =======  =======  =======
+Corner     Sensor  Run                           Code   Ratio     Error    Error    CPU s
+                                                                  counts   %
+=========  ======  ============================  =====  ========  =======  =======  =======
+typ        1 pF    build/m_c1                    @@C1@@
+typ        4 pF    build/convert (make convert)  257    2.004505  +0.423   +0.165   1,545.5
+typ        10 pF   build/exp/c10_chg3            @@C10@@
+slow_cold  4 pF    build/m_c4_sc                 234    1.826739  +0.177   +0.076   1,501.7
+fast_hot   4 pF    build/m_c4_fh                 @@FH@@
+=========  ======  ============================  =====  ========  =======  =======  =======
+
+@@C10TEXT@@
+
+``make convert`` ran from a fresh clone of commit 043cec6 after ``make
+setup``, without ``make gds``, since the convert bench no longer reads the
+drawn core. It took 28 min 57 s of wall time on one core, beside two other
+conversions and other jobs on the 8 cores, printed the simulated time and the
+count every 20 s, and ended with the code, done, overflow, the ratio and the
+error. It repeated run build/exp/c4_chg3 exactly (the same 291,002 time
+points), as a conversion from a fresh start does.
+
+signoff multiplies a bench's minutes by the configuration's top-level
+patience, which neither configuration sets, so the convert bench's 60 minutes
+are its time-out in CI (a bench of 0.05 minutes ended after 3 s in run
+build/exp/patience, although the message says "patience = 3 triples every
+time-out"). ``make short`` runs the same deck with a 1 Ohm sensor and needs
+2,047 reference periods, about 7.2 ms and 12,000 flips, so at the rates above
+it would take about two CPU hours and end at the time-out. It was not run.
