@@ -213,16 +213,19 @@ Attempt 1
 Attempt 2
    chgtol = 3e-15, which cut the 4 pF conversion's iterations by 16 % with
    the same code (run build/exp/c10_chg3). It ran at about 50 us of
-   simulated time a CPU minute, so a whole conversion takes about 54 CPU
+   simulated time a CPU minute, so a whole conversion takes about 55 CPU
    minutes, but it stalled at 2.334 ms, count 533, after 2,855 s (1,580,926
    iterations). Its rerun at 0.8 of the ceiling stalled at 77.3 us after
-   92 s, and the third run, at 0.64, @@RERUN2@@
+   92 s, and the third run, at 0.64, had reached 565 us when signoff's
+   60-minute time-out ended the bench, as it would in CI, so the run gave
+   no value.
 
 Analysis
    Without a stall the 10 pF conversion fits in 60 CPU minutes with about
-   10 % to spare, on a machine loaded as ours was. A stall costs the
+   5 minutes to spare, on a machine loaded as ours was. A stall costs the
    conversion up to that point again, so one stall is enough to pass the
-   limit. Three stalls came in about 7,600 flips of the 10 pF runs, where
+   limit, and no whole 10 pF conversion has run with this deck. Three
+   stalls came in about 7,600 flips of the 10 pF runs, where
    the three 4 pF runs with chgtol 1e-15 and 3e-15 at typ and slow_cold
    (about 8,000 flips) met none; these counts are small. A third attempt
    was not run.

@@ -1440,18 +1440,25 @@ a third as many rejected ones, so the cost of a conversion follows its flips.
 The bench therefore runs chgtol = 3e-15 with trtol = 1 and the 160 ns
 ceiling. Whole conversions with that deck:
 
-=========  ======  ============================  =====  ========  =======  =======  =======
-Corner     Sensor  Run                           Code   Ratio     Error    Error    CPU s
-                                                                  counts   %
-=========  ======  ============================  =====  ========  =======  =======  =======
-typ        1 pF    build/m_c1                    @@C1@@
-typ        4 pF    build/convert (make convert)  257    2.004505  +0.423   +0.165   1,545.5
-typ        10 pF   build/exp/c10_chg3            @@C10@@
-slow_cold  4 pF    build/m_c4_sc                 234    1.826739  +0.177   +0.076   1,501.7
-fast_hot   4 pF    build/m_c4_fh                 @@FH@@
-=========  ======  ============================  =====  ========  =======  =======  =======
+=========  ======  ============================  ====  ========  ======  =======  ================
+Corner     Sensor  Run                           Code  Ratio     Error   Error %  CPU s
+=========  ======  ============================  ====  ========  ======  =======  ================
+typ        1 pF    build/m_c1                    65    0.505907  +0.244  +0.377   863.7
+typ        4 pF    build/convert (make convert)  257   2.004505  +0.423  +0.165   1,545.5
+typ        10 pF   build/exp/c10_chg3            ..    ..        ..      ..       3,600 (time-out)
+slow_cold  4 pF    build/m_c4_sc                 234   1.826739  +0.177  +0.076   1,501.7
+fast_hot   4 pF    build/m_c4_fh                 282   2.208718  -0.716  -0.253   1,661.5
+=========  ======  ============================  ====  ========  ======  =======  ================
 
-@@C10TEXT@@
+The error is in counts, and in percent of 128 times the ratio. The 4 pF
+conversions took 25 to 28 CPU minutes at every corner and the 1 pF one 14, with
+no stall. The 10 pF conversion gave no value. It ran at about 50 us of
+simulated time a CPU minute, so a whole conversion costs about 55 CPU minutes,
+but its first run stalled at 2.334 ms, its rerun at 77.3 us, and signoff's
+60-minute time-out ended the third run at 565 us (attempts, Conversion at 10 pF
+within 60 CPU minutes). That run used a copy of the deck that differs only in a
+comment, through a copy of the configuration. The others ran on the
+configuration as committed.
 
 ``make convert`` ran from a fresh clone of commit 043cec6 after ``make
 setup``, without ``make gds``, since the convert bench no longer reads the
