@@ -205,7 +205,7 @@ Conversions on the schematic).
 
 Attempt 1
    chgtol = 1e-15 (run build/m_c10). At 1,135 us it had taken 26.8 CPU
-   minutes, so the whole conversion would have taken about 64. It stalled
+   minutes, so the whole conversion would have taken about 63. It stalled
    ("timestep too small") at 1.302 ms after 1,997 s (1,037,339 Newton
    iterations), and its rerun at 0.8 of the ceiling was stopped at 370 us to
    free the core.

@@ -1434,8 +1434,8 @@ fewer iterations.
 
 The ceiling hardly matters. In run build/exp/c4_chg3, 56 % of the 202,835
 accepted points are steps under 100 ps, around the ring flips, and only 851
-(0.4 %) are at the 160 ns ceiling. A flip costs about 85 accepted points and
-a third as many rejected ones, so the cost of a conversion follows its flips.
+(0.4 %) are at the 160 ns ceiling. A flip costs about 85 accepted points, and
+about 40 % as many are rejected, so the cost of a conversion follows its flips.
 
 The bench therefore runs chgtol = 3e-15 with trtol = 1 and the 160 ns
 ceiling. Whole conversions with that deck:
