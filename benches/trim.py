@@ -4,15 +4,14 @@ from pathlib import Path
 
 from corcdc import MeasurementError
 from corcdc.calibration import fitted_offset
-from corcdc.trim import balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
+from corcdc.trim import C_TRIM, MID_CODE, balanced_target, predicted_error_pct_fs, ratio_error_pct_fs, search
 import ringsim
 from ringsim import CodeWalk, Session, cpu_seconds, deck, frequencies, with_reruns
 
 # Offset of the sensor ring at typ, fitted from cdc_core periods at 2 and 8 pF (schematic)
 C_OFFSET = 25.9e-15
-C_TRIM = 4e-12
 SENSORS = (1e-12, 4e-12, 10e-12)
-UNTRIMMED_CODE = 16
+UNTRIMMED_CODE = MID_CODE
 TRIM_VDD = 1.0
 TRIM_TEMP = 27
 
@@ -28,30 +27,31 @@ def worst_predicted(ratio):
 
 try:
     # ONE-POINT TRIM AT 1.0 V, 27 C AND 4 PF
-    # one transient, the trim pins stepped from trial to trial
+    # one transient from mid-code, the trim pins stepped from trial to trial
     measured = {}
 
     def trim_search(where, scale):
         measured.clear()
-        session = Session(where, deck(C_TRIM, 0, TRIM_VDD, TRIM_TEMP), scale=scale)
+        session = Session(where, deck(C_TRIM, MID_CODE, TRIM_VDD, TRIM_TEMP), scale=scale)
         try:
-            walk = CodeWalk(session, C_TRIM, TRIM_VDD, 0)
+            walk = CodeWalk(session, C_TRIM, TRIM_VDD, MID_CODE)
 
             def ratio_at(code):
                 sensor, reference = walk.measure(code)
                 measured[code] = (sensor, reference)
                 return reference / sensor
 
-            found = search(ratio_at, balanced_target(C_OFFSET), cost=worst_predicted)
-            if at_trim_point and UNTRIMMED_CODE not in measured:
-                ratio_at(UNTRIMMED_CODE)
-            return found
+            # the search reads mid-code first, so the untrimmed reading comes with it
+            return search(ratio_at, balanced_target(C_OFFSET), C_OFFSET, cost=worst_predicted)
         finally:
             session.close()
 
     trim = with_reruns(trim_search, folder, "trim")
     print(f"trim_code = {trim.code}")
     print(f"trim_trials = {len(trim.trials)}")
+    for number, (code, ratio) in enumerate(trim.trials, start=1):
+        print(f"trial{number}_code = {code}")
+        print(f"trial{number}_ratio = {ratio:.6f}")
     print(f"predicted_error_pct_fs = {worst_predicted(trim.ratio):.4f}")
 
     # RATIO ERROR AT THE ROW'S SUPPLY AND TEMPERATURE

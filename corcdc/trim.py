@@ -7,10 +7,18 @@ import numpy as np
 from corcdc import MeasurementError
 
 C_NOM = 2.0e-12  # reference at mid-code
+C_TRIM = 4e-12  # sensor at the one-point trim
 FULL_SCALE = 9e-12  # 1 to 10 pF
 CODES = range(32)
+MID_CODE = 16
 COUNT_OVERFLOW = 2047
 MAX_TRIALS = 6
+
+# DRAWN REFERENCE ARRAY
+# in cap_cmim cells, as circuits/cdc_ref_trim.spice draws them
+FIXED_CELLS = 143
+UNIT_CELLS = 2  # x to the unit's own plate
+SHUNT_CELLS = 1  # that plate to vss
 
 
 @dataclass
@@ -58,23 +66,64 @@ def predicted_error_pct_fs(ratio, c_offset, c_sensor, c_trim=4e-12, c_nom=C_NOM)
     return abs((c_sensor + c_offset) / reference - c_sensor / c_nom) * c_nom / FULL_SCALE * 100.0
 
 
-def search(measure, target, cost=None):
-    """Trim code for `target`. cost(ratio) picks between the two codes that bracket it."""
+def ring_cells(code):
+    """Reference capacitance at `code` as the ring sees it, in cap_cmim cells.
+
+    A set unit ties its plate to the driven plate and adds its cells to C_dx. A
+    clear unit floats, so its two cells in series with the shunt load x to vss as
+    C_xg, and x steps by only C_dx/(C_dx + C_xg) of the drive swing. The half
+    period then follows (C_dx + C_xg) ln(1 + 2 C_dx/(C_dx + C_xg)), divided here
+    by its value at C_xg = 0, ln 3, so that a code with every unit set reads C_dx.
+    """
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or code not in CODES:
+        raise MeasurementError(f"trim code {code!r} is not one of {CODES[0]} to {CODES[-1]}")
+    off_units = CODES[-1] - code
+    c_dx = FIXED_CELLS + UNIT_CELLS * code
+    c_xg = off_units * UNIT_CELLS * SHUNT_CELLS / (UNIT_CELLS + SHUNT_CELLS)
+    c_total = c_dx + c_xg
+    return c_total * math.log(1 + 2 * c_dx / c_total) / math.log(3)
+
+
+def law_ratios(code, ratio, c_offset, c_sensor=C_TRIM):
+    """Ratio at every code from the drawn unit law through one reading (code, ratio).
+
+    The reading sets the cell's value as the ring sees it, which also carries the
+    rings' gain error. The ring offset adds to both rings, as in predicted_error_pct_fs.
+    """
+    ratio = _positive("ratio", ratio)
+    sensor = c_sensor + c_offset
+    cell = (sensor / ratio - c_offset) / ring_cells(code)
+    if not math.isfinite(cell) or cell <= 0:
+        raise MeasurementError(
+            f"ratio {ratio:.5g} at trim code {code} leaves no reference capacitance "
+            f"beside a {c_offset!r} F offset"
+        )
+    return {other: sensor / (cell * ring_cells(other) + c_offset) for other in CODES}
+
+
+def search(measure, target, c_offset, cost=None, c_sensor=C_TRIM):
+    """Trim code for `target`, predicted from the ratio at mid-code and then read.
+
+    measure(code) returns f_ref/f_sns with the trim pins at code. cost(ratio) picks
+    between the two codes that bracket the target.
+    """
     target = _positive("target", target)
+    c_sensor = _positive("c_sensor", c_sensor)
+    c_offset = float(c_offset)
+    if not math.isfinite(c_offset):
+        raise MeasurementError(f"offset {c_offset!r} F is not a capacitance")
     if cost is None:
         cost = lambda ratio: abs(ratio - target)  # noqa: E731
-    low_code, high_code = CODES[0], CODES[-1]
     measured = {}
     trials = []
 
     def ratio_at(code):
-        if code in measured:
-            return measured[code]
         if len(trials) == MAX_TRIALS:
-            raise MeasurementError(
-                f"trim search did not settle in {MAX_TRIALS} trials, {trials}"
-            )
-        ratio = float(measure(code))
+            raise MeasurementError(f"trim search did not settle in {MAX_TRIALS} trials, {trials}")
+        reading = measure(code)
+        if isinstance(reading, bool) or not isinstance(reading, numbers.Real):
+            raise MeasurementError(f"reading {reading!r} at trim code {code} is not a measurement")
+        ratio = float(reading)
         if not math.isfinite(ratio) or ratio <= 0:
             raise MeasurementError(f"ratio {ratio!r} at trim code {code} is not a measurement")
         measured[code] = ratio
@@ -87,46 +136,38 @@ def search(measure, target, cost=None):
                 "ratio does not fall as the trim code rises (sensor and reference swapped, "
                 f"or too few counts averaged), trials {sorted(measured.items())}"
             )
-        return ratio
 
     def result(code):
         return TrimResult(code=code, ratio=measured[code], trials=list(trials))
 
-    # both ends
-    ratio_low = ratio_at(low_code)
-    ratio_high = ratio_at(high_code)
-    half_step = 0.5 * (ratio_low - ratio_high) / (high_code - low_code)
-    if target > ratio_low + half_step or target < ratio_high - half_step:
-        raise MeasurementError(
-            f"target ratio {target:.5g} is outside the trim range "
-            f"{ratio_high:.5g} to {ratio_low:.5g}"
-        )
-    if target >= ratio_low:
-        return result(low_code)
-    if target <= ratio_high:
-        return result(high_code)
+    def end_code(code, inner):
+        # an end code stands for a target up to half its step beyond it
+        half_step = 0.5 * abs(law_ratios(code, measured[code], c_offset, c_sensor)[inner] - measured[code])
+        if abs(target - measured[code]) > half_step:
+            raise MeasurementError(
+                f"target ratio {target:.5g} is outside the trim range, "
+                f"{measured[code]:.5g} at code {code}"
+            )
+        return result(code)
 
-    # The reference period is affine in the trim code, so the code is interpolated
-    # in 1/ratio, which is straight, rather than in the ratio, which bows by two codes.
-    below, above = low_code, high_code
-    while above - below > 1:
-        inverse_below = 1.0 / measured[below]
-        inverse_above = 1.0 / measured[above]
-        estimate = below + (above - below) * (1.0 / target - inverse_below) / (
-            inverse_above - inverse_below
-        )
-        predicted = min(max(round(estimate), below + 1), above - 1)
-        if ratio_at(predicted) >= target:
-            below = predicted
-            neighbour = predicted + 1
-        else:
-            above = predicted
-            neighbour = predicted - 1
-        if above - below > 1:
-            if ratio_at(neighbour) >= target:
-                below = neighbour
-            else:
-                above = neighbour
+    code = MID_CODE
+    while True:
+        ratio_at(code)
+        below = max((known for known, ratio in measured.items() if ratio >= target), default=None)
+        above = min((known for known, ratio in measured.items() if ratio < target), default=None)
+        if below == CODES[-1]:
+            return end_code(below, below - 1)
+        if above == CODES[0]:
+            return end_code(above, above + 1)
+        if below is not None and above is not None and above - below == 1:
+            break
+
+        # The law through the newest reading predicts the next code, among the codes
+        # not yet bracketed. Off by under half a step, it reads the neighbour next.
+        predicted = law_ratios(code, measured[code], c_offset, c_sensor)
+        first = CODES[0] if below is None else below + 1
+        last = CODES[-1] if above is None else above - 1
+        code = min(range(first, last + 1), key=lambda candidate: abs(predicted[candidate] - target))
 
     if cost(measured[above]) < cost(measured[below]):
         return result(above)

@@ -1,47 +1,78 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.trim import C_NOM, CODES, averaged_ratio, search, target_ratio
+from corcdc.trim import (
+    C_NOM,
+    C_TRIM,
+    CODES,
+    FIXED_CELLS,
+    MAX_TRIALS,
+    MID_CODE,
+    SHUNT_CELLS,
+    UNIT_CELLS,
+    averaged_ratio,
+    balanced_target,
+    predicted_error_pct_fs,
+    ring_cells,
+    search,
+    target_ratio,
+)
 
-C_FIXED = 1.70e-12
-C_UNIT = 19.7e-15
-C_OFF = 40e-15
-C_TRIM = 4e-12
+ARRAY = Path(__file__).resolve().parent.parent / "circuits" / "cdc_ref_trim.spice"
+C_CELL = 11.2e-15
+C_OFF = 80e-15  # three times the drawn core's, so that a wrong sign moves the prediction by codes
 CYCLES = 128
+BIT_UNITS = [1, 2, 4, 8, 16]
 
 
-class ReferenceRing:
-    """Reference ring against a fixed sensor, read as f_ref/f_sns."""
+class RingPair:
+    """Reference ring against a 4 pF sensor ring from the drawn unit law, read as f_ref/f_sns.
 
-    def __init__(self, c_sensor=C_TRIM, scale=1.0, carry_error=0.0, swapped=False):
-        self.c_sensor = c_sensor
-        self.scale = scale
-        self.carry_error = carry_error
+    scale is the cell's value against the drawn one, gain the rings' own frequency
+    ratio error, and mismatch the spread of every cell.
+    """
+
+    def __init__(self, scale=1.0, gain=1.0, mismatch=0.0, seed=0, c_offset=C_OFF, swapped=False):
+        rng = np.random.default_rng(seed)
+        units = sum(BIT_UNITS)
+        self.fixed = scale * (FIXED_CELLS + mismatch * rng.standard_normal(FIXED_CELLS).sum())
+        self.units = scale * (1 + mismatch * rng.standard_normal((units, UNIT_CELLS + SHUNT_CELLS)))
+        self.gain = gain
+        self.c_offset = c_offset
         self.swapped = swapped
         self.calls = []
 
-    def c_ref(self, code):
-        return self.scale * (C_FIXED + code * C_UNIT + (self.carry_error if code >= 16 else 0.0))
+    def c_ring(self, code):
+        on = np.repeat([(code >> bit) & 1 for bit in range(5)], BIT_UNITS).astype(bool)
+        plates = self.units[:, :UNIT_CELLS].sum(axis=1)
+        shunts = self.units[:, UNIT_CELLS:].sum(axis=1)
+        c_dx = self.fixed + plates[on].sum()
+        c_xg = (plates * shunts / (plates + shunts))[~on].sum()
+        c_total = c_dx + c_xg
+        return C_CELL * c_total * np.log(1 + 2 * c_dx / c_total) / np.log(3)
 
     def ratio(self, code):
-        ratio = (self.c_sensor + C_OFF) / self.c_ref(code)
+        ratio = self.gain * (C_TRIM + self.c_offset) / (self.c_ring(code) + self.c_offset)
         return 1.0 / ratio if self.swapped else ratio
 
     def __call__(self, code):
         self.calls.append(code)
         return self.ratio(code)
 
-    def best_code(self, target):
-        return min(CODES, key=lambda code: abs(self.ratio(code) - target))
+    def best_code(self, cost):
+        return min(CODES, key=lambda code: cost(self.ratio(code)))
 
     def step(self, code):
         upper = min(code + 1, CODES[-1])
         return self.ratio(upper - 1) - self.ratio(upper)
 
 
-class CountedRing(ReferenceRing):
-    """Ring read through averaged counter codes with quantisation and one count of noise."""
+class CountedRing(RingPair):
+    """Ring pair read through averaged counter codes with quantisation and one count of noise."""
 
     def __init__(self, rng, conversions, **ring):
         super().__init__(**ring)
@@ -56,11 +87,20 @@ class CountedRing(ReferenceRing):
         return averaged_ratio(counts.astype(int), CYCLES)
 
 
-def check_trials(ring, result):
-    assert len(ring.calls) <= 6
+def nearest(target):
+    return lambda ratio: abs(ratio - target)
+
+
+def worst(c_offset):
+    return lambda ratio: max(predicted_error_pct_fs(ratio, c_offset, sensor) for sensor in (1e-12, 10e-12))
+
+
+def check_trials(ring, result, readings=3):
+    assert ring.calls[0] == MID_CODE
+    assert len(ring.calls) <= readings
     assert len(set(ring.calls)) == len(ring.calls)
     assert [code for code, _ in result.trials] == ring.calls
-    assert ring.calls[:2] == [0, 31]
+    assert result.ratio == ring.ratio(result.code)
 
 
 # KNOWN RATIOS
@@ -68,8 +108,8 @@ def check_trials(ring, result):
 def test_target_is_capacitance_ratio():
     assert target_ratio(4e-12, 0.0, c_nom=2e-12) == 2.0
     assert target_ratio(2e-12, 0.0, c_nom=4e-12) == 0.5
-    assert target_ratio(C_TRIM, C_OFF) == pytest.approx(2.02, rel=1e-12)
-    assert target_ratio(C_TRIM, -C_OFF) == pytest.approx(1.98, rel=1e-12)
+    assert target_ratio(C_TRIM, C_OFF) == pytest.approx(2.04, rel=1e-12)
+    assert target_ratio(C_TRIM, -C_OFF) == pytest.approx(1.96, rel=1e-12)
 
 
 @pytest.mark.parametrize("args", [(0.0, C_OFF), (C_TRIM, float("nan")), (C_TRIM, C_OFF, 0.0), (1e-12, -2e-12)])
@@ -78,113 +118,165 @@ def test_unusable_target_raises(args):
         target_ratio(*args)
 
 
-# NOISELESS SEARCH
+# DRAWN UNIT LAW
 
-@pytest.mark.parametrize("scale, code", [(1.0, 15), (0.9, 27), (1.1, 6)])
-def test_trim_code_at_cap_corners(scale, code):
-    ring = ReferenceRing(scale=scale)
-    result = search(ring, target_ratio(C_TRIM, C_OFF))
-    assert result.code == code
-    assert result.ratio == ring.ratio(code)
+def test_cell_counts_match_the_drawn_array():
+    names = [line.split()[0] for line in ARRAY.read_text().splitlines() if re.match(r"x[fus]\d", line)]
+    assert sum(name.startswith("xf") for name in names) == FIXED_CELLS
+    assert sum(name.startswith("xu") for name in names) == UNIT_CELLS * sum(BIT_UNITS)
+    assert sum(name.startswith("xs") for name in names) == SHUNT_CELLS * sum(BIT_UNITS)
+
+
+def test_ring_cells_at_known_codes():
+    # every unit set: C_dx alone
+    assert ring_cells(31) == pytest.approx(205, rel=1e-12)
+    # every unit off: 143 cells on the driven plate, 31 times 2/3 of a cell to vss
+    assert ring_cells(0) == pytest.approx(163.667 * np.log(1 + 286 / 163.667) / np.log(3), rel=1e-5)
+    assert ring_cells(MID_CODE) * C_CELL == pytest.approx(2.0028e-12, rel=1e-4)
+    steps = np.diff([ring_cells(code) for code in CODES])
+    assert steps.min() > 1.73 and steps.max() < 1.78
+
+
+@pytest.mark.parametrize("code", [-1, 32, 16.0, True])
+def test_ring_cells_outside_codes_raise(code):
+    with pytest.raises(MeasurementError, match="trim code"):
+        ring_cells(code)
+
+
+# SEARCH BY PREDICTION
+
+@pytest.mark.parametrize("scale, code", [(1.0, 14), (0.9, 25), (1.1, 5)])
+def test_known_ratio_predicts_the_code(scale, code):
+    ring = RingPair(scale=scale)
+    target = target_ratio(C_TRIM, 0.0)
+    result = search(ring, target, C_OFF)
+    assert result.code == code == ring.best_code(nearest(target))
+    # the law through mid-code names the code, and one neighbour confirms it
+    assert ring.calls[1] == code
     check_trials(ring, result)
 
 
-@pytest.mark.parametrize("scale", np.linspace(0.87, 1.17, 31))
-@pytest.mark.parametrize("carry_error", [0.0, 0.6 * C_UNIT, -0.6 * C_UNIT])
-def test_search_finds_nearest_code(scale, carry_error):
-    ring = ReferenceRing(scale=scale, carry_error=carry_error)
-    target = target_ratio(C_TRIM, C_OFF)
-    result = search(ring, target)
-    assert result.code == ring.best_code(target)
+@pytest.mark.parametrize("scale", np.linspace(0.87, 1.14, 19))
+@pytest.mark.parametrize("gain, mismatch, seed", [(1.0, 0.0, 0), (1.01, 0.003, 1), (0.99, 0.003, 2)])
+def test_search_lands_on_best_code(scale, gain, mismatch, seed):
+    ring = RingPair(scale=scale, gain=gain, mismatch=mismatch, seed=seed)
+    cost = worst(C_OFF)
+    result = search(ring, balanced_target(C_OFF), C_OFF, cost=cost)
+    assert result.code == ring.best_code(cost)
     check_trials(ring, result)
 
 
-def test_target_just_outside_range_gives_end_code():
-    ring = ReferenceRing()
-    step = (ring.ratio(0) - ring.ratio(31)) / 31
-    assert search(ReferenceRing(), ring.ratio(0) + 0.4 * step).code == 0
-    assert search(ReferenceRing(), ring.ratio(31) - 0.4 * step).code == 31
+# inside the range, and within half a step beyond it
+@pytest.mark.parametrize("end, scale", [(0, 1.16), (0, 1.165), (31, 0.855), (31, 0.853)])
+def test_end_codes(end, scale):
+    ring = RingPair(scale=scale)
+    target = target_ratio(C_TRIM, 0.0)
+    assert ring.best_code(nearest(target)) == end
+    result = search(ring, target, C_OFF)
+    assert result.code == end
+    check_trials(ring, result)
 
 
-@pytest.mark.parametrize("side", [0, 31])
-def test_target_out_of_range_raises(side):
-    ring = ReferenceRing()
-    step = (ring.ratio(0) - ring.ratio(31)) / 31
-    target = ring.ratio(0) + 0.6 * step if side == 0 else ring.ratio(31) - 0.6 * step
+@pytest.mark.parametrize("end", [0, 31])
+def test_target_within_half_step_beyond_an_end(end):
+    ring = RingPair()
+    side = 1 if end == 0 else -1
+    target = ring.ratio(end) + side * 0.4 * ring.step(end)
+    assert search(RingPair(), target, C_OFF).code == end
     with pytest.raises(MeasurementError, match="outside the trim range"):
-        search(ReferenceRing(), target)
+        search(RingPair(), ring.ratio(end) + side * 0.6 * ring.step(end), C_OFF)
+
+
+@pytest.mark.parametrize("lower_is_nearer", [True, False])
+def test_cost_picks_between_bracketing_codes(lower_is_nearer):
+    ring = RingPair()
+    share = 0.3 if lower_is_nearer else 0.7
+    target = ring.ratio(10) - share * (ring.ratio(10) - ring.ratio(11))
+    assert search(RingPair(), target, C_OFF).code == (10 if lower_is_nearer else 11)
+
+    # a cost of the opposite sense picks the other code
+    far = lambda ratio: -abs(ratio - target)  # noqa: E731
+    assert search(RingPair(), target, C_OFF, cost=far).code == (11 if lower_is_nearer else 10)
+
+
+def test_cost_picks_the_neighbour_with_smaller_worst_error():
+    cost = worst(100e-15)
+    target = balanced_target(100e-15)
+    for scale in (0.95, 1.0, 1.05):
+        nearest_code = search(RingPair(scale=scale), target, 100e-15).code
+        chosen = search(RingPair(scale=scale), target, 100e-15, cost=cost)
+        assert abs(chosen.code - nearest_code) <= 1
+        assert cost(chosen.ratio) == min(cost(RingPair(scale=scale).ratio(code)) for code in CODES)
 
 
 # COUNTED SEARCH
 
-@pytest.mark.parametrize("scale", np.linspace(0.88, 1.16, 15))
+@pytest.mark.parametrize("scale", np.linspace(0.88, 1.12, 9))
 def test_counted_search_lands_within_half_step(scale):
     rng = np.random.default_rng(2024)
     ring = CountedRing(rng, conversions=64, scale=scale)
-    target = target_ratio(C_TRIM, C_OFF)
-    result = search(ring, target)
-    best = ring.best_code(target)
-    check_trials(ring, result)
+    target = balanced_target(C_OFF)
+    result = search(ring, target, C_OFF)
+    best = ring.best_code(nearest(target))
+    assert ring.calls[0] == MID_CODE and len(ring.calls) <= 4
 
     # an adjacent code only when the target sits within the averaged noise of a boundary
     error_steps = abs(ring.ratio(result.code) - target) / ring.step(result.code)
     assert result.code == best or (abs(result.code - best) == 1 and error_steps < 0.55)
 
 
-@pytest.mark.parametrize("toward, expected", [(+1, 15), (-1, 16)])
-def test_count_near_step_boundary(toward, expected):
-    rng = np.random.default_rng(7)
-    ring = ReferenceRing()
-    boundary = 0.5 * (ring.ratio(15) + ring.ratio(16))
-    target = boundary + toward * 0.3 / CYCLES
-
-    for _ in range(10):
-        counted = CountedRing(rng, conversions=128)
-        assert search(counted, target).code == expected
-
-
 # SWAPPED AND BROKEN READINGS
 
 def test_swapped_rings_raise():
-    ring = ReferenceRing(swapped=True)
     with pytest.raises(MeasurementError, match="swapped"):
-        search(ring, target_ratio(C_TRIM, C_OFF))
+        search(RingPair(swapped=True), balanced_target(C_OFF), C_OFF)
 
 
 def test_inverted_target_raises():
     with pytest.raises(MeasurementError, match="outside the trim range"):
-        search(ReferenceRing(), 1.0 / target_ratio(C_TRIM, C_OFF))
+        search(RingPair(), 1.0 / balanced_target(C_OFF), C_OFF)
 
 
 def test_non_monotonic_reading_raises():
-    ring = ReferenceRing()
+    ring = RingPair()
 
     def glitched(code):
-        ratio = ring(code)
-        return ratio * 1.2 if code not in (0, 31) else ratio
+        return ring(code) * (1.0 if code == MID_CODE else 0.9)
 
     with pytest.raises(MeasurementError, match="does not fall"):
-        search(glitched, target_ratio(C_TRIM, C_OFF))
+        search(glitched, balanced_target(C_OFF), C_OFF)
 
 
-@pytest.mark.parametrize("bad", [float("nan"), -2.0, 0.0, float("inf")])
-def test_bad_measurement_raises(bad):
-    ring = ReferenceRing()
+@pytest.mark.parametrize("bad", [None, "2.01", "2.0x", b"2", [2.0], True, float("nan"), float("inf"), -2.0, 0.0])
+@pytest.mark.parametrize("reading", [1, 2])
+def test_missing_or_garbled_reading_raises(bad, reading):
+    ring = RingPair()
 
     def broken(code):
-        return bad if code == 31 else ring(code)
+        return bad if len(ring.calls) == reading - 1 else ring(code)
 
     with pytest.raises(MeasurementError, match="not a measurement"):
-        search(broken, target_ratio(C_TRIM, C_OFF))
+        search(broken, balanced_target(C_OFF), C_OFF)
 
 
-def test_search_gives_up_after_six_trials():
-    # monotonic but far from affine in 1/ratio
-    def bent(code):
-        return 2.0 * np.exp(-0.02 * code**2 / 31) + 1.0
+def test_reading_that_leaves_no_reference_raises():
+    with pytest.raises(MeasurementError, match="no reference capacitance"):
+        search(lambda code: 1e3, 2.0, C_OFF)
+
+
+@pytest.mark.parametrize("c_offset", [float("nan"), float("inf")])
+def test_unusable_offset_raises(c_offset):
+    with pytest.raises(MeasurementError, match="offset"):
+        search(RingPair(), 2.0, c_offset)
+
+
+def test_search_gives_up_after_max_trials():
+    # a step a twentieth of the law's, so every prediction falls one code short
+    def flat(code):
+        return 2.2 - 0.001 * code
 
     with pytest.raises(MeasurementError, match="did not settle"):
-        search(bent, bent(9.5))
+        search(flat, flat(9.5), 0.0)
 
 
 # AVERAGED COUNTS
@@ -240,8 +332,6 @@ def signed_error(c_offset, c_sensor, target):
 
 
 def test_balanced_target_splits_offset_error():
-    from corcdc.trim import balanced_target
-
     target = balanced_target(100e-15)
     low, high = signed_error(100e-15, 1e-12, target), signed_error(100e-15, 10e-12, target)
     assert low == pytest.approx(-high, rel=1e-9)
@@ -252,30 +342,12 @@ def test_balanced_target_splits_offset_error():
 
 
 def test_balanced_target_without_offset_is_plain_ratio():
-    from corcdc.trim import balanced_target
-
     assert balanced_target(0.0) == pytest.approx(2.0, rel=1e-12)
 
 
 def test_predicted_error_matches_ring():
-    from corcdc.trim import predicted_error_pct_fs
-
     for target in (2.03, 1.98):
         ratio = ring_ratio_after_trim(target, 80e-15, 4e-12)
         for c_sensor in (1e-12, 10e-12):
             expected = abs(signed_error(80e-15, c_sensor, target))
             assert predicted_error_pct_fs(ratio, 80e-15, c_sensor) == pytest.approx(expected, rel=1e-9)
-
-
-def test_cost_picks_the_neighbour_with_smaller_worst_error():
-    from corcdc.trim import balanced_target, predicted_error_pct_fs
-
-    def worst(ratio):
-        return max(predicted_error_pct_fs(ratio, 100e-15, c) for c in (1e-12, 10e-12))
-
-    steps = {code: 2.2 - 0.0138 * code for code in range(32)}
-    target = balanced_target(100e-15)
-    nearest = search(lambda code: steps[code], target)
-    chosen = search(lambda code: steps[code], target, cost=worst)
-    assert abs(chosen.code - nearest.code) <= 1
-    assert worst(chosen.ratio) <= worst(nearest.ratio)
