@@ -6,11 +6,13 @@ corcdc sensor-ring frequency against the RC-loaded ring equation
 
 * RECORD AND STEP CEILING
 * Both follow from R1 and the sensor, so a new R1 is a one-line change.
-* The ring settles within two periods of the ramp and is measured over three.
+* The ring settles within two periods of the ramp and is measured over three. The
+* record runs five periods past the settling, so the fourth edge is still in it for
+* a ring a quarter slower than the nominal period.
 .param r1_nominal=800k
 .param period={2.2*r1_nominal*csens}
 .param tsettle={1u + 2*period}
-.param tstop={tsettle + 6*period}
+.param tstop={tsettle + 5*period}
 .param ceiling_scale=1
 .param tmax={ceiling_scale*r1_nominal*min(csens, 2p)/100}
 

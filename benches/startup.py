@@ -14,7 +14,9 @@ from ringsim import C_REFERENCE, RAMP, Session, cpu_seconds, deck, nominal_perio
 CODE = 16
 LATE_EN = 2e-6  # en rises this long after the ramp starts, in the second case
 EN_EDGE = 1e-9
-FIRST_LOOK = 8  # periods of the slower ring after the start, before the first look
+FIRST_LOOK = 6  # periods of the slower ring after the start, before the first look
+EDGES_NEEDED = 8  # after the start, for startup_cycles' five settled periods
+LOOK_MARGIN = 0.15  # of a ring's period, past the edge that a look waits for
 NEVER_SETTLED = 21.5  # periods of its own that a ring that never settles must be seen for
 PEAK_FROM = 2e-6
 MAX_LOOKS = 40
@@ -47,6 +49,26 @@ def count(time, clocks, start):
     return results
 
 
+def next_look(time, values, start, limit):
+    """Time by which every ring that has no count yet shows the edges that its count needs."""
+    looks = []
+    for _, column, _ in rings:
+        edges = edge_times(time, values[column], 0.5 * vdd)
+        edges = edges[edges >= start]
+        # a ring that has not started, or has stopped, is run straight to the end of the record
+        if edges.size < 2 or time[-1] - edges[-1] > 2 * (edges[-1] - edges[-2]):
+            return limit
+        try:
+            startup_cycles(edges, start)
+            continue
+        except MeasurementError:
+            pass
+        # a ring with its edges but still drifting waits for one more
+        missing = max(EDGES_NEEDED - edges.size, 1)
+        looks.append(edges[-1] + (missing + LOOK_MARGIN) * (edges[-1] - edges[-2]))
+    return min(max(looks, default=time[-1]), limit)
+
+
 def run_case(session, case, start_column, pause):
     """Run one case on until both rings have settled, and return their cycles."""
     session.transient(pause, csens, limit=pause + (NEVER_SETTLED + 2) * slower)
@@ -59,10 +81,8 @@ def run_case(session, case, start_column, pause):
         if results is not None:
             return results, time, values
 
-        # a ring that has not started yet is run straight to the end of the record
         limit = start[0] + NEVER_SETTLED * slower + 0.01 * slower
-        idle = any(edge_times(time, values[column], 0.5 * vdd).size < 2 for _, column, _ in rings)
-        pause = limit if idle else min(pause + slower, limit)
+        pause = max(next_look(time, values, start[0], limit), time[-1] + 0.01 * slower)
         session.resume(pause)
     raise MeasurementError(f"{case}: no verdict after {MAX_LOOKS} looks")
 
