@@ -183,6 +183,26 @@ Attempt 3
    fast_hot, whose settling after a turn-off grew in the same commit); the
    README has each bench's share.
 
+Attempt 4
+   The trim search predicts its code from the ratio at mid-code and reads
+   three codes where it read four to six, the start-up looks end at the
+   edge that the count needs, and the frequency record is a period shorter
+   (design notes, Trim search by prediction, Start-up records and looks,
+   Frequency record). Every figure that was run before and after read the
+   same. In time points, which do not depend on the host's load, a trim run
+   at typ fell by 11 % (45,063 to 40,117), a run at the trim point by about
+   16 % (counted from the old search's readings, whose fifth, code 16, now
+   comes first; the old bench was not run there), and the start-up runs by
+   6 to 7 %. In CPU seconds at typ on this host the four trim runs took
+   2,295 s against 2,720 s, and the start-up and frequency runs 14 to 26 %
+   less, partly from the host's load (the 0.6 V start-up runs, whose
+   records did not change, took 1 and 18 % less). Scaled from the whole run of commit
+   7dc5486 by the time points, the ring benches would take about 310 CPU
+   minutes (trim about 178, start-up 55, frequency 9.5, the others as
+   there) against about 340, and the longest run stays near 12 minutes.
+   This has not been checked by a whole run. The plan's 250 minutes for the
+   ring benches are still not met.
+
 Analysis
    Device loading is 70 to 80 % of every run on the extracted core, and a
    ring flip costs about 60 to 130 steps of three to five Newton iterations
@@ -192,3 +212,13 @@ Analysis
    minutes of CPU on the extracted core. The target is out of reach with
    whole conversions on the extracted netlist in the models configuration;
    the plan's real-number model is the view for long records.
+
+   What is left of the ring benches is mostly flips that the figures need.
+   A 10 pF point needs one settling period and two measured periods of the
+   sensor ring, in which the reference ring flips five times as often, so
+   it is about a third of each trim run (14,077 of 40,117 time points at
+   typ) and most of each 10 pF start-up. A trim run at the trim point also
+   walks the 1 and 10 pF points to code 16 for the untrimmed figure, which
+   costs about as much as a fresh 1 pF point (6,938 time points at typ).
+   The four supply and temperature points of a corner each repeat the same
+   search at 1.0 V and 27 C, because a run shares no results with another.

@@ -1359,3 +1359,164 @@ Fix
    corners were run again after the whole run (run build/sim_tp), and the
    whole run of commit 6031249 read the same: 0.057, 0.084 and 0.30 of a
    step at typ, slow_cold and fast_hot.
+
+Trim search by prediction
+-------------------------
+
+The one-point trim no longer measures both ends of the range. It reads
+mid-code (16) first and predicts the code from the drawn unit law, the
+reference capacitance that the ring sees at each code::
+
+   C_ring = (C_dx + C_xg) ln(1 + 2 C_dx/(C_dx + C_xg)) / ln 3
+
+C_dx counts the 143 fixed cells and two cells for every set unit, and C_xg
+two thirds of a cell for every clear unit (its two cells in series with its
+shunt cell), as circuits/cdc_ref_trim.spice draws them. The reading at
+mid-code sets the cell's value as the ring sees it, so the drawn value and
+the rings' gain error drop out, and the ring offset adds to both rings as in
+the predicted error. The search then reads the predicted code, reads the
+neighbour on the side that this reading points to, and keeps whichever of
+the two bracketing codes has the smaller predicted worst error. A reading
+that misses by more than a step gets a new prediction through it, within
+six readings in all. A target more than half a step beyond an end, a
+reading that is missing, not a number or not positive, and a ratio that
+does not fall as the code rises stop the trim with an error.
+
+The law holds on the extracted core. The old search at typ (run
+build/trim_before_typ, whose search is at 1.0 V and 27 C) read 2.211627,
+1.629892, 2.002413 and 2.023243 at codes 0, 31, 9 and 8, and the law through
+any one of these readings predicts the other three within 0.05 %, a
+twentieth of a step.
+
+Before and after at typ, at the row's four supply and temperature points
+(runs build/trim_before_typ and build/trim_after_typ, extracted core, one
+thread a run, the same host):
+
+============  ==============  ==============  ==========  ===================
+Point         Codes read,     Codes read,     Trim code   CPU seconds,
+              before          after           and % FS    before and after
+============  ==============  ==============  ==========  ===================
+0.9 V, 0 C    0, 31, 9, 8     16, 9, 10       9, 0.5526   686.4, 536.6
+1.3 V, 0 C    0, 31, 9, 8     16, 9, 10       9, 0.3582   689.0, 574.7
+0.9 V, 70 C   0, 31, 9, 8     16, 9, 10       9, 0.7429   675.6, 578.4
+1.3 V, 70 C   0, 31, 9, 8     16, 9, 10       9, 0.4781   668.6, 605.0
+============  ==============  ==============  ==========  ===================
+
+Every ratio at 1, 4 and 10 pF and every fitted offset read the same before
+and after, since those points run in their own transients at the same code.
+The four runs took 2,295 s against 2,720 s. The search's transient fell
+from 17,736 to 12,790 time points and the whole run from 45,063 to 40,117
+(11 %), so part of the 16 % in CPU is the host's load. The search's own
+reading at code 9 is 2.003729 where the old walk read 2.002413, because the
+walk now reaches code 9 from 16 rather than from 31 (Ring-period windows of
+the trim bench), so predicted_error_pct_fs reads 0.2356 where it read
+0.2954.
+
+At slow_cold, 0.9 V and 0 C (run build/trim_after_slow_cold), where the code
+lands at the low end of the range, the search read codes 16, 1 and 2 and
+chose code 1, as the whole run of commit 7dc5486 did. The errors read
+0.2474, 0.0679 and 0.4458 % FS at 1, 4 and 10 pF with an offset of
+32.96 fF, where the whole run of commit e76a38e read 0.247, 0.068 and
+0.446, and the run took 679.9 s. At fast_hot, 1.3 V and 70 C (run
+build/trim_after_fast_hot) it read codes 16, 18 and 19 and chose code 18,
+as that whole run did, and the errors read 0.1893, 0.0135 and 0.4910 % FS
+with an offset of 28.01 fF in 518.9 s. The whole run of commit e76a38e read
+0.460 at 10 pF there. The 10 pF point runs in its own transient at the same
+code, so the search does not enter that difference, and the runs since
+then differ in the linear solver (Ring-period windows of the trim bench).
+
+At the trim point itself, typ, 1.0 V and 27 C (run build/trim_after_trimpoint),
+the search read the same three codes and the untrimmed figure came from its
+first reading: ratio_error 0.5157 % FS at code 9 and untrimmed_error
+8.0653 % FS at code 16, offset 29.48 fF, in 637.0 s with one stall (the
+10 pF point, at 58.1 us, ran again at 0.8 of the ceiling). The old search
+read code 16 as a fifth reading in these runs, which the ten mismatch
+samples repeat.
+
+Start-up records and looks
+--------------------------
+
+The start-up count needs eight edges of each ring after the start (the five
+settled periods that startup_cycles averages and the periods before them).
+The bench looked first at eight periods of the slower ring after the start
+and then one slower period at a time. Read on the records of run
+build/ring_before_typ:
+
+* With 10 pF, the late-en case ran to 142.6 us while its eighth sensor
+  edge came at 121.3 us, because the sensor ring's first edge comes early
+  after en. The ramp case's eighth edge came at 137.5 us against a record
+  of 141.6 us.
+* With 1 pF, the reference ring runs at 3.78 us against the 3.52 us of the
+  nominal period, so the first look at 29.1 us saw seven edges and the
+  record ran on a whole slower period to 32.6 us, for an eighth edge at
+  30.2 us.
+
+The first look now comes at six periods of the slower ring, and every later
+look at the time that the edges seen so far give for the missing edges,
+from each unsettled ring's last period, plus 0.15 of that period. A ring
+that has not started, or has stopped for two of its periods, still runs to
+the end of the record, so the planted header fault reads as before. Replayed
+on the same records, the new looks end the two 10 pF cases at 140.1 and
+124.0 us (ramp and late en) and the two 1 pF cases at 30.8 and 28.4 us,
+against 141.6, 142.6, 32.6 and 30.1 us, and the 0.6 V cases where they
+ended before.
+
+Run again at typ (run build/startup_after_typ), the cases ended exactly at
+the replayed times and every figure read as before: 2 cycles for both rings
+in both cases, and the same peaks on x and the U1 gate. The 10 pF run fell
+from 58,279 to 54,062 time points after its stall, which both runs meet at
+76.0 us and which costs the same in both, and the 1 pF run from 26,825 to
+25,074. CPU seconds (the first runs met a busier host, so the time points
+are the fairer measure):
+
+============================  ===========  ==========
+Run, typ                      Before       After
+============================  ===========  ==========
+1 pF                          408.0        351.7
+10 pF (one stall in both)     973.3        718.6
+1 pF, 0.6 V                   302.0        299.3
+10 pF, 0.6 V                  660.4        541.2
+============================  ===========  ==========
+
+The 0.6 V runs wrote the same records in both runs, to the byte, so their
+1 and 18 % are the host's load alone.
+
+Frequency record
+----------------
+
+The frequency deck measures four rising edges after two periods of
+settling, and its record ran six nominal periods past the settling. It now
+runs five, which still holds the fourth edge for a ring a quarter slower
+than the nominal period (the extracted core at typ runs 2.4 % slow at
+1 pF). The measured edges are the same, and at typ (runs
+build/ring_before_typ and build/frequency_after_typ) every measurement read
+the same to its last digit: -2.37388, -0.610959 and -0.0147032 % against
+the equation at 1, 4 and 10 pF. The runs took 70.2, 154.3 and 441.6 s
+against 93.4, 185.0 and 572.3 s, the 10 pF run in both with its stall at
+54.7 us and a rerun at 0.8 of the ceiling. An eighth of the record is gone,
+and the rest of the difference is the host's load.
+
+Ring bench time-outs
+--------------------
+
+signoff's patience of 3 triples each bench's minutes, and a time-out is a
+failure. The ring benches had 60 to 90 minutes, so a hung run could hold a
+core for up to four and a half hours. Each now has about three times its
+longest measured run, which covers a stall and a full rerun at 0.8 of the
+ceiling on a host a third busier, and none has more than 60 minutes:
+
+==========  ==============================  ===========================  =======  ========
+Bench       Longest run measured            Run                          minutes  Time-out
+==========  ==============================  ===========================  =======  ========
+startup     973 s, typ, 10 pF, one stall    build/ring_before_typ        15       45
+trim        680 s, slow_cold, 0.9 V, 0 C    build/trim_after_slow_cold   12       36
+linearity   8.2 min, not run here           whole run of commit 7dc5486  10       30
+frequency   572 s, typ, 10 pF, one stall    build/ring_before_typ        10       30
+power       5.6 min, not run here           whole run of commit 7dc5486  7        21
+==========  ==============================  ===========================  =======  ========
+
+In the whole run of commit 7dc5486 the longest start-up run took 12.6
+minutes, trim 11.6 with the old search and frequency 7.0.
+
+The frequency bench of signoff/cdc_core.toml (4 pF at the three corners)
+has the same 10 minutes.

@@ -271,12 +271,17 @@ def test_unusable_offset_raises(c_offset):
 
 
 def test_search_gives_up_after_max_trials():
+    calls = []
+
     # a step a twentieth of the law's, so every prediction falls one code short
     def flat(code):
+        calls.append(code)
         return 2.2 - 0.001 * code
 
     with pytest.raises(MeasurementError, match="did not settle"):
         search(flat, flat(9.5), 0.0)
+    assert calls[1:] == [16, 15, 14, 13, 12, 11]
+    assert len(calls) == 1 + MAX_TRIALS
 
 
 # AVERAGED COUNTS
