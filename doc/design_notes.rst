@@ -1431,7 +1431,13 @@ first reading: ratio_error 0.5157 % FS at code 9 and untrimmed_error
 8.0653 % FS at code 16, offset 29.48 fF, in 637.0 s with one stall (the
 10 pF point, at 58.1 us, ran again at 0.8 of the ceiling). The old search
 read code 16 as a fifth reading in these runs, which the ten mismatch
-samples repeat.
+samples repeat. Two mismatch samples at the trim point (run
+build/trim_after_samples, beside the nominal run again, which met the same
+stall) read codes 16, 9 and 8 and chose code 8 (0.3744 % FS, untrimmed
+8.3997 % FS, 550.6 s), and codes 16, 9 and 10 and chose code 9 (0.4430 %
+FS, untrimmed 7.9749 % FS, 509.7 s), inside the ranges that the whole run
+of commit 7dc5486 read over its ten samples (0.24 to 0.57 and 7.7 to
+8.4 % FS).
 
 Start-up records and looks
 --------------------------
