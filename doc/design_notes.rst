@@ -1502,6 +1502,12 @@ against 93.4, 185.0 and 572.3 s, the 10 pF run in both with its stall at
 54.7 us and a rerun at 0.8 of the ceiling. An eighth of the record is gone,
 and the rest of the difference is the host's load.
 
+The slowest ring that the deck meets is the 4 pF run of signoff/cdc_core.toml
+at slow_cold, where R1 reads 876 kOhm. With the shorter record it read
+-2.08477 % against the equation, as the whole run of commit 7dc5486 did
+(-2.08 %), with its fourth edge at 38.66 us of a 50.28 us record (run
+build/frequency_cdc_core_slow_cold, 136.2 s).
+
 Ring bench time-outs
 --------------------
 
