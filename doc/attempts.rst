@@ -274,6 +274,24 @@ Attempt 2
    60-minute time-out ended the bench, as it would in CI, so the run gave
    no value.
 
+Attempt 3
+   chgtol = 1e-14, a looser charge tolerance that would cut the cost of a
+   flip further (run build/lead/c10/out, bench convert_chg14, a copy of the
+   deck that differs only in that line). It stalled at 24.8 us, its reruns
+   at 0.8 and 0.64 of the ceiling at 172.7 and 57.3 us, all before the gate
+   opened, in 255 s of CPU. A charge tolerance this loose lets the step run
+   into U1's flip, as the default did on the drawn core (design notes,
+   Stalls on the drawn core).
+
+   Alongside it, to look for a setting that avoids the stall, runs at
+   chgtol = 3e-16 (160 ns ceiling) and at chgtol = 3e-15 with a 100 ns
+   ceiling, started beside it, reached 620 us and 275 us without a
+   stall, at 21 to 26 us of simulated time a CPU minute on a machine with
+   seven other jobs, and were stopped to free cores for the clean-clone
+   run. A copy that set ceiling_scale = 0.64 in the deck ran at the full
+   ceiling instead, because the deck runner's own ceiling_scale line comes
+   last and wins, and it was stopped too.
+
 Analysis
    Without a stall the 10 pF conversion fits in 60 CPU minutes with about
    5 minutes to spare, on a machine loaded as ours was. A stall costs the
@@ -281,5 +299,8 @@ Analysis
    limit, and no whole 10 pF conversion has run with this deck. Three
    stalls came in about 7,600 flips of the 10 pF runs, where
    the three 4 pF runs with chgtol 1e-15 and 3e-15 at typ and slow_cold
-   (about 8,000 flips) met none; these counts are small. A third attempt
-   was not run.
+   (about 8,000 flips) met none; these counts are small. A looser charge
+   tolerance stalls sooner (attempt 3) and a tighter one costs more CPU a
+   flip (chgtol = 1e-16 costs about 45 % more than 1e-15 at 4 pF), so the
+   row's 10 pF point stays on signoff/pending with the figure of one whole
+   run outside CI (@@C10WHOLE@@).

@@ -112,8 +112,10 @@ the schematic unless a row says otherwise.
    * - 11
      - The CPU time of about 60 transistor runs was not budgeted.
      - medium
-     - Trim points are one ngspice run a trial, at most six trials, then 1, 4
-       and 10 pF. Bench lengths are set in periods.
+     - Trim points are one ngspice run a trial, then 1, 4 and 10 pF. The
+       search reads mid-code, the code that the drawn unit law predicts and
+       one neighbour, and gives up after six readings. Bench lengths are set
+       in periods.
      - The whole sign-off took 38 minutes on 8 cores (260 CPU minutes),
        against 15 planned. The 10 pF conversion alone takes 15 minutes and the
        10 pF start-up at fast_hot 14. Not met, see the README.
@@ -260,6 +262,105 @@ named here are on the schematic unless a row says extracted.
      - make setup makes the project's own virtual environment.
      - .ci/run puts the system Python first on PATH and passes (clean-clone
        runs of commits e76a38e and 6031249).
+
+Review of the drawn core
+------------------------
+
+The landing that drew cdc_core was read again as a design review, with a
+clean-clone CI run of commit 06d40d6 and runs on the schematic beside it.
+These rows carry its findings D1 to D7. Runs named build/exp, build/m_* and
+build/p_* are single-bench runs outside CI, described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - No whole conversion ran on the drawn core. The five conversion runs
+       ended at signoff's time-out with no value, and ``make convert`` ended
+       without a code, because a conversion holds 2,400 to 4,600 ring flips
+       and the extracted core costs about 23 ms of CPU a time point.
+     - high
+     - Conversions run on the transistor schematic of cdc_ring and
+       cdc_ref_trim, the view that the specification names for them. Both
+       cells are listed with a schematic key alone, and the convert deck
+       wires them as cdc_core does. Every other ring bench keeps the
+       extracted cdc_core. The deck runs gear with chgtol = 3e-15 and a
+       160 ns ceiling, chosen from a comparison at 4 pF, stops at done and
+       prints its progress every 5 us.
+     - tests/test_convert_wiring.py compares the deck's wiring with
+       circuits/cdc_core.spice (passes). code_match met at every corner
+       outside CI: +0.165 % (typ), +0.076 % (slow_cold), -0.253 %
+       (fast_hot); convert_typical +0.24 and +0.42 counts at 1 and 4 pF.
+       @@D1CI@@ The 10 pF conversion stalls and ends at its 60-minute
+       time-out (pending, attempts). ``make convert`` ended with code 257 on
+       a fresh clone in 29 minutes on one core.
+   * - D2
+     - The sign-off did not fit CI: 71 minutes of wall time for the spec
+       check on 8 cores, 150 CPU minutes of it conversions that gave
+       nothing.
+     - high
+     - The trim search predicts its code from the drawn unit law and the
+       mid-code ratio and reads three codes instead of four to six. The
+       start-up looks stop at the edge that the count needs, and the
+       frequency record is one period shorter. Each bench's time-out is
+       about three times its longest run and at most 60 minutes.
+     - @@D2CI@@ The ring benches stay over the plan's 250 CPU minutes
+       (pending, run_time).
+   * - D3
+     - The stalls that force chgtol = 1e-16 and the reruns come from the
+       simulator, which restarts the kit's OSDI devices from a diverged
+       Newton iterate after a failed step.
+     - medium
+     - The cause is in the design notes (Why a stalled step never recovers),
+       as read in ngspice's source and not tested by a rebuild. The reruns
+       with a smaller ceiling stay as the mitigation, and conversions use
+       them too.
+     - Design notes entry (written). Each bench prints stalled_runs.
+   * - D4
+     - Power does not follow the sensor (23.1 to 22.96 uW from 1 to 10 pF),
+       so it is U1's quiescent current, and a 4 pF conversion costs about
+       25 nJ at 800 kOhm.
+     - medium
+     - After the specification is built: cut U1's quiescent current with
+       the offset drift held, and print energy a conversion.
+     - Not started, as planned.
+   * - D5
+     - trim_array's operating point converged only through ngspice's
+       transient fallback, because the off plates have no DC path.
+     - low
+     - The deck starts every plate node at 0 V with .ic, and says why.
+     - trim_array at slow_cold no longer falls back, and range and step read
+       as before at typ and fast_hot (runs p_ta1_*, p_ta2_typ). @@D5CI@@
+   * - D6
+     - The layout script is long, and the PCells' text annotations overlap
+       in the layout picture.
+     - low
+     - After the specification is built.
+     - Not started, as planned.
+   * - D7
+     - The reference ring does not step as charge says: 1.030 % from code 0
+       to 1 and 0.923 % from 15 to 16 on the extracted core, where charge
+       gives 0.994 and 0.979 %.
+     - medium
+     - trim_period holds the sensor ring still with a 1 nF sensor, reads five
+       periods a code, and prints the largest step and the range from the
+       ring's periods beside the charge figures (rows trim_period_step and
+       trim_period_range). The ring's own steps still fall by 4.1 to 6.1 %
+       from code 0 to 31: the drawn plate and x wiring raise an off unit's
+       share, and the ring's offset moves by 54 fF between typ and fast_hot.
+       No count of fixed cells meets both rows at every corner, and a
+       smaller shunt would let the off plate swing past the supply, so the
+       array is unchanged (design notes, Trim law of the drawn array).
+     - Outside CI: step 1.0077 % (typ), 1.0006 % (slow_cold), 0.9862 %
+       (fast_hot); range 15.182, 15.107 and 14.746 % (runs p_tp3_*).
+       @@D7CI@@ Both rows and the cross-check stay pending after its fourth
+       attempt.
 
 Crossed corners
 ---------------
