@@ -303,4 +303,4 @@ Analysis
    tolerance stalls sooner (attempt 3) and a tighter one costs more CPU a
    flip (chgtol = 1e-16 costs about 45 % more than 1e-15 at 4 pF), so the
    row's 10 pF point stays on signoff/pending with the figure of one whole
-   run outside CI (@@C10WHOLE@@).
+   run outside CI once one has run.

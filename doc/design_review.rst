@@ -297,7 +297,7 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        circuits/cdc_core.spice (passes). code_match met at every corner
        outside CI: +0.165 % (typ), +0.076 % (slow_cold), -0.253 %
        (fast_hot); convert_typical +0.24 and +0.42 counts at 1 and 4 pF.
-       @@D1CI@@ The 10 pF conversion stalls and ends at its 60-minute
+       The 10 pF conversion stalls and ends at its 60-minute
        time-out (pending, attempts). ``make convert`` ended with code 257 on
        a fresh clone in 29 minutes on one core.
    * - D2
@@ -310,7 +310,7 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        start-up looks stop at the edge that the count needs, and the
        frequency record is one period shorter. Each bench's time-out is
        about three times its longest run and at most 60 minutes.
-     - @@D2CI@@ The ring benches stay over the plan's 250 CPU minutes
+     - The ring benches stay over the plan's 250 CPU minutes
        (pending, run_time).
    * - D3
      - The stalls that force chgtol = 1e-16 and the reruns come from the
@@ -336,7 +336,7 @@ build/p_* are single-bench runs outside CI, described in the design notes.
      - low
      - The deck starts every plate node at 0 V with .ic, and says why.
      - trim_array at slow_cold no longer falls back, and range and step read
-       as before at typ and fast_hot (runs p_ta1_*, p_ta2_typ). @@D5CI@@
+       as before at typ and fast_hot (runs p_ta1_*, p_ta2_typ).
    * - D6
      - The layout script is long, and the PCells' text annotations overlap
        in the layout picture.
@@ -359,7 +359,7 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        array is unchanged (design notes, Trim law of the drawn array).
      - Outside CI: step 1.0077 % (typ), 1.0006 % (slow_cold), 0.9862 %
        (fast_hot); range 15.182, 15.107 and 14.746 % (runs p_tp3_*).
-       @@D7CI@@ Both rows and the cross-check stay pending after its fourth
+       Both rows and the cross-check stay pending after its fourth
        attempt.
 
 Crossed corners
