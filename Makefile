@@ -52,10 +52,10 @@ convert: setup rtl
 	$(PYTHON) benches/follow.py build/convert signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 -j 1 --out build/convert
 
 # a shorted sensor stops its ring, and the counter must end with overflow and done
-# after 2047 reference edges, about 7.2 ms at 800 kOhm
-# signoff sim reports the conversion rows as unmeasured here, because an overflow is no code
+# after 2047 reference edges, about 7.2 ms at 800 kOhm and two hours of CPU, so it runs
+# from its own configuration with a longer time-out
 short: setup rtl
-	-$(PYTHON) benches/follow.py build/short signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=8e-3 -j 1 --out build/short
+	-$(PYTHON) benches/follow.py build/short signoff sim benches/short.toml convert --corner typ --at csens=4e-12 --at rshort=1 --at tstop=8e-3 -j 1 --out build/short
 	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/command.log
 	grep -q "^overflow = 1" build/short/spec/convert/*/command.log
 	grep -q "^done = 1" build/short/spec/convert/*/command.log

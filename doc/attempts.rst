@@ -224,8 +224,12 @@ Attempt 4
    7dc5486 by the time points, the ring benches would take about 310 CPU
    minutes (trim about 178, start-up 55, frequency 9.5, the others as
    there) against about 340, and the longest run stays near 12 minutes.
-   This has not been checked by a whole run. The plan's 250 minutes for the
-   ring benches are still not met.
+   The clean-clone run of commit 600e54b then measured 329 CPU minutes for
+   the ring benches (trim 186.1, start-up 61.5, trim_period 31.6,
+   linearity 28.8, frequency 10.2, power 6.8, trim_array 4.4), with three
+   runs of our own on the machine beside it and trim_period's longer
+   windows added (design notes, Reference ring with the sensor ring held
+   still). The plan's 250 minutes for the ring benches are still not met.
 
 Analysis
    Device loading is 70 to 80 % of every run on the extracted core, and a
@@ -303,4 +307,9 @@ Analysis
    tolerance stalls sooner (attempt 3) and a tighter one costs more CPU a
    flip (chgtol = 1e-16 costs about 45 % more than 1e-15 at 4 pF), so the
    row's 10 pF point stays on signoff/pending with the figure of one whole
-   run outside CI once one has run.
+   run outside CI. That run (build/lead/c10/out, bench convert_chg16, a copy of
+   the deck at chgtol = 1e-16, the ring benches' setting) ran through with no
+   stall in 4,463.5 s of CPU (74.4 minutes, beside the clean-clone run and
+   two other conversions): code 639, done at 2.702 ms, ratio 4.994594, so
+   -0.31 counts (-0.048 %) from 128 times the ratio, within the row's
+   2 counts.

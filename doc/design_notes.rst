@@ -1080,8 +1080,9 @@ Fix
    a conversion takes about 300 to 420 points a microsecond. A whole
    conversion is 132 sensor periods, 0.23 ms at 1 pF, 0.93 ms at 4 pF and
    2.3 ms at 10 pF, so about 1, 2 and 5 hours of CPU. The convert bench
-   therefore ends at its time-out in the sign-off (10 minutes, which
-   signoff's patience of 3 makes 30), and its rows are listed. ``make
+   therefore ends at its time-out in the sign-off (10 minutes; signoff's
+   message speaks of a patience of 3, but the patience is 1 here, see Ring
+   bench time-outs), and its rows are listed. ``make
    short`` needs 2047 reference periods, about 7.2 ms, and is not run on
    this design. The counter's testbench runs the watchdog on the RTL alone
    (clk_sns held, and stopped mid-gate), not with the transistor rings.

@@ -294,12 +294,13 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        160 ns ceiling, chosen from a comparison at 4 pF, stops at done and
        prints its progress every 5 us.
      - tests/test_convert_wiring.py compares the deck's wiring with
-       circuits/cdc_core.spice (passes). code_match met at every corner
-       outside CI: +0.165 % (typ), +0.076 % (slow_cold), -0.253 %
-       (fast_hot); convert_typical +0.24 and +0.42 counts at 1 and 4 pF.
-       The 10 pF conversion stalls and ends at its 60-minute
-       time-out (pending, attempts). ``make convert`` ended with code 257 on
-       a fresh clone in 29 minutes on one core.
+       circuits/cdc_core.spice (passes). In the clean-clone run of commit
+       600e54b code_match is met at every corner: +0.165 % (typ), +0.076 %
+       (slow_cold), -0.253 % (fast_hot); convert_typical reads +0.24 and
+       +0.42 counts at 1 and 4 pF, and the 10 pF conversion stalls and ends
+       at its 60-minute time-out (pending, with three attempts). One whole
+       10 pF conversion outside CI read -0.31 counts. ``make convert`` ended
+       with code 257 on a fresh clone in 29 minutes on one core.
    * - D2
      - The sign-off did not fit CI: 71 minutes of wall time for the spec
        check on 8 cores, 150 CPU minutes of it conversions that gave
@@ -310,8 +311,10 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        start-up looks stop at the edge that the count needs, and the
        frequency record is one period shorter. Each bench's time-out is
        about three times its longest run and at most 60 minutes.
-     - The ring benches stay over the plan's 250 CPU minutes
-       (pending, run_time).
+     - Clean-clone run of commit 600e54b: the whole ``.ci/run`` took 85
+       minutes on 8 cores, no run over 60 minutes (the 10 pF conversion
+       reached its 60-minute time-out). The ring benches took 329 CPU
+       minutes, over the plan's 250 (pending, run_time).
    * - D3
      - The stalls that force chgtol = 1e-16 and the reruns come from the
        simulator, which restarts the kit's OSDI devices from a diverged
@@ -358,7 +361,8 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        smaller shunt would let the off plate swing past the supply, so the
        array is unchanged (design notes, Trim law of the drawn array).
      - Outside CI: step 1.0077 % (typ), 1.0006 % (slow_cold), 0.9862 %
-       (fast_hot); range 15.182, 15.107 and 14.746 % (runs p_tp3_*).
+       (fast_hot); range 15.182, 15.107 and 14.746 % (runs p_tp3_*), and
+       the same in the clean-clone run of commit 600e54b.
        Both rows and the cross-check stay pending after its fourth
        attempt.
 

@@ -51,49 +51,55 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ), -2.08 % (slow_cold), -2.78 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-20 of commit 7dc5486, in which signoff/cdc_core.toml ends with SIGNOFF PASS.
+These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 600e54b, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the run of commit 7dc5486 read the same.
 
 ## Results
 
-The figures below come from the same clean-clone run, in which signoff/corcdc.toml simulates the extracted netlist of the drawn core at the specification's corners and ends with SIGNOFF OPEN. Figures marked schematic come from runs of single benches named in the design notes and `doc/attempts.rst`.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 600e54b, in which signoff/corcdc.toml ends with SIGNOFF OPEN. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
-| Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ (the 10 pF run of commit 6031249 read -0.09 %, inside the rings' period-to-period beat) | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | unmeasured in CI: a whole conversion takes about 1 to 5 hours of CPU on this netlist, and the bench ends at its time-out. One 1 pF conversion at typ ran outside CI on a copy of the deck with a 1 us step ceiling: -0.72 counts (design notes, Conversions at 800 kOhm) | extracted |
-| Code at 4 pF against the ring ratio | within 1 % | unmeasured, as above | extracted |
+| Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ | extracted |
+| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF and +0.42 at 4 pF; the 10 pF run stalled and ended at its 60-minute time-out, so that point is unmeasured in CI. One whole 10 pF conversion outside CI, at the ring benches' chgtol of 1e-16, read code 639 and -0.31 counts in 74 CPU minutes (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
+| Code at 4 pF against the ring ratio | within 1 % | +0.165 % (typ), +0.076 % (slow_cold), -0.253 % (fast_hot) | schematic |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
 | Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
 | Ratio error before trim, mismatch (reported) | no limit | 7.7 to 8.4 % FS at mid-code over the same samples | extracted |
 | Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic of the array, by charge |
-| Largest trim step | at most 1 % | 0.993 to 0.994 % | schematic of the array, by charge |
-| Ring periods against C_ring, own row | at most 0.1 step | 0.092 (typ), 0.076 (slow_cold) and 0.121 (fast_hot) of a step with every period settled, missed at fast_hot; the residuals bow at every corner, for a cause not yet known (design notes, Cross-check at fast_hot) | extracted |
+| Largest trim step | at most 1 % | 0.993 to 0.995 % | schematic of the array, by charge |
+| Largest trim step from the reference ring's periods, own row | at most 1 % | 1.0077 % (typ), 1.0006 % (slow_cold), 0.9862 % (fast_hot), missed; the ring's steps fall by 4.1 to 6.1 % from code 0 to 31 (design notes, Trim law of the drawn array) | extracted |
+| Trim range from the reference ring's periods, own row | at least 15 % | 15.18 % (typ), 15.11 % (slow_cold), 14.75 % (fast_hot), missed at fast_hot | extracted |
+| Ring periods against C_ring, own row | at most 0.1 step | 0.059 (typ), 0.055 (slow_cold) and 0.108 (fast_hot) of a step, missed at fast_hot | extracted |
 | INL after two-point calibration | at most 0.5 % FS | 0.10 % FS (slow_cold), 0.11 % FS (typ), 0.13 % FS (fast_hot) | extracted |
 | Power, 10 pF | at most 80 uW | 23.2 uW | extracted |
 | Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
 | Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic of the array |
-| Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads at least 23 cycles with the fault | extracted |
+| Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads 23 to 109 cycles with the fault | extracted |
 | Model agreement, logic bench, flow, resolution | | not built yet | |
 
-The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, so at slow_cold the 15 % range has one code left.
+The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim reads mid-code, the code that the drawn unit law predicts from it and one neighbour (design notes, Trim search by prediction). It chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, as the earlier search did, so at slow_cold the 15 % range has one code left.
 
-Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver), and runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core). In the run above 7 of the 40 start-up, frequency, power, trim, linearity and trim_period runs met a stall once and then ran through, and none stalled three times. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
+The reference ring's own steps are read by trim_period with the sensor ring held still by a 1 nF sensor, so that its edges do not beat with the reference ring through the supply. They fall from code 0 to 31 faster than C_ring by charge says, because the drawn wiring on each floating plate and on x raises an off unit's share, and the ring's offset moves by about 54 fF between typ and fast_hot. No count of fixed cells meets a 1 % step and a 15 % range at every corner, and a smaller shunt would let the off plates swing past the supply, so these rows stay listed after four attempts (attempts, Ring-period cross-check).
 
-The models configuration took about 490 CPU minutes in that run, 150 of them the five conversions at their 30-minute time-out, and its spec check 58 minutes of wall time on 8 cores (the whole `.ci/run` 65 minutes). That is far over the 120 CPU minutes and 10 minutes a run that the project aims at (signoff/pending, run_time; attempts, Run time): a ring flip on the extracted core costs 60 to 130 time steps of a few Newton iterations each, and device loading is 70 to 80 % of every run. The ring benches took about 340 CPU minutes, against about 470 in the run of commit 6031249, with KLU in place and trim_period's longer settling added. The clean-clone run of commit 0a0bb45, which changed only the docs and signoff/pending's reasons, read every figure the same; on a busier host its ring benches took 433 CPU minutes (longest run 19.3, trim_period at fast_hot) and its spec check 72 minutes of wall time, so these CPU minutes move by about a quarter from run to run.
+Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). In the run above 6 of the 40 ring runs met a stall once and then ran through, and the 10 pF conversion stalled at 2.334 ms, as it does in every run of that deck. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
+
+The whole `.ci/run` took 85 minutes of wall time on 8 cores, with three single runs of our own beside it; the models configuration's spec check took 75 minutes and its fault 6. The ring benches took 329 CPU minutes, over the plan's 250 (signoff/pending, run_time; attempts, Run time), and the conversions 136, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 22 | 204.6 | 11.6 |
-| convert | 5 | about 150 (time-outs) | 30 |
-| startup | 8 | 59.4 | 12.6 (typ, 10 pF, one stall) |
-| trim_period | 3 | 34.4 | 13.0 (fast_hot) |
-| linearity | 3 | 23.4 | 8.2 |
-| frequency | 3 | 10.9 | 7.0 (10 pF, one stall) |
-| power | 1 | 5.6 | 5.6 |
-| trim_array | 13 | 3.0 | 0.3 |
+| trim | 22 | 186.1 | 11.7 |
+| convert | 5 | 136.3 | 60 (10 pF, time-out) |
+| startup | 8 | 61.5 | 12.8 (typ, 10 pF, one stall) |
+| trim_period | 3 | 31.6 | 11.8 |
+| linearity | 3 | 28.8 | 10.0 |
+| frequency | 3 | 10.2 | 6.6 (10 pF, one stall) |
+| power | 1 | 6.8 | 6.8 (one stall) |
+| trim_array | 13 | 4.4 | 0.4 |
 
-Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF, with this landing's settings, ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. The design review lists each crossing.
+Conversions alone, in that run: 12.8 CPU minutes at 1 pF and 21.0 at 4 pF at typ, 20.3 at slow_cold and 22.2 at fast_hot.
+
+Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. trim_array ran at the same crossings on the schematic of the array: range 15.17 to 15.20 % and largest step 0.993 to 0.995 %. The design review lists each crossing.
 
 ## Use
 
@@ -101,13 +107,13 @@ Two commands set up a fresh machine and run the IP. The first converts a 4 pF se
 
     make convert
 
-On the drawn core a whole conversion costs about 2 hours of CPU at 4 pF (23 ms a time point of the extracted netlist, and 132 sensor periods of 7 us), and the convert bench ends at its time-out (10 minutes, 30 with signoff's patience), so `make convert` ends without a code. The conversion rows are on `signoff/pending` for that reason, and the design notes (Conversions at 800 kOhm) record the runs. The real-number model that comes next is the view that runs whole conversions.
+The conversion runs on the transistor schematic of both rings and the array, the view that the specification names for conversions, with the counter in Icarus through d_cosim. Every 20 s it prints the simulated time and the counter's count, and it ends with code, done, overflow, the ring ratio over the gate and the code's error against 128 times that ratio. On a fresh clone it read code 257 against a ratio of 2.004505 (+0.42 counts) in 29 minutes of wall time on one core, 25.8 CPU minutes (run build/clone/build/convert of a fresh clone, design notes, Conversions on the schematic). It needs no `make gds`. `make short` runs the same conversion with a shorted sensor, which must end with overflow and done after 2047 reference edges; its record is about 7.2 ms, two hours or more of CPU, so it is a make target and not a CI row.
 
 The second builds everything from source, runs the unit tests and then the whole sign-off:
 
     make check
 
-Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, GNU make, a python3 with venv (`make setup` makes the project's own environment in `.venv`, with numpy, gdstk and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner on the drawn core's extracted netlist, and `signoff run signoff/cdc_core.toml` checks the drawn core itself (DRC, LVS, extraction, one row and the layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
+Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, GNU make, a python3 with venv (`make setup` makes the project's own environment in `.venv`, with numpy, gdstk and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner, conversions on the schematic of the rings and the array and every other ring row on the drawn core's extracted netlist, and `signoff run signoff/cdc_core.toml` checks the drawn core itself (DRC, LVS, extraction, one row and the layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
 
 ## Files
 
