@@ -97,10 +97,13 @@ the schematic unless a row says otherwise.
        ``make short`` runs one conversion at typ with a 1 Ohm sensor, which
        needed about 1 ms of simulated time for the 2047-edge watchdog at
        100 kOhm, and one run there read done = 1 and overflow = 1 at
-       923.9 us (bench notes). At 800 kOhm the watchdog needs about 7.2 ms,
-       some 14 hours of CPU on the extracted core at 23 ms a time point,
-       and the convert bench's time-out ends it, so ``make short`` was not
-       run on this design. Not met.
+       923.9 us (bench notes). At 800 kOhm the watchdog needs about 7.2 ms.
+       With conversions on the schematic, the same conversion ran at typ
+       through a copy of benches/short.toml (run build/lead/short, the
+       convert deck with a 1 Ohm sensor, chgtol = 3e-15, no stall): code
+       2047, done = 1 and overflow = 1 at 7.246 ms, in 6,598 s of CPU.
+       Met. ``make short`` runs it from benches/short.toml, whose time-out
+       is 240 minutes.
    * - 10
      - Start-up counted from the ramp's start or end hides a slow start, and a
        bridge threshold at 0.9 V equals the slow_cold supply.
