@@ -99,8 +99,9 @@ the schematic unless a row says otherwise.
        100 kOhm, and one run there read done = 1 and overflow = 1 at
        923.9 us (bench notes). At 800 kOhm the watchdog needs about 7.2 ms.
        With conversions on the schematic, the same conversion ran at typ
-       through a copy of benches/short.toml (run build/lead/short, the
-       convert deck with a 1 Ohm sensor, chgtol = 3e-15, no stall): code
+       with benches/short.toml's settings but a 180-minute time-out (run
+       build/lead/short, the convert deck with a 1 Ohm sensor, chgtol =
+       3e-15, no stall): code
        2047, done = 1 and overflow = 1 at 7.246 ms, in 6,598 s of CPU.
        Met. ``make short`` runs it from benches/short.toml, whose time-out
        is 240 minutes.
