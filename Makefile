@@ -9,7 +9,7 @@ CONFIG := signoff/corcdc.toml
 COSIM  := build/rtl/cdc_counter_cosim.vvp
 RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
 
-.PHONY: all setup rtl gds layout-png test logic convert short signoff check bench clean
+.PHONY: all setup rtl gds layout-png test logic convert short flow signoff check bench clean
 
 all: rtl
 
@@ -59,6 +59,13 @@ short: setup rtl
 	grep -H "^\(code\|done\|overflow\|t_done\) =" build/short/spec/convert/*/command.log
 	grep -q "^overflow = 1" build/short/spec/convert/*/command.log
 	grep -q "^done = 1" build/short/spec/convert/*/command.log
+
+# COUNTER LAYOUT
+# the counter through the kit's stock OpenROAD flow in $(FLOW_HOME), into build/flow;
+# ORFS skips a stage whose result exists, so each run starts from an empty folder
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # one bench at one corner while working: make bench BENCH=frequency CORNER=typ
 BENCH ?= frequency

@@ -1849,3 +1849,102 @@ convert     about 55 min, 10 pF             build/exp/c10_chg3           60
 In the whole run of commit 7dc5486 the longest start-up run took 12.6
 minutes, trim 11.6 with the old search and frequency 7.0. The frequency
 bench of signoff/cdc_core.toml (4 pF at the three corners) has 30 minutes.
+
+Counter through the stock flow
+------------------------------
+
+The counter goes through the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) by flow/run.sh, from flow/config.mk and flow/constraint.sdc. The
+bench flow runs it in a work folder of its own on one thread and reads the
+worst slacks and the area from the final stage's metrics, the violations from
+detailed routing's metrics and the power from the final report's tables. Every
+session loads the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
+corners, and the SDC derates cells and nets by 5 %, early and late.
+
+The clocks are the rings at their fastest on the extracted core, from the
+clean-clone sign-off run of commit 600e54b at fast_hot, rounded down because
+the same run's trim bench shows both rings 2 to 3 % faster at 0 C than at
+70 C (ff, 1.3 V):
+
+=======  ====================================================  ===========
+Clock    Fastest period measured                               Constrained
+=======  ====================================================  ===========
+clk_ref  2713.96 ns, code 0 (trim_period)                      2600 ns
+clk_sns  1660.8 ns, 1 pF: 0.517965 of 3206.35 ns at code 16    1600 ns
+         (linearity, trim_period)
+=======  ====================================================  ===========
+
+The rings are asynchronous, and every crossing ends on the first stage of a
+two-flop synchroniser: gate and sns_busy into the reference domain, ref_ready
+into the sensor domain, and start into both. Each crossing is bounded by
+set_max_delay -ignore_clock_latency at one period of its destination clock,
+with no hold check. Clock groups are not used, because they would drop these
+bounds. en and rst_n clear the two release flops asynchronously and are bounded
+like start. The outputs are bounded by half a reference period, since the
+reader synchronises done and then reads code.
+
+In run build/flow_sim (signoff sim, bench flow, 164 CPU seconds, 2 min 44 s of
+wall time) the routed counter gave:
+
+=========================  ==============================================
+Figure                     Value
+=========================  ==============================================
+Worst setup slack          1299.40 ns (output bound, slow corner)
+Worst hold slack           0.1145 ns (ref_release[0] to [1], fast corner)
+Routing violations         0
+Flip-flops                 62
+Cell area                  5519.4 um2 (fill excluded)
+Die                        148.54 um square, 22064 um2
+Power                      3.44 uW fast, 2.43 uW slow
+=========================  ==============================================
+
+The longest register path takes 2.6 ns at the slow corner. A second run with
+HOME unset (build/flow_nohome) gave the same netlist and DEF.
+
+Note that the platform has no Liberty below 1.08 V, so the flow does not time
+the counter at 0.9 V. Its final timing extracts one set of parasitics and uses
+it at both corners, where sign-off would take maximum RC at the slow corner
+and minimum RC at the fast one. The power is OpenSTA's vectorless estimate
+with its default activity, at the Liberty corners' supplies and with both
+clocks at their constrained periods. It is the counter's own.
+
+Start synchronisers without a clock
+-----------------------------------
+
+Failure
+   In the first run (build/flow_try) check_setup on the routed counter listed
+   the D pins of ref_start_sync[0] and sns_start_sync[0] as unconstrained
+   endpoints, and warned of three inputs and 13 outputs without a delay,
+   although report_checks timed those paths against the set_max_delay bounds.
+
+Cause
+   A port without an input delay starts no clocked path, and OpenSTA's
+   check_setup does not count a path-delay bound from such a port.
+
+Fix
+   The inputs and outputs get a zero delay against clk_ref, which only names
+   a clock. The max-delay bounds with -ignore_clock_latency replace the timing
+   it implies. check_setup on the routed counter of build/flow_sim is clean.
+
+Counter testbench on the gate netlists
+--------------------------------------
+
+Failure
+   tests/logic/cdc_counter_tb.sv, run in Icarus on the synthesised and the
+   routed netlist of build/flow_sim with the platform's cell models, reports
+   166 checks passed and 7 failed. In each overflow case code reads 0, or the
+   count so far, when done rises, and 2047 after done has fallen. The RTL
+   passes all 173.
+
+Cause
+   The bench reads code in the time step in which done rises. In zero-delay
+   gate models the net of done settles a delta cycle before those of code,
+   while in the RTL all three change in the same update.
+
+Fix
+   Nothing in the counter. A copy of the bench that also ran the RTL and
+   compared the outputs at every falling reference edge (23,851 of them)
+   found no difference on the routed netlist. A reader synchronises done, so
+   it reads code cycles after the edge. The gate runs (build/flow_gls) are
+   not part of any bench, and the logic bench could read code a short time
+   after done rises.
