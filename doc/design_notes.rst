@@ -1883,8 +1883,9 @@ bounds. en and rst_n clear the two release flops asynchronously and are bounded
 like start. The outputs are bounded by half a reference period, since the
 reader synchronises done and then reads code.
 
-In run build/flow_sim (signoff sim, bench flow, 164 CPU seconds, 2 min 44 s of
-wall time) the routed counter gave:
+In run build/flow_sim (signoff sim, bench flow, 212 CPU seconds and 3 min 35 s
+of wall time on a host at a load of 8, against 164 s in an earlier run of the
+same design) the routed counter gave:
 
 =========================  ==============================================
 Figure                     Value
