@@ -1,5 +1,3 @@
-"""Figures from the reports of the stock OpenROAD flow."""
-
 import json
 import math
 import re

@@ -13,6 +13,8 @@ CODES = range(32)
 MID_CODE = 16
 COUNT_OVERFLOW = 2047
 MAX_TRIALS = 6
+LAW_TOLERANCE = 0.1  # of the law's ratio change between two readings
+LAW_MARGIN = 0.2  # of a step, for a neighbour left unread
 
 # DRAWN REFERENCE ARRAY
 # in cap_cmim cells, as circuits/cdc_ref_trim.spice draws them
@@ -150,6 +152,7 @@ def search(measure, target, c_offset, cost=None, c_sensor=C_TRIM):
             )
         return result(code)
 
+    previous = None
     code = MID_CODE
     while True:
         ratio_at(code)
@@ -162,9 +165,25 @@ def search(measure, target, c_offset, cost=None, c_sensor=C_TRIM):
         if below is not None and above is not None and above - below == 1:
             break
 
+        # KEPT WITHOUT ITS NEIGHBOUR
+        # A reading that the law through the one before it predicted is kept when the
+        # neighbour across the target would cost more, even LAW_MARGIN of a step nearer the
+        # target than the law puts it. On the extracted core the law read each step 3 to 7 %
+        # short.
+        predicted = law_ratios(code, measured[code], c_offset, c_sensor)
+        if previous is not None:
+            change = law_ratios(previous, measured[previous], c_offset, c_sensor)[code] - measured[previous]
+            confirmed = abs(measured[code] - measured[previous] - change) <= LAW_TOLERANCE * abs(change)
+            across = code + 1 if measured[code] >= target else code - 1
+            if confirmed and across in CODES:
+                nearer = predicted[across] + LAW_MARGIN * (predicted[code] - predicted[across])
+                crossed = (nearer - target) * (measured[code] - target) < 0
+                if crossed and cost(measured[code]) <= cost(nearer):
+                    return result(code)
+
         # The law through the newest reading predicts the next code, among the codes
         # not yet bracketed. Off by under half a step, it reads the neighbour next.
-        predicted = law_ratios(code, measured[code], c_offset, c_sensor)
+        previous = code
         first = CODES[0] if below is None else below + 1
         last = CODES[-1] if above is None else above - 1
         code = min(range(first, last + 1), key=lambda candidate: abs(predicted[candidate] - target))

@@ -1690,7 +1690,9 @@ mid-code sets the cell's value as the ring sees it, so the drawn value and
 the rings' gain error drop out, and the ring offset adds to both rings as in
 the predicted error. The search then reads the predicted code, reads the
 neighbour on the side that this reading points to, and keeps whichever of
-the two bracketing codes has the smaller predicted worst error. A reading
+the two bracketing codes has the smaller predicted worst error. The
+neighbour is left unread where the law has already proved itself
+(Trim search without the neighbour's reading). A reading
 that misses by more than a step gets a new prediction through it, within
 six readings in all. A target more than half a step beyond an end, a
 reading that is missing, not a number or not positive, and a ratio that
@@ -1834,17 +1836,17 @@ tool fault. The ring benches had 60 to 90 minutes. Each now has about three
 times its longest measured run, which covers a stall and a full rerun at 0.8
 of the ceiling on a host a third busier, and none has more than 60 minutes:
 
-==========  ==============================  ===========================  ========
-Bench       Longest run measured            Run                          minutes
-==========  ==============================  ===========================  ========
-startup     973 s, typ, 10 pF, one stall    build/ring_before_typ        45
-trim        680 s, slow_cold, 0.9 V, 0 C    build/trim_after_slow_cold   36
-linearity   8.2 min                         whole run of commit 7dc5486  30
-frequency   572 s, typ, 10 pF, one stall    build/ring_before_typ        30
-power       5.6 min                         whole run of commit 7dc5486  20
-trim_period 16.0 min, fast_hot              build/p_tp3_fh               45
-convert     about 55 min, 10 pF             build/exp/c10_chg3           60
-==========  ==============================  ===========================  ========
+============  ==============================  ===========================  ========
+Bench         Longest run measured            Run                          minutes
+============  ==============================  ===========================  ========
+startup       973 s, typ, 10 pF, one stall    build/ring_before_typ        45
+trim          680 s, slow_cold, 0.9 V, 0 C    build/trim_after_slow_cold   36
+linearity     8.2 min                         whole run of commit 7dc5486  30
+frequency     572 s, typ, 10 pF, one stall    build/ring_before_typ        30
+power         5.6 min                         whole run of commit 7dc5486  20
+trim_period   16.0 min, fast_hot              build/p_tp3_fh               45
+convert       about 55 min, 10 pF             build/exp/c10_chg3           60
+============  ==============================  ===========================  ========
 
 In the whole run of commit 7dc5486 the longest start-up run took 12.6
 minutes, trim 11.6 with the old search and frequency 7.0. The frequency
@@ -1949,3 +1951,53 @@ Fix
    it reads code cycles after the edge. The gate runs (build/flow_gls) are
    not part of any bench, and the logic bench could read code a short time
    after done rises.
+
+Trim search without the neighbour's reading
+-------------------------------------------
+
+Failure
+   The ring benches still took 329 CPU minutes in the clean-clone run of
+   commit 600e54b, against the plan's 250, and the trim bench was 186 of
+   them. Each of its 22 runs read three codes, and the third reading, a
+   neighbour of the predicted code, cost about 50 s of a run's 450 to 700.
+
+Cause
+   The neighbour is read to bracket the target, but in 21 of those 22 runs
+   the predicted code's own reading already settled the choice. The worst
+   predicted error rises about ten times faster below the balanced target
+   than above it (the 10 pF error against the 1 pF error), so a reading
+   that lands above the target within most of a step wins against any
+   neighbour below it.
+
+Fix
+   The search keeps a reading without its neighbour when two things hold.
+   The law through the previous reading predicted this reading's change to
+   within 10 % (LAW_TOLERANCE), and the neighbour across the target, moved
+   a fifth of a step nearer the target than the law puts it (LAW_MARGIN),
+   would still cost more. In the run of commit 600e54b the law read the
+   one-step change 3.0 to 7.1 % short and the change from mid-code to the
+   predicted code 1.4 to 3.9 % off, so both margins are two to three times
+   what was seen. Read offline against that run's 22 trials, the rule keeps
+   the same code in all 22 and reads the neighbour in one (mismatch sample
+   1, which chose code 8). A ring whose steps are far off the law (a
+   twentieth of them in the unit tests) still gets every reading. At typ
+   the four supply and temperature points read codes 16 and 9, chose code
+   9 and printed the same ratios and errors as before (run
+   build/exp/trim_skip, signoff sim, extracted core, four runs beside one
+   flow run), in 359 to 369 s of CPU each.
+
+   Three other ways to cut the ring benches were measured and dropped, each
+   against the unchanged trim bench in the same batch on the extracted core
+   (runs build/exp/rt, the CI run's header and netlist, one thread a run).
+   Looser charge tolerances stalled. chgtol = 1e-15 met three stalls at
+   typ, 0.9 V and 0 C, one at fast_hot, 1.3 V and 70 C, and three in a row
+   (no figure) at mismatch sample 10, and its ratios moved by up to
+   0.35 %. 3e-15 stalled three times in a row at the first two points.
+   Larger step ceilings (R1 C/50 and R1 C/25) moved the ratios by up to
+   0.13 %, too much whatever they save. Their CPU, 452 to 561 s at the
+   first two points, ran in a busier batch than the baselines' 374 and
+   382 s, so it does not show the saving either way. Measuring one settled period instead
+   of two, read offline from the CI run's own waveforms of every point,
+   moved the ratio by -0.20 to +0.14 %, up to four times the 0.05 %
+   allowed to integration.
+

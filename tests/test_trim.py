@@ -10,6 +10,7 @@ from corcdc.trim import (
     C_TRIM,
     CODES,
     FIXED_CELLS,
+    LAW_MARGIN,
     MAX_TRIALS,
     MID_CODE,
     SHUNT_CELLS,
@@ -151,7 +152,7 @@ def test_known_ratio_predicts_the_code(scale, code):
     target = target_ratio(C_TRIM, 0.0)
     result = search(ring, target, C_OFF)
     assert result.code == code == ring.best_code(nearest(target))
-    # the law through mid-code names the code, and one neighbour confirms it
+    # the law through mid-code names the code, read next
     assert ring.calls[1] == code
     check_trials(ring, result)
 
@@ -164,6 +165,45 @@ def test_search_lands_on_best_code(scale, gain, mismatch, seed):
     result = search(ring, balanced_target(C_OFF), C_OFF, cost=cost)
     assert result.code == ring.best_code(cost)
     check_trials(ring, result)
+
+
+@pytest.mark.parametrize("share, readings", [(0.05, 2), (0.3, 2), (0.45, 3), (0.55, 3), (0.7, 2), (0.95, 2)])
+def test_neighbour_read_only_near_the_boundary(share, readings):
+    # target share of the way from code 10 to code 11, chosen by the nearer ratio
+    ring = RingPair()
+    target = ring.ratio(10) - share * (ring.ratio(10) - ring.ratio(11))
+    result = search(ring, target, C_OFF)
+    assert result.code == (10 if share < 0.5 else 11)
+    assert len(ring.calls) == readings
+    check_trials(ring, result)
+
+
+@pytest.mark.parametrize("error", [-0.15, 0.15])
+def test_neighbour_read_where_the_law_missed_the_reading(error):
+    # the predicted code reads off the law through mid-code by more than LAW_TOLERANCE
+    ring = RingPair()
+    target = ring.ratio(10) - 0.1 * (ring.ratio(10) - ring.ratio(11))
+    mid = ring.ratio(MID_CODE)
+
+    def skewed(code):
+        ratio = ring(code)
+        return ratio if code == MID_CODE else mid + (ratio - mid) * (1 + error)
+
+    search(skewed, target, C_OFF)
+    assert len(ring.calls) >= 3
+
+
+def test_kept_reading_beats_a_nearer_neighbour():
+    # the neighbour left unread, even LAW_MARGIN of a step nearer the target, costs more
+    cost = worst(C_OFF)
+    for scale in np.linspace(0.87, 1.14, 28):
+        ring = RingPair(scale=scale, gain=1.005, mismatch=0.003, seed=3)
+        result = search(ring, balanced_target(C_OFF), C_OFF, cost=cost)
+        assert result.code == ring.best_code(cost)
+        across = result.code + (1 if result.ratio >= balanced_target(C_OFF) else -1)
+        if across not in ring.calls:
+            nearer = ring.ratio(across) + LAW_MARGIN * (result.ratio - ring.ratio(across))
+            assert cost(result.ratio) <= cost(nearer)
 
 
 # inside the range, and within half a step beyond it
