@@ -40,10 +40,16 @@ layout-png: gds
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-logic:
+# the counter's own testbench, then the logic bench on the real-number model of both rings,
+# which must end with no failed check and no unknown output
+logic: setup
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/cdc_counter_tb.vvp tests/logic/cdc_counter_tb.sv rtl/cdc_counter.sv
 	vvp -n build/logic/cdc_counter_tb.vvp
+	$(PYTHON) benches/logic.py > build/logic/figures.txt || { cat build/logic/figures.txt; exit 1; }
+	cat build/logic/figures.txt
+	grep -q "^failures = 0$$" build/logic/figures.txt
+	grep -q "^unknown_outputs = 0$$" build/logic/figures.txt
 
 # CONVERSIONS
 # one 4 pF conversion at typical on the schematic of the rings and the array, with the

@@ -313,3 +313,39 @@ Analysis
    two other conversions): code 639, done at 2.702 ms, ratio 4.994594, so
    -0.31 counts (-0.048 %) from 128 times the ratio, within the row's
    2 counts.
+
+Averaged counts at the trim point
+---------------------------------
+
+The logic bench asks that 16 back-to-back conversions with en high average
+within 0.1 count of 128 f_ref/f_sns, at 4 pF and trim code 16, where the trim
+search takes its first reading. All runs are of the counter on the real-number
+model with the typical estimates, in Icarus (design notes, Averaged counts at
+mid-code). Attempts 2 and 3 ran in a sweep bench outside the project with the
+same model, parameters and counter, and it is not committed.
+
+Attempt 1
+   The counter as it is, with the shortest legal start low (run
+   build/logic_sim). The mean was 238.5625 against 238.7084, 0.146 count off.
+   Over the 32 trim codes at 4 pF five codes missed 0.1, the worst code 25 by
+   0.582.
+
+Attempt 2
+   More conversions with the same host. With 32 conversions three codes missed
+   0.1 (worst 0.520), and with 64 two did (worst 0.451).
+
+Attempt 3
+   A host that waits a random 0 to 20 us before each start, with a fixed seed,
+   so that the gate opens a varying number of sensor cycles later. With 16
+   conversions ten codes missed 0.1 (worst 0.229), and with 64 four did (worst
+   0.129).
+
+Analysis
+   Every conversion takes 140 sensor cycles, so the gate's phase moves by the
+   fraction of 140 f_ref/f_sns, and where that lies near an integer the phase
+   hardly moves within any practical burst. Random waits spread the phase but
+   converge only as one over the square root of the count, about 0.12 count
+   for 16 conversions at an even split. Neither the host nor the number of
+   conversions bounds the error at every ratio. Gates that telescope would
+   bound it near 1/K count for K conversions by arithmetic, but they change the
+   counter and are not tried here.

@@ -1949,3 +1949,125 @@ Fix
    it reads code cycles after the edge. The gate runs (build/flow_gls) are
    not part of any bench, and the logic bench could read code a short time
    after done rises.
+
+Real-number model of the rings
+------------------------------
+
+model/cdc_core_model.sv gives each ring the specification's equation in the
+ring's own form. A half period is r_eff (C_ring + c_offset) ln 3, taken afresh
+at the start of every half period from csens and trim as they are then. The
+sensor ring's C_ring is csens alone, so the fixture's 60 fF on sns_x lives in
+c_offset_sns. The reference ring's C_ring is the drawn unit law of
+corcdc.trim.ring_cells (143 fixed cells, two cells a unit and one shunt cell
+for an off unit) times c_cell, one cap_cmim cell as the ring sees it. Both
+rings share r_eff. While en is low both clocks are held low, as the buffer's
+NOR holds them, and each ring makes its first rising edge one half period
+after en rises. An unknown en, an unknown trim or a capacitance that gives no
+positive half period drives the clock to x.
+
+==============  ============  =================================================
+Parameter       Typical       Taken from (clean-clone run of commit 600e54b)
+==============  ============  =================================================
+R_EFF           795.300 kOhm  reference period at code 16 and the 4 pF ratio
+C_OFFSET_SNS    31.34 fF      linearity, offset_ff
+C_OFFSET_REF    2.076 fF      trim_period, c0_ref_ff scaled to R_EFF
+C_CELL          12.077 fF     trim_period, C_ring at code 16 scaled to R_EFF
+==============  ============  =================================================
+
+The parameters have no defaults, so an instance must name all four. The
+typical set in model/params_typ.svh is an estimate until the model bench fits
+it at each corner, and the file gives the arithmetic. With it the model's
+f_ref/f_sns at code 16 lies +0.52, -0.07, 0, +0.03 and +0.15 % from the
+transistors' at 1, 2.5, 4, 7 and 10 pF (linearity bench of the same run,
+extracted core, typ). That comparison was computed from the equation by hand,
+and no model bench ran it. The 4 pF point agrees by construction.
+
+Note that C_CELL is 7.3 % above one cell by charge on the schematic array
+(11.256 fF in the same run). The reference ring's period carries that
+difference, and a fit from one unit measured alone must account for it.
+
+The model has no start-up transient, no jitter and no pulling between the
+rings. Its rings are exactly periodic, so a count depends only on where the
+gate opens against the reference.
+
+Logic testbench
+---------------
+
+tests/logic/cdc_logic_tb.sv runs cdc_counter on the model with the typical
+set. Every expected code is 128 f_ref/f_sns from the model's own clocks, as
+measured by the bench over the rising edges since en rose, and every
+conversion also checks both ring periods against the equation to 1 ppm. The
+host follows the four-phase handshake and reads code 20 ns after done rises,
+because zero-delay gate models settle done a delta cycle before code (see
+Counter testbench on the gate netlists). benches/logic.py compiles and runs it
+and prints failures, unknown_outputs, checks, two averaging figures and
+cpu_seconds. ``make logic`` runs the counter's own testbench and then this
+bench, and fails unless failures and unknown_outputs are 0.
+
+==============================  ===============================================
+Case                            Checked
+==============================  ===============================================
+Reset                           no x or z on code, done and overflow in reset,
+                                after its release and with the rings running
+Sensor range                    1, 2.5, 4, 7 and 10 pF at code 16, within one
+                                count
+Trim ends                       1, 4 and 10 pF at codes 0 and 31
+Shortest start low              four conversions at 1 and at 10 pF, start
+                                rising in the time step in which done falls
+Average at the trim point       16 such conversions at 4 pF and code 16, mean
+                                within 0.1 count
+en low mid-gate                 outputs and gate cleared, no done after en
+                                rises with start low, then a correct code
+en low mid-gate, start held     done only after a whole new gate, correct code
+Sensor ring stopped             2047 with overflow, from the start and from
+                                mid-gate, where the result holds until en falls
+==============================  ===============================================
+
+A stopped sensor ring is a 1 uF sensor, whose first edge lies 0.87 s out. A
+sweep reports the mean of 16 back-to-back conversions at 4 pF for every trim
+code as averaged_codes_missed and averaged_worst_counts, without a check.
+
+In run build/logic_sim (``signoff sim``, bench logic, 4.19 CPU seconds) the
+bench made 1,757 checks with one failure and no unknown output bit. The codes
+at code 16 were 61, 150, 239, 417 and 594 against 61.07, 149.89, 238.71,
+416.35 and 593.99, and at codes 0 and 31 within 0.73 of the ideal. The one
+failure is the average at the trim point (next section).
+
+The planted fault tests/faults/gate_cycles.patch holds the gate for 127
+sensor cycles. On a patched copy the bench script, run by hand, gave 35
+failures of 1,757 checks. Every conversion at 4 pF and above missed by more
+than one count, and the mean at the trim point read 236.75. At 1 and 2.5 pF,
+where the fault takes 0.5 and 1.2 counts, some conversions stayed within one
+count. signoff's faults check needs the row to pass on the clean copy first,
+so it cannot show the catch while the average fails.
+
+Averaged counts at mid-code
+---------------------------
+
+Failure
+   In run build/logic_sim the mean of 16 back-to-back conversions at 4 pF and
+   trim code 16 was 238.5625 against 238.7084, 0.146 count off where the
+   check allows 0.1. The counts went 239, then four of 238, eight of 239 and
+   three of 238. Over all 32 codes the sweep found five codes off by more than
+   0.1, the worst code 25 by 0.582 with all 16 counts equal. Every single
+   count lay within one count of the ideal.
+
+Cause
+   The model's rings are exactly periodic, and with the shortest handshake
+   every conversion takes 140 sensor cycles, so the reference phase at which
+   the gate opens moves by the fraction of 140 f_ref/f_sns each time. That is
+   0.087 of a reference period at code 16 (a walk of 11.5 conversions, so 16
+   conversions cover it 1.4 times), 0.024 at code 0 and -0.012 at code 25,
+   where 16 conversions stay within a fifth of the walk. Holding en high lets
+   the phase walk, but the ratio sets its step, and near an integer
+   140 f_ref/f_sns the mean of any number of conversions that covers part of
+   a walk stays off. More conversions or a host that waits at random do not
+   bound the error for every ratio (attempts, Averaged counts at the trim
+   point).
+
+Fix
+   Open. The counter needs gates that telescope, where each gate of a burst
+   opens on the sensor edge that closed the one before, so that the sum of K
+   counts is one count over 128 K sensor cycles and the mean is within 1/K
+   count at any ratio. Whether the transistor rings' own jitter spreads the
+   phase enough is not known until the resolution estimate exists.
