@@ -160,3 +160,58 @@ def test_script_fails_without_closing_figures(tmp_path):
     finished = run_script(copy)
     assert finished.returncode != 0
     assert "failures" in finished.stderr
+
+
+# MODEL CLOCKS
+
+CLOCK_BENCH = """\
+`timescale 1ns / 1ps
+module clock_tb;
+  logic en;
+  logic [4:0] trim = 5'd0;
+  real csens = 1.0e-12;
+  logic clk_sns, clk_ref;
+  cdc_core_model #(.R_EFF(1.0e6), .C_OFFSET_SNS(0.0), .C_OFFSET_REF(0.0), .C_CELL(1.0e-14))
+      core (.en(en), .trim(trim), .csens(csens), .clk_sns(clk_sns), .clk_ref(clk_ref));
+  always @(clk_sns) $display("sns %b at %.3f", clk_sns, $realtime);
+  always @(clk_ref) $display("ref %b at %.3f", clk_ref, $realtime);
+  initial begin
+    #10 en = 1'b0;
+    #10 en = 1'b1;
+    #1700 en = 1'b0;
+    #10 trim = 5'bx0000;
+    en = 1'b1;
+    #10 $finish;
+  end
+endmodule
+"""
+
+
+def clock_events(tmp_path):
+    bench = tmp_path / "clock_tb.sv"
+    bench.write_text(CLOCK_BENCH)
+    image = tmp_path / "clock_tb.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(bench), str(MODEL)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return [(ring, level, float(time)) for ring, level, time
+            in re.findall(r"^(sns|ref) (\w) at (\S+)$", run.stdout, re.M)]
+
+
+def test_model_clocks_start_with_en_and_stop_low(tmp_path):
+    events = clock_events(tmp_path)
+    # 1 MOhm with 1 pF, or with the cells of code 0 at 10 fF
+    sensor_half = 1.0e6 * 1.0e-12 * 1.0986122886681098 * 1e9
+    reference_half = 1.0e6 * ring_cells(0) * 1.0e-14 * 1.0986122886681098 * 1e9
+    sensor = [(level, time) for ring, level, time in events if ring == "sns"]
+    reference = [(level, time) for ring, level, time in events if ring == "ref"]
+
+    # low once en is driven low, first rising edge one half period after en rises at 20 ns
+    assert sensor[:2] == [("0", 10.0), ("1", pytest.approx(20.0 + sensor_half, abs=0.002))]
+    assert reference[:2] == [("0", 10.0), ("1", pytest.approx(20.0 + reference_half, abs=0.002))]
+
+    # both high as en falls at 1720 ns and held low, then an unknown trim gives an unknown reference clock
+    assert sensor[2:] == [("0", 1720.0)]
+    assert reference[2:] == [("0", 1720.0), ("x", 1730.0)]
