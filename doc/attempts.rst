@@ -347,5 +347,11 @@ Analysis
    converge only as one over the square root of the count, about 0.12 count
    for 16 conversions at an even split. Neither the host nor the number of
    conversions bounds the error at every ratio. Gates that telescope would
-   bound it near 1/K count for K conversions by arithmetic, but they change the
-   counter and are not tried here.
+   bound it near 1/K count for K conversions by arithmetic.
+
+Attempt 4
+   Gates that follow on from each other while start stays high, so that the
+   codes of a burst telescope (design notes, Averaged counts at mid-code). The
+   mean of 16 conversions at code 16 is within 0.1 count, and over the 32 codes
+   at 4 pF the worst is 0.042 count (run build/logic of the counter's working
+   copy). Met.

@@ -1877,7 +1877,7 @@ clk_sns  1660.8 ns, 1 pF: 0.517965 of 3206.35 ns at code 16    1600 ns
 =======  ====================================================  ===========
 
 The rings are asynchronous, and every crossing ends on the first stage of a
-two-flop synchroniser: gate and sns_busy into the reference domain, ref_ready
+two-flop synchroniser: gate and boundary into the reference domain, ref_ready
 into the sensor domain, and start into both. Each crossing is bounded by
 set_max_delay -ignore_clock_latency at one period of its destination clock,
 with no hold check. Clock groups are not used, because they would drop these
@@ -2118,8 +2118,20 @@ Cause
    point).
 
 Fix
-   Open. The counter needs gates that telescope, where each gate of a burst
-   opens on the sensor edge that closed the one before, so that the sum of K
-   counts is one count over 128 K sensor cycles and the mean is within 1/K
-   count at any ratio. Whether the transistor rings' own jitter spreads the
-   phase enough is not known until the resolution estimate exists.
+   Gates now follow on from each other. Where start is still high at a
+   gate's last sensor edge, the next gate opens on that same edge, and a
+   toggle (boundary) crosses into the reference domain beside the gate level.
+   The reference domain counts every edge into exactly one gate and hands a
+   gate's count to the request that is pending when that gate closes, so the
+   sum of K back-to-back codes is one count over 128 K sensor cycles and the
+   mean is within about 1/K count at any ratio. A request that finds the gates
+   running takes the gate in progress, which opened up to one handshake
+   before it. A gate that has already answered with an overflow gives no
+   count when it closes, and done now falls as soon as start is low. In the
+   logic bench on the model (run build/logic in the counter's working copy,
+   Icarus) every check passed, 1,758 of them, and the worst mean of 16
+   back-to-back conversions over all 32 codes at 4 pF is 0.042 count. The
+   counter's own testbench passes its 174 checks, two of them rewritten for
+   done falling with start while the sensor ring is stopped. With the gate
+   held for 127 cycles (the planted fault) the logic bench fails 34 checks.
+

@@ -25,7 +25,7 @@ set_load 0.01 [all_outputs]
 
 # CLOCK DOMAIN CROSSINGS
 # The rings are asynchronous. Each crossing ends on the first stage of a two-flop
-# synchroniser: gate and sns_busy into the reference domain, ref_ready into the sensor
+# synchroniser: gate and boundary into the reference domain, ref_ready into the sensor
 # domain. set_clock_groups -asynchronous is not used because it would drop these bounds
 # as well. Each data path is bounded by one period of the destination clock, without
 # clock latency, and hold across the rings has no meaning.

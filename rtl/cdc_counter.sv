@@ -80,26 +80,26 @@ module cdc_counter (
     end
 
   // GATE SEQUENCE
-  logic       sns_busy;      // acknowledges start to the reference domain
-  logic       gate;
-  logic       sns_finished;
+  // The first gate opens SKIP_CYCLES after a request. Where start is still high
+  // at a gate's last edge, the next gate opens on that same edge and the boundary
+  // toggles, so the counts of back-to-back conversions add up to one long count
+  // and their mean converges whatever the ring ratio. A request that finds the
+  // gates running takes the gate in progress, which may have opened before it.
+  logic       sns_busy;
+  logic       gate;          // high while gates run
+  logic       boundary;      // toggles where one gate closes and the next opens
   logic [6:0] sns_count;
 
   always_ff @(posedge clk_sns or negedge sns_rst_n)
     if (!sns_rst_n) begin
-      sns_busy     <= 1'b0;
-      gate         <= 1'b0;
-      sns_finished <= 1'b0;
-      sns_count    <= '0;
+      sns_busy  <= 1'b0;
+      gate      <= 1'b0;
+      boundary  <= 1'b0;
+      sns_count <= '0;
     end else if (!sns_busy) begin
       if (sns_ready && sns_ref_ready_sync[1] && sns_start_sync[1]) begin
         sns_busy  <= 1'b1;
         sns_count <= '0;
-      end
-    end else if (sns_finished) begin
-      if (!sns_start_sync[1]) begin
-        sns_busy     <= 1'b0;
-        sns_finished <= 1'b0;
       end
     end else if (!gate) begin
       sns_count <= sns_count + 7'd1;
@@ -110,70 +110,91 @@ module cdc_counter (
     end else begin
       sns_count <= sns_count + 7'd1;
       if (sns_count == 7'(GATE_CYCLES - 1)) begin
-        gate         <= 1'b0;
-        sns_finished <= 1'b1;
+        sns_count <= '0;
+        if (sns_start_sync[1]) begin
+          boundary <= ~boundary;
+        end else begin
+          gate     <= 1'b0;
+          sns_busy <= 1'b0;
+        end
       end
     end
 
   // REFERENCE DOMAIN SYNCHRONISERS
   logic [1:0] ref_start_sync;
   logic [1:0] ref_gate_sync;
-  logic [1:0] ref_busy_sync;
+  logic [1:0] ref_boundary_sync;
+  logic       ref_boundary_seen;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      ref_start_sync <= '0;
-      ref_gate_sync  <= '0;
-      ref_busy_sync  <= '0;
+      ref_start_sync    <= '0;
+      ref_gate_sync     <= '0;
+      ref_boundary_sync <= '0;
+      ref_boundary_seen <= 1'b0;
     end else begin
-      ref_start_sync <= {ref_start_sync[0], start};
-      ref_gate_sync  <= {ref_gate_sync[0], gate};
-      ref_busy_sync  <= {ref_busy_sync[0], sns_busy};
+      ref_start_sync    <= {ref_start_sync[0], start};
+      ref_gate_sync     <= {ref_gate_sync[0], gate};
+      ref_boundary_sync <= {ref_boundary_sync[0], boundary};
+      ref_boundary_seen <= ref_boundary_sync[1];
     end
 
   // EDGE COUNT AND HANDSHAKE
-  logic        armed;
+  // count holds the reference edges of the gate in progress, each edge in exactly
+  // one gate. A gate's count goes to the request that is pending when the gate
+  // closes, unless an overflow already answered from that gate (spent).
+  logic        gate_opens;
+  logic        gate_ends;
   logic        counting;
-  logic [10:0] watchdog;
+  logic        armed;
+  logic        spent;
+  logic [10:0] count;
+  logic [10:0] waiting;     // edges since arming or the last gate edge
 
-  // The count never exceeds the edges seen since arming, so the watchdog
-  // also saturates the code at CODE_MAX.
+  assign gate_opens = ref_gate_sync[1] && !counting;
+  assign gate_ends  = counting && (!ref_gate_sync[1] || ref_boundary_sync[1] != ref_boundary_seen);
+
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      armed    <= 1'b0;
       counting <= 1'b0;
-      watchdog <= '0;
+      armed    <= 1'b0;
+      spent    <= 1'b0;
+      count    <= '0;
+      waiting  <= '0;
       code     <= '0;
       done     <= 1'b0;
       overflow <= 1'b0;
-    end else if (done) begin
-      if (!ref_start_sync[1] && !ref_busy_sync[1]) done <= 1'b0;
-    end else if (!armed) begin
-      if (ref_ready && ref_start_sync[1]) begin
-        armed    <= 1'b1;
-        watchdog <= '0;
-      end
-    end else if (watchdog == CODE_MAX - 11'd1) begin
-      armed    <= 1'b0;
-      counting <= 1'b0;
-      code     <= CODE_MAX;
-      overflow <= 1'b1;
-      done     <= 1'b1;
     end else begin
-      watchdog <= watchdog + 11'd1;
-      if (ref_gate_sync[1]) begin
-        counting <= 1'b1;
-        if (counting) begin
-          code <= code + 11'd1;
-        end else begin
-          code     <= 11'd1;
-          overflow <= 1'b0;
+      // GATE COUNT
+      counting <= ref_gate_sync[1];
+      if (gate_opens || (gate_ends && ref_gate_sync[1])) count <= 11'd1;
+      else if (counting && count != CODE_MAX) count <= count + 11'd1;
+
+      // REQUEST
+      if (done) begin
+        if (!ref_start_sync[1]) done <= 1'b0;
+      end else if (!armed) begin
+        if (ref_ready && ref_start_sync[1]) begin
+          armed   <= 1'b1;
+          waiting <= '0;
         end
-      end else if (counting) begin
+      end else if (gate_ends && !spent) begin
         armed    <= 1'b0;
-        counting <= 1'b0;
+        code     <= count;
+        overflow <= count == CODE_MAX;
         done     <= 1'b1;
+      end else if ((counting && !spent && count >= CODE_MAX - 11'd1) || waiting == CODE_MAX - 11'd1) begin
+        armed    <= 1'b0;
+        code     <= CODE_MAX;
+        overflow <= 1'b1;
+        done     <= 1'b1;
+      end else begin
+        waiting <= (gate_opens || gate_ends) ? '0 : waiting + 11'd1;
       end
+
+      // A gate that answered with an overflow gives no count when it closes.
+      if (gate_opens || gate_ends) spent <= 1'b0;
+      else if (armed && !done && counting && !spent && count >= CODE_MAX - 11'd1) spent <= 1'b1;
     end
 
 endmodule

@@ -207,9 +207,15 @@ module cdc_counter_tb;
     check(overflow === 1'b1 && code === 11'd2047,
           $sformatf("clk_sns stopped mid-gate: code %0d, overflow %b", code, overflow));
     start = 1'b0;
-    #(RELEASE_LIMIT);
-    check(done === 1'b1 && overflow === 1'b1,
-          "clk_sns stopped mid-gate: result not held while the sensor domain is stopped");
+    wait_done(1'b0, RELEASE_LIMIT, seen);
+    check(seen && overflow === 1'b1 && code === 11'd2047,
+          "clk_sns stopped mid-gate: done did not fall, or the result was not held, after start fell");
+    start = 1'b1;
+    wait_done(1'b1, DONE_LIMIT, seen);
+    check(seen && overflow === 1'b1 && code === 11'd2047,
+          "clk_sns stopped mid-gate: a new request did not report the stopped ring");
+    start = 1'b0;
+    wait_done(1'b0, RELEASE_LIMIT, seen);
     en = 1'b0;
     #(1.0);
     check_cleared("clk_sns stopped mid-gate, en low");
@@ -219,8 +225,8 @@ module cdc_counter_tb;
     convert("after stopped sensor ring", SNS_4PF, 1'b0);
     rings_off();
 
-    // A live sensor ring finishes its own gate before done can fall, so the
-    // handshake completes without en low.
+    // The gate that overflowed gives no count when it closes, so the next
+    // conversion reads a whole gate of the new sensor.
     rings_on(SNS_40PF, 0.0, 0.0);
     convert("count beyond full scale", SNS_40PF, 1'b1, 140 * SNS_40PF);
     sns_period = SNS_1PF;

@@ -380,8 +380,8 @@ module cdc_logic_tb;
     expect_overflow("sensor ring stopped", result, flag);
     rings_off();
 
-    // A sensor ring that stops mid-gate holds its domain busy, so the result
-    // stays until en falls.
+    // A sensor ring that stops mid-gate holds its gate open. done falls with
+    // start and the result stays, and a new request reports the stopped ring.
     rings_on(4.0e-12, 5'(MID_CODE));
     start = 1'b1;
     wait (counter.gate === 1'b1);
@@ -392,9 +392,16 @@ module cdc_logic_tb;
     #(READ_DELAY);
     expect_overflow("sensor ring stopped mid-gate", code, overflow);
     start = 1'b0;
-    #(RELEASE_LIMIT);
-    check(done === 1'b1 && overflow === 1'b1 && code === 11'd2047,
-          "sensor ring stopped mid-gate: result not held while the sensor ring is stopped");
+    wait_done(1'b0, RELEASE_LIMIT, seen);
+    check(seen && overflow === 1'b1 && code === 11'd2047,
+          "sensor ring stopped mid-gate: done did not fall, or the result was not held, after start fell");
+    start = 1'b1;
+    wait_done(1'b1, DONE_LIMIT, seen);
+    #(READ_DELAY);
+    check(seen && overflow === 1'b1 && code === 11'd2047,
+          "sensor ring stopped mid-gate: a new request did not report the stopped ring");
+    start = 1'b0;
+    wait_done(1'b0, RELEASE_LIMIT, seen);
     en = 1'b0;
     #(1.0);
     check_cleared("sensor ring stopped mid-gate, en low");
