@@ -9,7 +9,7 @@ CONFIG := signoff/corcdc.toml
 COSIM  := build/rtl/cdc_counter_cosim.vvp
 RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
 
-.PHONY: all setup rtl gds layout-png test logic convert short flow signoff check bench clean
+.PHONY: all setup rtl gds layout-png plots test logic convert short flow signoff check bench clean
 
 all: rtl
 
@@ -35,6 +35,11 @@ gds: setup
 PYTHON_EXE ?= python3
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/cdc_core.gds doc/cdc_core_layout.png
+
+# the datasheet's plots, from the sign-off run in build/signoff/corcdc
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[doc]"
+	$(PYTHON) doc/plots.py build/signoff/corcdc doc
 
 # TESTS
 test: setup rtl
