@@ -65,7 +65,7 @@ try:
         # The untrimmed ratios at 1 and 10 pF take the reference at mid-code from the
         # search's first reading, beside the 4 pF sensor ring, and each sensor ring from
         # its own point. Over the ten samples they read within 0.061 % of ratios walked
-        # to mid-code in the points' own transients, 0.006 % FS of the 8 % FS reported.
+        # to mid-code in the points' own transients, and the row within 0.02 % FS.
         for sensor in SENSORS:
             if sensor != C_TRIM and UNTRIMMED_CODE in codes:
                 results[(sensor, UNTRIMMED_CODE)] = (results[(sensor, trim.code)][0], measured[UNTRIMMED_CODE][1])

@@ -231,6 +231,36 @@ Attempt 4
    windows added (design notes, Reference ring with the sensor ring held
    still). The plan's 250 minutes for the ring benches are still not met.
 
+Attempt 5
+   The trim search keeps the predicted code without reading its neighbour
+   where the law through the mid-code reading has predicted that reading and
+   the neighbour across the target would cost more (design notes, Trim search
+   without the neighbour's reading). In the clean-clone run of commit b75cf37
+   21 of the 22 trim runs read two codes, every code and figure was as before,
+   and the trim bench took 135.5 CPU minutes against 186.1. The ring benches
+   took 264.1 CPU minutes (trim 135.5, start-up 61.3, trim_period 28.1,
+   linearity 20.3, frequency 10.7, power 4.7, trim_array 3.5), with two
+   ngspice runs of our own beside the run for most of it. Linearity and power,
+   which did not change, took 20.3 and 4.7 minutes against 28.8 and 6.8 in
+   the run of commit 600e54b, so the host's load moves a bench's CPU by up to
+   30 %. The untrimmed figure of the ten mismatch samples then took its
+   reference at mid-code from the search's first reading instead of walking
+   the 1 and 10 pF points to mid-code, which moved those ratios by at most
+   0.061 % and the reported row by +0.010 to +0.019 % FS. In the
+   clean-clone run of commit a746e54, with two ngspice runs of our own beside
+   it throughout, the same ring benches took 334.4 CPU minutes (trim 183.9,
+   start-up 59.7, trim_period 39.1, linearity 31.7, frequency 8.6, power 7.4,
+   trim_array 4.0), although the trim bench's work was the same as in the run
+   of commit b75cf37 or less. The best figure is therefore the 264.1 minutes
+   of that run, still over the plan's 250.
+
+   Three more ways were measured and dropped (design notes, Trim search
+   without the neighbour's reading). A looser chgtol (1e-15, 3e-15) stalled
+   at most points and moved ratios by up to 0.35 %, step ceilings of R1 C/50
+   and R1 C/25 moved them by up to 0.13 %, and one measured period in place
+   of two moved them by up to 0.20 %, against the 0.05 % allowed to
+   integration.
+
 Analysis
    Device loading is 70 to 80 % of every run on the extracted core, and a
    ring flip costs about 60 to 130 steps of three to five Newton iterations

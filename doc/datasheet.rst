@@ -14,7 +14,7 @@ Turkish), section 2.1.3.
 
 Every figure below names its view (schematic, extracted layout or model) and
 the run that made it. "CI run" is the clean-clone run of ``.ci/run`` of
-commit b75cf37 on 2026-12-21, whose sign-off folder is
+commit a746e54 on 2026-12-21, whose sign-off folder is
 build/signoff/corcdc. The plots come from that folder through
 ``doc/plots.py``.
 
@@ -102,7 +102,7 @@ Sensor ring against the equation            -2.37               -0.01     %     
 Start-up, both rings                                  2         2         cycles  extracted, CI run, 1 and 10 pF
 Ratio error after one-point trim            0.23                0.74      % FS    extracted, CI run, 12 points
 Ratio error after trim, mismatch            0.24                0.57      % FS    extracted, CI run, 10 samples at typ
-Ratio error before trim, mismatch           7.7                 8.4       % FS    extracted, CI run, 10 samples at typ
+Ratio error before trim, mismatch           7.73                8.41      % FS    extracted, CI run, 10 samples at typ
 INL after two-point calibration             0.10                0.13      % FS    extracted, CI run
 Code at 4 pF against 128 f_ref/f_sns        -0.25               +0.17     %       schematic with counter, CI run
 Power, rings and buffers, 10 pF                       23.2                uW      extracted, CI run (power)
@@ -113,8 +113,8 @@ Energy a conversion, 1 pF                             7.5                 nJ    
 Energy a conversion, 4 pF                             25                  nJ      power times conversion time, see below
 Energy a conversion, 10 pF                            63                  nJ      power times conversion time, see below
 sns_x swing, 10 pF                          -0.79               1.74      V       extracted, CI run (startup), fast_hot
-Counter area (cells)                                  5519                um2     routed counter, CI run (flow)
-Counter power                               2.43                3.44      uW      routed counter, CI run (flow), see below
+Counter area (cells)                                  6330                um2     routed counter, CI run (flow)
+Counter power                               2.97                4.23      uW      routed counter, CI run (flow), see below
 ==========================================  ========  ========  ========  ======  ==========================================
 
 The ring power hardly follows the sensor: 23.1, 23.0 and 22.96 uW at 1, 4
@@ -122,8 +122,8 @@ and 10 pF on the schematic (design notes), so it is U1's quiescent current
 while its input ramps and not C V^2 f. A conversion's energy is that power
 times the conversion time (23.2 uW, extracted, times the times above), and
 it grows with R1 C. The counter's power is
-OpenSTA's vectorless estimate at the flow's Liberty corners (2.43 uW at
-1.08 V and 125 C, 3.44 uW at 1.32 V and -40 C) with both clocks at their
+OpenSTA's vectorless estimate at the flow's Liberty corners (2.97 uW at
+1.08 V and 125 C, 4.23 uW at 1.32 V and -40 C) with both clocks at their
 constrained periods, and is listed apart from the rings.
 
 Transfer curve
@@ -242,8 +242,8 @@ clk_ref constrained at 2600 ns and clk_sns at 1600 ns, below the rings'
 fastest periods on the extracted core, with 5 % derate at the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners, and each crossing bounded by
 one period of its destination clock. It routes with no violations, with
-5519 um2 of cells and 62 flip-flops on a 22,064 um2 die. The worst setup
-slack is 1299.4 ns and the worst hold slack 0.11 ns (routed counter, CI run,
+6330 um2 of cells and 75 flip-flops on a 24,618 um2 die. The worst setup
+slack is 1299.4 ns and the worst hold slack 0.117 ns (routed counter, CI run,
 flow bench). The kit has no Liberty below 1.08 V, so timing at 0.9 V is not
 shown.
 

@@ -1984,7 +1984,11 @@ Fix
    the four supply and temperature points read codes 16 and 9, chose code
    9 and printed the same ratios and errors as before (run
    build/exp/trim_skip, signoff sim, extracted core, four runs beside one
-   flow run), in 359 to 369 s of CPU each.
+   flow run), in 359 to 369 s of CPU each. In the clean-clone run of commit
+   b75cf37 all 22 runs chose the codes of the run of commit 600e54b and
+   printed the same figures, 21 of them from two readings (mismatch sample 1
+   read three and chose code 8), and the trim bench took 135.5 CPU minutes
+   against 186.1.
 
    Three other ways to cut the ring benches were measured and dropped, each
    against the unchanged trim bench in the same batch on the extracted core

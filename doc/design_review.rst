@@ -255,10 +255,18 @@ named here are on the schematic unless a row says extracted.
      - Comes with the model, not built yet (pending).
    * - L8
      - Counts after a fresh start repeat exactly, so their mean need not
-       converge.
+       converge. Back to back with en high, fixed-length conversions still
+       walk the gate's phase by a fixed step, and on the model the mean of
+       16 missed 0.1 count at 5 of the 32 codes (worst 0.58).
      - medium
-     - The product trim runs conversions back to back with en held high.
-     - Comes with the logic bench around the model, not built yet (pending).
+     - The product trim runs conversions back to back with en held high,
+       and the counter opens each gate of a burst on the edge that closed
+       the one before, so the codes telescope (design notes, Averaged counts
+       at mid-code).
+     - Logic bench on the model: 16 back-to-back conversions at 4 pF within
+       0.1 count of 128 f_ref/f_sns, and the gate held for 127 cycles
+       (planted fault gate_cycles) caught, in the clean-clone run of commit
+       a746e54, in which both ran.
    * - L9
      - make setup installed into whichever python3 came first, which the
        system Python refuses.

@@ -19,6 +19,8 @@ Two matched RC-loaded three-inverter rings run side by side. The sensor ring car
 
 Each ring's U1 is two equal ratioed stages (an NMOS at L = 0.2 um against an always-on PMOS load) and an inverter. The ratioed stages switch in moderate inversion even at ss, 0.9 V and 0 C, where a minimum-length inverter crossing VDD/2 has both devices below threshold and its delay grows into an offset that the trim cannot remove. R1 is 800 kOhm, 20 rppd units whose bodies sit on n-wells tied to the ring's driven end n3, so R1's own capacitance does not load x. The reference is 143 fixed cells of one 11.2 fF cap_cmim and 31 trim units. A unit is two cells from x to its own plate node, one more cell from that node to vss, and its own transmission gate to the driven plate, so an off unit floats and loads x by about 0.38 of a unit.
 
+The datasheet (`doc/datasheet.rst`) gives the IP's parameters, curves, trim and calibration procedure for an integrator.
+
 The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold for its sg13_lv devices, so corcdc runs from 0.9 V and up. The higher supply keeps the gain of U1 and the drive of U2 and U3 large enough that the delays which do not scale with the sensor stay a small part of the RC period, because those delays act as an offset that the one-point trim cannot remove. The timing node x swings beyond both rails: at fast_hot (1.3 V, 70 C) with an 8 pF sensor it spans -0.79 V to 1.74 V (schematic, ring run F3_fast_hot_1.3_70_8p of the offset study in the design notes). The host must allow for this at the `sns_x` pad, which must not conduct from -0.8 V to 1.5 VDD, and should keep en low between bursts of conversions. A trim change is made with en low, because a plate that is switched off while running keeps the level it had and is pushed past the rails (trim_period). After en rises the off plates still take time to reach their periodic levels: at fast_hot with every unit off the reference period moves by 0.7 % over its first 15 periods (extracted, run exp/tp6_fh of the trim_period deck), so a trim that averages counts takes them from conversions back to back with en held high, and the first conversion after en may read differently.
 
 ## Interface
@@ -51,11 +53,11 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ), -2.08 % (slow_cold), -2.78 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 600e54b, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the run of commit 7dc5486 read the same.
+These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit a746e54, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the runs of commits 600e54b and b75cf37 read the same.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 600e54b, in which signoff/corcdc.toml ends with SIGNOFF OPEN. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit a746e54, in which signoff/corcdc.toml ends with SIGNOFF OPEN; the run of commit b75cf37 read the same ring and conversion figures. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -65,7 +67,7 @@ The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of co
 | Code at 4 pF against the ring ratio | within 1 % | +0.165 % (typ), +0.076 % (slow_cold), -0.253 % (fast_hot) | schematic |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
 | Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
-| Ratio error before trim, mismatch (reported) | no limit | 7.7 to 8.4 % FS at mid-code over the same samples | extracted |
+| Ratio error before trim, mismatch (reported) | no limit | 7.73 to 8.41 % FS at mid-code over the same samples | extracted |
 | Trim range, smaller side | at least 15 % | 15.18 to 15.20 % | schematic of the array, by charge |
 | Largest trim step | at most 1 % | 0.993 to 0.995 % | schematic of the array, by charge |
 | Largest trim step from the reference ring's periods, own row | at most 1 % | 1.0077 % (typ), 1.0006 % (slow_cold), 0.9862 % (fast_hot), missed; the ring's steps fall by 4.1 to 6.1 % from code 0 to 31 (design notes, Trim law of the drawn array) | extracted |
@@ -76,28 +78,35 @@ The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of co
 | Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
 | Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic of the array |
 | Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads 23 to 109 cycles with the fault | extracted |
-| Model agreement, logic bench, flow, resolution | | not built yet | |
+| Logic bench on the model, failed checks | 0 | 0 of 1,758 (16 back-to-back conversions at 4 pF average within 0.042 count of 128 f_ref/f_sns at all 32 codes) | model with counter, Icarus |
+| Unknown outputs after reset | 0 bits | 0 | counter RTL, Icarus |
+| Setup and hold slack of the routed counter, slow and fast Liberty, 5 % derate | at least 0 ns | 1299.39 ns and 0.117 ns, 6,330 um2 of cells | routed counter |
+| Routing violations of the counter | 0 | 0 | routed counter |
+| Planted counter fault (gate held 127 sensor cycles) | fails the logic bench | caught: 34 failed checks | model with counter |
+| Model agreement, resolution | | not built yet; the model's parameters are typical estimates | |
 
-The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim reads mid-code, the code that the drawn unit law predicts from it and one neighbour (design notes, Trim search by prediction). It chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, as the earlier search did, so at slow_cold the 15 % range has one code left.
+The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim reads mid-code and the code that the drawn unit law predicts from it, and reads one neighbour only where the law has not settled the choice (design notes, Trim search by prediction; Trim search without the neighbour's reading). 21 of the 22 trim runs read two codes. It chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, as the earlier search did, so at slow_cold the 15 % range has one code left.
 
 The reference ring's own steps are read by trim_period with the sensor ring held still by a 1 nF sensor, so that its edges do not beat with the reference ring through the supply. They fall from code 0 to 31 faster than C_ring by charge says, because the drawn wiring on each floating plate and on x raises an off unit's share, and the ring's offset moves by about 54 fF between typ and fast_hot. No count of fixed cells meets a 1 % step and a 15 % range at every corner, and a smaller shunt would let the off plates swing past the supply, so these rows stay listed after four attempts (attempts, Ring-period cross-check).
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). In the run above 6 of the 40 ring runs met a stall once and then ran through, and the 10 pF conversion stalled at 2.334 ms, as it does in every run of that deck. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 85 minutes of wall time on 8 cores, with three single runs of our own beside it; the models configuration's spec check took 75 minutes and its fault 6. The ring benches took 329 CPU minutes, over the plan's 250 (signoff/pending, run_time; attempts, Run time), and the conversions 136, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The same configuration less the logic bench took 71.2 minutes in the run of commit b75cf37, with those two runs beside it for its second half. The ring benches took 334.4 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
 
-| Bench | Runs | CPU minutes | Longest run |
-|---|---|---|---|
-| trim | 22 | 186.1 | 11.7 |
-| convert | 5 | 136.3 | 60 (10 pF, time-out) |
-| startup | 8 | 61.5 | 12.8 (typ, 10 pF, one stall) |
-| trim_period | 3 | 31.6 | 11.8 |
-| linearity | 3 | 28.8 | 10.0 |
-| frequency | 3 | 10.2 | 6.6 (10 pF, one stall) |
-| power | 1 | 6.8 | 6.8 (one stall) |
-| trim_array | 13 | 4.4 | 0.4 |
+| Bench | Runs | CPU minutes, a746e54 | CPU minutes, b75cf37 | Longest run, a746e54 |
+|---|---|---|---|---|
+| trim | 22 | 183.9 | 135.5 | 12.1 |
+| convert | 5 | 151.2 | 138.0 | 60 (10 pF, time-out) |
+| startup | 8 | 59.7 | 61.3 | 12.6 (typ, 10 pF, one stall) |
+| trim_period | 3 | 39.1 | 28.1 | 15.2 |
+| linearity | 3 | 31.7 | 20.3 | 11.0 |
+| frequency | 3 | 8.6 | 10.7 | 5.9 (10 pF, one stall) |
+| power | 1 | 7.4 | 4.7 | 7.4 (one stall) |
+| trim_array | 13 | 4.0 | 3.5 | 0.3 |
+| flow | 1 | 4.0 | 2.5 | 4.0 |
+| logic | 1 | 0.2 | | 0.2 |
 
-Conversions alone, in that run: 12.8 CPU minutes at 1 pF and 21.0 at 4 pF at typ, 20.3 at slow_cold and 22.2 at fast_hot.
+Conversions alone, in the run of commit a746e54: 13.0 CPU minutes at 1 pF and 25.3 at 4 pF at typ, 24.6 at slow_cold and 28.4 at fast_hot. The counter's new gates left every conversion's code as it was.
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. trim_array ran at the same crossings on the schematic of the array: range 15.17 to 15.20 % and largest step 0.993 to 0.995 %. The design review lists each crossing.
 
@@ -113,7 +122,9 @@ The second builds everything from source, runs the unit tests and then the whole
 
     make check
 
-Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, GNU make, a python3 with venv (`make setup` makes the project's own environment in `.venv`, with numpy, gdstk and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner, conversions on the schematic of the rings and the array and every other ring row on the drawn core's extracted netlist, and `signoff run signoff/cdc_core.toml` checks the drawn core itself (DRC, LVS, extraction, one row and the layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
+Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME` (the counter's flow bench), GNU make, a python3 with venv (`make setup` makes the project's own environment in `.venv`, with numpy, gdstk and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/corcdc.toml` judges every row of the specification at every corner, conversions on the schematic of the rings and the array and every other ring row on the drawn core's extracted netlist, and `signoff run signoff/cdc_core.toml` checks the drawn core itself (DRC, LVS, extraction, one row and the layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on `signoff/pending`, which lists each row not met and each part not built yet, with its reason.
+
+Other targets: `make logic` runs the counter's own testbench and the logic bench around the real-number model (`model/cdc_core_model.sv`), `make flow` takes the counter through the kit's stock OpenROAD flow into `build/flow`, and `make plots` remakes the datasheet's plots from the sign-off run in `build/signoff/corcdc`.
 
 ## Files
 
@@ -123,9 +134,13 @@ Both need the machine's tools: ngspice 45 with d_cosim, Icarus Verilog 13, KLayo
 | Reference capacitor and trim array | `circuits/cdc_ref_trim.spice` |
 | Analog top | `circuits/cdc_core.spice` |
 | Counter and its d_cosim wrapper | `rtl/cdc_counter.sv`, `rtl/cdc_counter_cosim.sv` |
+| Real-number model of both rings, typical parameters | `model/cdc_core_model.sv`, `model/params_typ.svh` |
+| Counter through the stock OpenROAD flow | `flow/` (script, configuration, constraints) |
+| Logic bench and counter testbench | `tests/logic/` |
 | Trim search, calibration, measurements | `corcdc/` |
 | Benches | `benches/` (one ngspice deck or script each) |
 | Layout script and its picture | `layout/cdc_core.py`, `layout/pcells.py`, `layout/plot.py` |
 | Sign-off configurations and open items | `signoff/corcdc.toml`, `signoff/cdc_core.toml`, `signoff/pending` |
 | Planted faults | `tests/faults/` |
+| Datasheet and its plot script | `doc/datasheet.rst`, `doc/plots.py` |
 | Design review, design notes and attempts | `doc/design_review.rst`, `doc/design_notes.rst`, `doc/attempts.rst` |
