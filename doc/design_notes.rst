@@ -2076,7 +2076,8 @@ en low mid-gate                 outputs and gate cleared, no done after en
                                 rises with start low, then a correct code
 en low mid-gate, start held     done only after a whole new gate, correct code
 Sensor ring stopped             2047 with overflow, from the start and from
-                                mid-gate, where the result holds until en falls
+                                mid-gate, where done falls with start, the
+                                result holds and a new request reads 2047 again
 ==============================  ===============================================
 
 A stopped sensor ring is a 1 uF sensor, whose first edge lies 0.87 s out. A
@@ -2087,7 +2088,9 @@ In run build/logic_sim (``signoff sim``, bench logic, 4.19 CPU seconds) the
 bench made 1,757 checks with one failure and no unknown output bit. The codes
 at code 16 were 61, 150, 239, 417 and 594 against 61.07, 149.89, 238.71,
 416.35 and 593.99, and at codes 0 and 31 within 0.73 of the ideal. The one
-failure is the average at the trim point (next section).
+failure is the average at the trim point (next section). With the gates
+that follow on from each other, the clean-clone run of commit a746e54 made
+1,758 checks with no failure, and the planted fault failed 34 of them.
 
 The planted fault tests/faults/gate_cycles.patch holds the gate for 127
 sensor cycles. On a patched copy the bench script, run by hand, gave 35

@@ -300,9 +300,9 @@ module cdc_logic_tb;
     end
 
     // AVERAGE AT THE TRIM POINT
-    // With en high the gate's phase walks against the reference from one
-    // conversion to the next, and the product trim takes the mean of such counts.
-    // Its search takes the first reading here, at mid-code.
+    // Back to back with en high each gate opens on the edge that closed the one
+    // before, so the mean of the codes is one long count. The product trim takes
+    // such means, and its search takes the first reading here, at mid-code.
     rings_on(4.0e-12, 5'(MID_CODE));
     averaged("4.0 pF averaged", 1'b1, mean);
     $display("mean of %0d conversions %.4f, ideal %.4f", AVERAGED, mean, ideal_code());
@@ -312,8 +312,8 @@ module cdc_logic_tb;
     rings_off();
 
     // AVERAGE OVER THE TRIM RANGE
-    // Reported and not checked. Where a conversion's length in sensor cycles
-    // times f_ref/f_sns lies near an integer the phase hardly walks.
+    // Reported and not checked. Gates of a fixed length whose sensor cycles times
+    // f_ref/f_sns lie near an integer would leave the phase in place here.
     missed = 0;
     worst  = 0.0;
     for (int trim_code = 0; trim_code <= 31; trim_code++) begin
