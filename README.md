@@ -91,7 +91,7 @@ The reference ring's own steps are read by trim_period with the sensor ring held
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). In the run above 6 of the 40 ring runs met a stall once and then ran through, and the 10 pF conversion stalled at 2.334 ms, as it does in every run of that deck. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The same configuration less the logic bench took 71.2 minutes in the run of commit b75cf37, with those two runs beside it for its second half. The ring benches took 334.4 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The run of commit b75cf37, before the logic bench and the counter's follow-on gates, took 71.2 minutes, with those two runs beside it for its last 50 minutes. The ring benches took 334.4 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
 
 | Bench | Runs | CPU minutes, a746e54 | CPU minutes, b75cf37 | Longest run, a746e54 |
 |---|---|---|---|---|
