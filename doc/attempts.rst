@@ -248,11 +248,13 @@ Attempt 5
    the 1 and 10 pF points to mid-code, which moved those ratios by at most
    0.061 % and the reported row by +0.010 to +0.019 % FS. In the
    clean-clone run of commit a746e54, with two ngspice runs of our own beside
-   it throughout, the same ring benches took 334.4 CPU minutes (trim 183.9,
+   it throughout, the same ring benches took 334.6 CPU minutes (trim 183.9,
    start-up 59.7, trim_period 39.1, linearity 31.7, frequency 8.6, power 7.4,
    trim_array 4.0), although the trim bench's work was the same as in the run
    of commit b75cf37 or less. The best figure is therefore the 264.1 minutes
-   of that run, still over the plan's 250.
+   of that run, still over the plan's 250. A last clean-clone run of commit
+   795bea7, with the machine otherwise idle, took 281.9 CPU minutes for
+   the ring benches (trim 145.7).
 
    Three more ways were measured and dropped (design notes, Trim search
    without the neighbour's reading). A looser chgtol (1e-15, 3e-15) stalled

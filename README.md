@@ -63,7 +63,7 @@ The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of co
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
 | Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF and +0.42 at 4 pF; the 10 pF run stalled and ended at its 60-minute time-out, so that point is unmeasured in CI. One whole 10 pF conversion outside CI, at the ring benches' chgtol of 1e-16, read code 639 and -0.31 counts in 74 CPU minutes (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
+| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF, +0.42 at 4 pF and -0.04 at 10 pF (code 639) in the run of commit 795bea7 on an idle host; the 10 pF run stalls twice and its third run at 0.64 of the ceiling took 52 minutes there, while on the busier hosts of the runs of b75cf37 and a746e54 it ended at its 60-minute time-out (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
 | Code at 4 pF against the ring ratio | within 1 % | +0.165 % (typ), +0.076 % (slow_cold), -0.253 % (fast_hot) | schematic |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
 | Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
@@ -91,7 +91,7 @@ The reference ring's own steps are read by trim_period with the sensor ring held
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). In the run above 6 of the 40 ring runs met a stall once and then ran through, and the 10 pF conversion stalled at 2.334 ms, as it does in every run of that deck. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The run of commit b75cf37, before the logic bench and the counter's follow-on gates, took 71.2 minutes, with those two runs beside it for its last 50 minutes. The ring benches took 334.4 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The run of commit b75cf37, before the logic bench and the counter's follow-on gates, took 71.2 minutes, with those two runs beside it for its last 50 minutes. The ring benches took 334.6 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
 
 | Bench | Runs | CPU minutes, a746e54 | CPU minutes, b75cf37 | Longest run, a746e54 |
 |---|---|---|---|---|
@@ -105,6 +105,8 @@ The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice 
 | trim_array | 13 | 4.0 | 3.5 | 0.3 |
 | flow | 1 | 4.0 | 2.5 | 4.0 |
 | logic | 1 | 0.2 | | 0.2 |
+
+A last clean-clone run of commit 795bea7, which changed only documents and comments after a746e54, ran with the machine otherwise idle: 67.1 minutes of wall time, which ended SIGNOFF FAIL only because its 10 pF conversion finished (code 639, -0.04 counts, 52 CPU minutes after two stalls and reruns) and so left the convert_typical pending row with nothing under it; that row is removed since. On a busier host the same run ends at its 60-minute time-out, and 281.9 CPU minutes for the ring benches (trim 145.7).
 
 Conversions alone, in the run of commit a746e54: 13.0 CPU minutes at 1 pF and 25.3 at 4 pF at typ, 24.6 at slow_cold and 28.4 at fast_hot. The counter's new gates left every conversion's code as it was.
 
