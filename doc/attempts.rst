@@ -328,6 +328,15 @@ Attempt 3
    ceiling instead, because the deck runner's own ceiling_scale line comes
    last and wins, and it was stopped too.
 
+Result on an idle host
+   In the clean-clone run of commit 795bea7, with nothing else on the
+   machine, the 10 pF conversion stalled at the same two places, and its
+   third run at 0.64 of the ceiling finished in 52 minutes of wall time
+   (3,126 CPU seconds): code 639, -0.04 counts, done without overflow. On
+   the busier hosts of the runs of commits b75cf37 and a746e54 the same run
+   reached its 60-minute time-out, so the point is met with about 8 minutes
+   of margin on an idle host only.
+
 Analysis
    Without a stall the 10 pF conversion fits in 60 CPU minutes with about
    5 minutes to spare, on a machine loaded as ours was. A stall costs the
