@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass, field
 
 from corcdc import MeasurementError
 
@@ -157,3 +158,91 @@ def ports(text, subckt):
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
             return [word.lower() for word in words[2:] if "=" not in word]
     raise MeasurementError(f"no .subckt {subckt} in the netlist")
+
+
+@dataclass
+class RingWiring:
+    """Extracted wiring of a ring's timing capacitor, in F.
+
+    x and drv are the capacitor's two nets. A unit plate is a net that a cap_cmim joins
+    to x, other than drv. Every net that is neither x, drv nor a plate is static for the
+    ring's swing, so its coupling counts as ground. Plate figures are means over the plates.
+    """
+
+    across: float  # x to drv
+    to_ground: float  # x to every static net
+    plate_x: float  # one plate to x
+    plate_drv: float  # one plate to drv
+    plate_ground: float  # one plate to static nets and other plates
+    plates: int
+    cell_sides: set = field(default_factory=set)  # (w, l) of every cap_cmim on x
+
+
+def ring_wiring(text, subckt, x, drv):
+    """Wiring capacitance around the timing capacitor between x and drv in a flat netlist."""
+    mims = []
+    wires = []
+    inside = False
+    seen = False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MeasurementError(f"garbled line {line!r}")
+            inside = words[1] == subckt
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("c"):
+            if len(words) < 4:
+                raise MeasurementError(f"capacitor line {line!r} has no value")
+            wires.append((words[1], words[2], spice_value(words[3])))
+        elif keyword.startswith("x"):
+            terminals = [word for word in words[1:] if "=" not in word]
+            if terminals and terminals[-1] == "cap_cmim":
+                if len(terminals) != 3:
+                    raise MeasurementError(f"cap_cmim line {line!r} has {len(terminals) - 1} terminals")
+                parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                if "w" not in parameters or "l" not in parameters:
+                    raise MeasurementError(f"cap_cmim line {line!r} has no size")
+                size = (spice_value(parameters["w"]), spice_value(parameters["l"]))
+                mims.append((terminals[0], terminals[1], size))
+    if not seen:
+        raise MeasurementError(f"no .subckt {subckt} in the netlist")
+
+    on_x = [(a if b == x else b, size) for a, b, size in mims if x in (a, b) and a != b]
+    if not any(other == drv for other, _ in on_x):
+        raise MeasurementError(f"no cap_cmim between {x} and {drv} in {subckt}")
+    plates = {other for other, _ in on_x if other != drv}
+    if not plates:
+        raise MeasurementError(f"no unit plate on {x} in {subckt}")
+    if not wires:
+        raise MeasurementError(f"no wiring capacitor in {subckt}: the netlist is not extracted")
+
+    def coupling(node, others):
+        return sum(value for a, b, value in wires
+                   if a != b and ((a == node and b in others) or (b == node and a in others)))
+
+    def total(node):
+        return sum(value for a, b, value in wires if a != b and node in (a, b))
+
+    across = coupling(x, {drv})
+    plate_x = coupling(x, plates)
+    to_ground = total(x) - across - plate_x
+    plate_drv = sum(coupling(plate, {drv}) for plate in plates)
+    plate_all = sum(total(plate) for plate in plates)
+    count = len(plates)
+    return RingWiring(
+        across=across,
+        to_ground=to_ground,
+        plate_x=plate_x / count,
+        plate_drv=plate_drv / count,
+        plate_ground=(plate_all - plate_x - plate_drv) / count,
+        plates=count,
+        cell_sides={size for _, size in on_x},
+    )

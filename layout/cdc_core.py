@@ -471,6 +471,24 @@ ARRAY_NETS = (["drv", "vss", "vdd"] + [f"trim{bit}" for bit in range(BITS)]
               + [f"trim{bit}_b" for bit in range(BITS)])
 
 
+def core_pins():
+    """cdc_core's net on each trim input of the array, as its xtrim line wires them."""
+    for raw in (ROOT / "circuits" / "cdc_ref_trim.spice").read_text().splitlines():
+        words = raw.split()
+        if words[:2] == [".subckt", "cdc_ref_trim"]:
+            ports = words[2:]
+            break
+    else:
+        raise SystemExit("no .subckt cdc_ref_trim in circuits/cdc_ref_trim.spice")
+    nets = CORE[0]["xtrim"][0][:-1]
+    if len(nets) != len(ports):
+        raise SystemExit("xtrim in circuits/cdc_core.spice does not match the array's ports")
+    return {port: net for port, net in zip(ports, nets) if port.startswith("trim")}
+
+
+TRIM_PINS = core_pins()
+
+
 def spread(counts):
     """A sequence of group names in which each group is spread evenly (largest remainder)."""
     total = sum(counts.values())
@@ -777,7 +795,7 @@ def core(cell, devices):
         spine_low, spine_high = array.spine_span[net]
         rect(cell, METAL[3], x_spine - 0.1, min(y, spine_low) - 0.15, x_spine + 0.1, max(y, spine_high) + 0.15)
         if pin:
-            ports.append((2, net, (0.0, y - 0.1, 0.6, y + 0.1)))
+            ports.append((2, TRIM_PINS[net], (0.0, y - 0.1, 0.6, y + 0.1)))
 
     # RESISTOR ROW ABOVE THE ARRAY
     # the reference chain's x end (position 2) sits over the array's opening

@@ -5,7 +5,12 @@ module cdc_core_model #(
     parameter real R_EFF,         // Ohm, fitted slope of the sensor ring over ln 3
     parameter real C_OFFSET_SNS,  // F, sensor ring offset, lead included
     parameter real C_OFFSET_REF,  // F, reference ring offset
-    parameter real C_CELL         // F, one cap_cmim cell as the reference ring sees it
+    parameter real C_CELL,        // F, one cap_cmim cell by charge
+    parameter real C_DX_WIRING    = 0.0,  // F, reference x to its driven plate
+    parameter real C_XG_WIRING    = 0.0,  // F, reference x to the rails and static nets
+    parameter real C_PLATE_X      = 0.0,  // F, one unit plate to x
+    parameter real C_PLATE_DRV    = 0.0,  // F, one unit plate to the driven plate
+    parameter real C_PLATE_GROUND = 0.0   // F, one unit plate to the rest
 ) (
     input  logic       en,
     input  logic [4:0] trim,
@@ -25,14 +30,21 @@ module cdc_core_model #(
       $fatal(1, "cdc_core_model: R_EFF %g and C_CELL %g must be positive", R_EFF, C_CELL);
 
   // DRAWN UNIT LAW
-  // A set unit adds its cells across the ring's capacitor. A clear unit floats
-  // behind its shunt and loads x to ground with its cells and the shunt in series.
-  function automatic real ring_cells(input logic [4:0] code);
+  // A set unit adds its cells and its plate's wiring across the ring's capacitor. A
+  // clear unit floats, so its plate divides between x, the driven plate and ground.
+  function automatic real reference_capacitance(input logic [4:0] code);
+    real unit;
+    real shunt;
+    real floating;
     real across;
     real to_ground;
     real total;
-    across    = FIXED_CELLS + UNIT_CELLS * code;
-    to_ground = (MAX_CODE - code) * UNIT_CELLS * SHUNT_CELLS / (UNIT_CELLS + SHUNT_CELLS);
+    unit      = UNIT_CELLS * C_CELL + C_PLATE_X;
+    shunt     = SHUNT_CELLS * C_CELL + C_PLATE_GROUND;
+    floating  = unit + C_PLATE_DRV + shunt;
+    across    = FIXED_CELLS * C_CELL + C_DX_WIRING + code * unit
+                + (MAX_CODE - code) * unit * C_PLATE_DRV / floating;
+    to_ground = C_XG_WIRING + (MAX_CODE - code) * unit * shunt / floating;
     total     = across + to_ground;
     return total * $ln(1.0 + 2.0 * across / total) / LN3;
   endfunction
@@ -47,7 +59,7 @@ module cdc_core_model #(
   endfunction
 
   function automatic real reference_half_ns();
-    return half_period_ns(C_CELL * ring_cells(trim) + C_OFFSET_REF);
+    return half_period_ns(reference_capacitance(trim) + C_OFFSET_REF);
   endfunction
 
   // SENSOR RING

@@ -9,6 +9,7 @@ import pytest
 
 from corcdc import MeasurementError
 from corcdc.logicreport import figures
+from corcdc.ringmodel import ReferenceWiring, reference_capacitance
 from corcdc.trim import CODES, ring_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,30 +103,49 @@ LAW_BENCH = """\
 `timescale 1ns / 1ps
 module law_tb;
   logic clk_sns, clk_ref;
-  cdc_core_model #(.R_EFF(1.0e6), .C_OFFSET_SNS(0.0), .C_OFFSET_REF(0.0), .C_CELL(1.0e-14))
+  cdc_core_model #(.R_EFF(1.0e6), .C_OFFSET_SNS(0.0), .C_OFFSET_REF(0.0), .C_CELL(1.0e-14){wiring})
       core (.en(1'b0), .trim(5'd0), .csens(1.0e-12), .clk_sns(clk_sns), .clk_ref(clk_ref));
   initial begin
-    for (int code = 0; code < 32; code++) $display("cells %0d %.9f", code, core.ring_cells(code));
+    for (int code = 0; code < 32; code++)
+      $display("reference %0d %.9e", code, core.reference_capacitance(code));
     $finish;
   end
 endmodule
 """
 
+# unequal wiring terms, so that an exchanged pair reads wrong
+WIRING = ReferenceWiring(across=70e-15, to_ground=100e-15, plate_x=2e-15, plate_drv=0.8e-15, plate_ground=3e-15)
 
-def test_model_unit_law_follows_the_trim_search(tmp_path):
+
+def model_references(tmp_path, wiring):
     bench = tmp_path / "law_tb.sv"
-    bench.write_text(LAW_BENCH)
+    bench.write_text(LAW_BENCH.format(wiring=wiring))
     image = tmp_path / "law_tb.vvp"
     build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(bench), str(MODEL)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+    found = {int(code): float(value)
+             for code, value in re.findall(r"^reference (\d+) (\S+)$", run.stdout, re.M)}
+    assert sorted(found) == list(CODES)
+    return found
 
-    cells = {int(code): float(value) for code, value in re.findall(r"^cells (\d+) (\S+)$", run.stdout, re.M)}
-    assert sorted(cells) == list(CODES)
+
+def test_model_unit_law_follows_the_trim_search(tmp_path):
+    found = model_references(tmp_path, "")
     for code in CODES:
-        assert cells[code] == pytest.approx(ring_cells(code), rel=1e-9)
+        assert found[code] == pytest.approx(ring_cells(code) * 1.0e-14, rel=1e-9)
+
+
+def test_model_wiring_follows_the_model_bench(tmp_path):
+    wiring = (f", .C_DX_WIRING({WIRING.across}), .C_XG_WIRING({WIRING.to_ground}), "
+              f".C_PLATE_X({WIRING.plate_x}), .C_PLATE_DRV({WIRING.plate_drv}), "
+              f".C_PLATE_GROUND({WIRING.plate_ground})")
+    found = model_references(tmp_path, wiring)
+    for code in CODES:
+        assert found[code] == pytest.approx(reference_capacitance(code, 1.0e-14, WIRING), rel=1e-9)
+    assert found[16] > ring_cells(16) * 1.0e-14 + 0.3 * WIRING.across
 
 
 # BENCH SCRIPT

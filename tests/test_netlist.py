@@ -1,7 +1,7 @@
 import pytest
 
 from corcdc import MeasurementError
-from corcdc.netlist import inner_node, node_capacitance, spice_value
+from corcdc.netlist import inner_node, node_capacitance, ring_wiring, spice_value
 
 EXTRACTED = """* cdc_core, extracted
 .subckt cdc_core vdd vss sns_x
@@ -71,3 +71,74 @@ def test_inner_node_missing_is_an_error():
         inner_node(SCHEMATIC, "cdc_core", "xref", "g1")
     with pytest.raises(MeasurementError):
         inner_node(SCHEMATIC, "nokit_core", "xsns", "g1")
+
+
+# WIRING AROUND THE REFERENCE CAPACITOR
+
+ARRAY = """* cdc_core, extracted
+.subckt cdc_core vdd vss ref_x ref_drv trim0
+X0 ref_x ref_drv cap_cmim l=2.685u w=2.685u
+X1 ref_x ref_drv cap_cmim l=2.685u w=2.685u
+X2 ref_x plate_a cap_cmim l=2.685u w=2.685u
+X3 plate_a vss cap_cmim l=2.685u w=2.685u
+X4 ref_x plate_b cap_cmim l=2.685u w=2.685u
+X5 vss vss cap_cmim l=2.685u w=2.685u
+X6 plate_a trim0 ref_drv vss sg13_lv_nmos w=0.5u l=0.13u
+Cw0 ref_x ref_drv 60f
+Cw1 ref_drv ref_x 9f
+Cw2 ref_x vss 70f
+Cw3 trim0 ref_x 3f
+Cw4 ref_x plate_a 2f
+Cw5 plate_b ref_x 1f
+Cw6 plate_a ref_drv 0.8f
+Cw7 plate_a vss 3f
+Cw8 plate_b trim0
++ 2f
+Cw9 plate_a plate_b 0.5f
+Cw10 ref_drv vss 400f
+.ends cdc_core
+"""
+
+
+def test_ring_wiring_known_answer():
+    found = ring_wiring(ARRAY, "cdc_core", "ref_x", "ref_drv")
+    assert found.plates == 2
+    assert found.across == pytest.approx(69e-15)
+    assert found.to_ground == pytest.approx(73e-15)
+    assert found.plate_x == pytest.approx(1.5e-15)
+    assert found.plate_drv == pytest.approx(0.4e-15)
+    # plate_a 3 + 0.5, plate_b 2 + 0.5
+    assert found.plate_ground == pytest.approx(3e-15)
+    assert found.cell_sides == {(2.685e-6, 2.685e-6)}
+
+
+def test_ring_wiring_ignores_the_rest_of_the_core():
+    found = ring_wiring(ARRAY.replace("Cw10 ref_drv vss 400f", "Cw10 ref_drv vss 4p"), "cdc_core",
+                        "ref_x", "ref_drv")
+    assert found.across == pytest.approx(69e-15)
+
+
+def test_ring_wiring_reports_an_odd_cell():
+    found = ring_wiring(ARRAY.replace("X4 ref_x plate_b cap_cmim l=2.685u w=2.685u",
+                                      "X4 ref_x plate_b cap_cmim l=2.685u w=5u"), "cdc_core", "ref_x", "ref_drv")
+    assert sorted(found.cell_sides) == [pytest.approx((2.685e-6, 2.685e-6)), pytest.approx((5e-6, 2.685e-6))]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (ARRAY.replace("cdc_core vdd", "core vdd"), "no .subckt cdc_core"),
+        (ARRAY.replace("X0 ref_x ref_drv", "X0 ref_x vss").replace("X1 ref_x ref_drv", "X1 ref_x vss"),
+         "no cap_cmim between"),
+        ("\n".join(line for line in ARRAY.splitlines() if not line.startswith("X2 ")
+                   and not line.startswith("X4 ")), "no unit plate"),
+        ("\n".join(line for line in ARRAY.splitlines() if not line.startswith(("Cw", "+"))), "not extracted"),
+        (ARRAY.replace("Cw2 ref_x vss 70f", "Cw2 ref_x vss 70x"), "not a SPICE value"),
+        (ARRAY.replace("X2 ref_x plate_a cap_cmim l=2.685u w=2.685u", "X2 ref_x plate_a cap_cmim"), "no size"),
+        (ARRAY.replace("X2 ref_x plate_a cap_cmim", "X2 ref_x cap_cmim"), "terminals"),
+        ("", "no .subckt"),
+    ],
+)
+def test_ring_wiring_missing_or_garbled_input_fails(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        ring_wiring(text, "cdc_core", "ref_x", "ref_drv")

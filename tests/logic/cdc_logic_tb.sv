@@ -31,10 +31,15 @@ module cdc_logic_tb;
   logic        overflow;
 
   cdc_core_model #(
-      .R_EFF       (R_EFF),
-      .C_OFFSET_SNS(C_OFFSET_SNS),
-      .C_OFFSET_REF(C_OFFSET_REF),
-      .C_CELL      (C_CELL)
+      .R_EFF         (R_EFF),
+      .C_OFFSET_SNS  (C_OFFSET_SNS),
+      .C_OFFSET_REF  (C_OFFSET_REF),
+      .C_CELL        (C_CELL),
+      .C_DX_WIRING   (C_DX_WIRING),
+      .C_XG_WIRING   (C_XG_WIRING),
+      .C_PLATE_X     (C_PLATE_X),
+      .C_PLATE_DRV   (C_PLATE_DRV),
+      .C_PLATE_GROUND(C_PLATE_GROUND)
   ) core (
       .en     (en),
       .trim   (trim),
@@ -135,7 +140,7 @@ module cdc_logic_tb;
   endfunction
 
   function automatic real reference_equation();
-    return 2.0e9 * R_EFF * (C_CELL * core.ring_cells(trim) + C_OFFSET_REF) * LN3;
+    return 2.0e9 * R_EFF * (core.reference_capacitance(trim) + C_OFFSET_REF) * LN3;
   endfunction
 
   task automatic check_equation(input string label);
