@@ -2135,3 +2135,153 @@ Fix
    done falling with start while the sensor ring is stopped. With the gate
    held for 127 cycles (the planted fault) the logic bench fails 34 checks.
 
+
+Model bench
+-----------
+
+benches/model.py fits the real-number model at each corner from block
+simulations of that corner and compares it with the transistors on
+f_ref/f_sns at 1, 4 and 10 pF, with the reference at code 16. It runs on the
+extracted cdc_core and prints ratio_error_pct, the largest size of
+model/transistor - 1 in %, beside every point's ratios, the fitted
+parameters, stalled_runs and cpu_seconds.
+
+- C_CELL is one cap_cmim cell at the drawn side (2.685 um, read from
+  circuits/cdc_ref_trim.spice), measured alone by charge in a deck of its own
+  with the corner's models. Its bottom plate steps by vdd and back while the
+  top plate is held at vdd/2, and the charge meter of the trim_array deck
+  integrates the current. Every cell on ref_x in the extracted netlist must
+  have that size, or the bench fails.
+- R_EFF and C_OFFSET_SNS come from the sensor ring's periods at 2 and 8 pF
+  through T = 2 ln 3 R_EFF (C + C_OFFSET_SNS), with the reference at code 31
+  (see Sensor ring fit beside the reference).
+- The reference is the drawn unit law at the code times C_CELL, with the
+  reference ring's own wiring read from the extracted netlist
+  (corcdc.netlist.ring_wiring), through C_ring. No model value comes from the
+  array as a whole or from the reference ring's period, so a wiring slip in
+  the circuit shows.
+- C_OFFSET_REF is C_OFFSET_SNS less the share that the sensor ring's load on x
+  takes in the same two-point fit. That load is the fixture's 60 fF on sns_x,
+  0.52 fF of wiring on the pin and 11.71 fF on the sensor ring's U1 gate,
+  72.23 fF in all, and the fit gives it 27.75 fF. The reference ring's own
+  9.67 fF on its U1 gate is part of C_XG_WIRING.
+- The parameters go into an include in the run folder, and
+  benches/model_tb.sv runs the model in Icarus and takes each ring's period
+  over eight periods of its clock. The five transistor points (2 and 8 pF at
+  code 31, then 1, 4 and 10 pF at code 16) run in one ngspice session through
+  ringsim.frequencies, two periods a point as in the linearity bench.
+
+The wiring is the same at every corner, since there is one extraction.
+
+===============  =========  ======================================================
+Parameter        Extracted  Capacitance
+===============  =========  ======================================================
+C_DX_WIRING      68.81 fF   ref_x to ref_drv
+C_XG_WIRING      103.03 fF  ref_x to the rails and static nets (93.36 fF), and the
+                            reference ring's U1 gate (9.67 fF)
+C_PLATE_X        1.849 fF   one unit plate to ref_x, mean of the 31 plates
+C_PLATE_DRV      0.781 fF   one unit plate to ref_drv
+C_PLATE_GROUND   2.726 fF   one unit plate to every other net
+===============  =========  ======================================================
+
+Results from the model against the extracted layout, one ``signoff sim`` run a
+corner (runs build/model_typ2, build/model_slow_cold2 and
+build/model_fast_hot2, two ring periods a point, no stall):
+
+=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
+Corner     C_CELL  R_EFF   C_OFFSET_SNS  C_OFFSET_REF  Reference  1 pF    4 pF    10 pF   CPU
+=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
+typ        11.243  795.01  32.88         5.13          2.16008    +0.503  -0.124  +0.001  361 s
+slow_cold  12.324  882.38  36.90         9.15          2.35339    +0.581  -0.008  +0.016  393 s
+fast_hot   10.164  736.90  32.29         4.54          1.96683    +1.096  +0.297  +0.271  420 s
+=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
+
+C_CELL and the offsets are in fF, R_EFF in kOhm, the reference at code 16 in
+pF and the points in % of the transistors' ratio. The row holds at typ and slow_cold and
+misses at fast_hot (attempts, Model agreement at fast_hot).
+model/params_typ.svh is the include of run build/model_typ2, and the logic
+bench passed all 1,758 checks with it (run build/logic_model2).
+
+The planted fault tests/faults/trim_bits.patch exchanges trim pins 3 and 4
+where cdc_core wires the array. The layout's trim pins now follow cdc_core's
+xtrim line, so ``make gds`` carries the patch into the extracted core, whose pin
+trim3 then drives the 16 units of bit 4. Before, the pins were named after the
+array's own tracks, so the extracted core would not have carried the fault
+and LVS would have failed against the patched schematic instead. The
+unpatched GDS is unchanged (polygons, labels and references compared with
+gdstk). On a patched copy with ``make gds`` and ``signoff sim`` at typ,
+ratio_error_pct read 8.02 %, with -7.26, -7.98 and -8.02 % at 1, 4 and 10 pF
+(run build/fault_typ of the copy, reference at code 16 for the fit).
+
+Reference ring's wiring in the model
+------------------------------------
+
+Failure
+   The model's first typical set took C_CELL from the reference ring's period
+   (12.077 fF), 7.3 % above a cell by charge, and a fit from one unit alone
+   cannot give that. With one cell by charge and the drawn unit law alone the
+   model puts the reference at code 16 at 2.0105 pF (run build/model_typ,
+   typ), while the transistors' ratios at 1 and 10 pF in the same run make it
+   2.1640 pF in the sensor ring's units. The model would miss the row seven
+   times over.
+
+Cause
+   The drawn array's wiring on the reference ring's x. Of the 4.19 pF of
+   wiring capacitance in the extracted core, ref_x carries 68.8 fF to ref_drv,
+   72.6 fF to vss, 20.8 fF to the static trim nets and vdd and 57.3 fF to the
+   31 unit plates, while sns_x carries 0.52 fF. Each unit plate carries about
+   5.4 fF of wiring, 1.85 fF of it to x. Through C_ring at code 16 these add
+   149.5 fF: 68.9 fF across from x to drv, 37.3 fF from x to ground with the
+   U1 gate, and 43.6 fF from the plates. The two rings therefore do not share
+   their parasitics, and the difference is a gain term of 7.4 % in the
+   reference. The one-point trim absorbs it, but the model must carry it.
+
+Fix
+   The model takes five wiring parameters beside C_CELL, read from the
+   extracted netlist, and the reference is C_ring of the drawn law with them
+   (reference_capacitance in model/cdc_core_model.sv, whose wiring parameters
+   default to zero for a schematic). An off unit's floating plate divides
+   between x, drv and ground as three capacitors on one node. This form, with
+   the plates' mean wiring, agrees with a nodal reduction of every extracted
+   capacitor within 0.5 fF at codes 0, 8, 16 and 31. The model's reference at
+   code 16 is then 2.16008 pF, and with C_OFFSET_REF it lies 0.09 % below the
+   transistors' slope between 4 and 10 pF at typ. The first run of the bench
+   (build/model_typ, fit with the reference at code 16) read 0.274 % at typ.
+   The switches' junctions on the floating plates are left out, which we
+   estimate at about 1 fF a plate, 0.1 % of the reference.
+
+Sensor ring fit beside the reference
+------------------------------------
+
+Failure
+   With the sensor ring fitted at 2 and 8 pF and the reference at code 16,
+   ratio_error_pct read 0.274 % at typ, 0.352 % at slow_cold and 1.418 % at
+   fast_hot (runs build/model_typ, build/model_slow_cold and
+   build/model_fast_hot). At fast_hot the 1 pF point missed (+1.418 %) while
+   4 and 10 pF agreed within 0.12 %.
+
+Cause
+   Two terms, both in the sensor ring's periods.
+
+   - At fast_hot the cap corner puts the reference at code 16 at 1.97 pF in
+     the sensor ring's units, so at 2 pF the rings run 2.6 % apart (303.2 and
+     311.3 kHz) and the reference lengthens the sensor ring's period. With the
+     reference at code 0 or 31 the 2 pF period read 3.29198 and 3.29054 us
+     against 3.29815 us at code 16, 0.19 to 0.23 % shorter (ringsim on the
+     same extracted core at fast_hot, outside the bench). A fit carries an
+     error at 2 pF about 2.3 times into the 1 pF point. Eight periods a point
+     in place of two left it (3.29757 us), so the rings pull and the short
+     window is not the cause.
+   - The sensor ring's period at 1 pF lies below the straight line through
+     2 and 8 pF at every corner, by about 0.8 % at fast_hot with the 2 pF
+     point read away from the reference. Its 1 pF period moved by under
+     0.06 % with the reference at codes 0, 16 and 31, so this is the ring's
+     own curvature, which the equation's two parameters cannot follow.
+
+Fix
+   The fit points run with the reference at code 31, where the rings run 11 %
+   (fast_hot) to 33 % (slow_cold) apart at 2 pF. The comparison points stay at
+   code 16. The worst point is now 0.503 % at typ, 0.581 % at slow_cold and
+   1.096 % at fast_hot. Note that typ and slow_cold rose, because the pull at
+   code 16 had offset part of the curvature there. fast_hot stays over the
+   limit.
