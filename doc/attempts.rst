@@ -355,3 +355,44 @@ Attempt 4
    mean of 16 conversions at code 16 is within 0.1 count, and over the 32 codes
    at 4 pF the worst is 0.042 count (run build/logic of the counter's working
    copy). Met.
+
+Model agreement at fast_hot
+---------------------------
+
+Attempt 1
+   The model bench with the sensor ring fitted at 2 and 8 pF and the
+   reference at code 16, the reference from one cell by charge and the
+   extracted wiring (run build/model_fast_hot). ratio_error_pct read
+   1.418 %, with +1.418, +0.117 and -0.011 % at 1, 4 and 10 pF. At typ and
+   slow_cold the same bench read 0.274 and 0.352 %. At fast_hot the
+   reference at code 16 runs within 2.6 % of the sensor ring at 2 pF and
+   lengthened its period there by 0.19 to 0.23 % against codes 0 and 31
+   (design notes, Sensor ring fit beside the reference).
+
+Attempt 2
+   Eight periods a point in place of two, reference at code 16, at 1, 2 and
+   8 pF (ringsim on the extracted core of the same run, outside the bench).
+   The 2 pF period read 3.29757 us against 3.29815 us from two periods, and
+   the model computed from these readings with the same equations and the
+   run's reference misses 1 pF by 1.27 %. A longer window does not remove the
+   pull.
+
+Attempt 3
+   The fit points with the reference at code 31, the comparison points at
+   code 16 (run build/model_fast_hot2). ratio_error_pct read 1.096 %, with
+   +1.096, +0.297 and +0.271 % at 1, 4 and 10 pF, and 0.503 % at typ and
+   0.581 % at slow_cold.
+
+Analysis
+   Three terms remain at fast_hot. The sensor ring's 1 pF period lies 0.4 to
+   0.5 % below the line through 2 and 8 pF (0.6 % at typ and 0.5 % at
+   slow_cold), and it moved by under 0.07 % with the reference at codes 0, 16
+   and 31, so it is the ring's own curvature. The reference ring read 0.19 to
+   0.24 % slower at the 1 pF point than at 4 and 10 pF in the same session. The
+   model's reference sits 0.25 % below the transistors' slope between 4 and
+   10 pF, where typ shows 0.09 %, which matches the reference ring bending
+   beyond C_ring at fast_hot (attempts, Ring-period cross-check). The
+   equation's two parameters cannot follow the curvature from 2 and 8 pF.
+   Reaching 1 % needs a sensor ring whose period stays straight down to 1 pF
+   (U1's delay), a reference ring that follows C_ring at fast_hot, or a model
+   term that the specification's equation does not have.

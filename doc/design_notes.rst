@@ -2210,8 +2210,10 @@ array's own tracks, so the extracted core would not have carried the fault
 and LVS would have failed against the patched schematic instead. The
 unpatched GDS is unchanged (polygons, labels and references compared with
 gdstk). On a patched copy with ``make gds`` and ``signoff sim`` at typ,
-ratio_error_pct read 8.02 %, with -7.26, -7.98 and -8.02 % at 1, 4 and 10 pF
-(run build/fault_typ of the copy, reference at code 16 for the fit).
+ratio_error_pct read 7.94 %, with -7.36, -7.94 and -7.94 % at 1, 4 and 10 pF
+(run build/fault_typ2 of the copy, 363 CPU seconds). Every bit is set at code
+31, so the fit points do not see the exchange, and R_EFF and both offsets came
+out as in the unpatched run.
 
 Reference ring's wiring in the model
 ------------------------------------
@@ -2272,11 +2274,11 @@ Cause
      error at 2 pF about 2.3 times into the 1 pF point. Eight periods a point
      in place of two left it (3.29757 us), so the rings pull and the short
      window is not the cause.
-   - The sensor ring's period at 1 pF lies below the straight line through
-     2 and 8 pF at every corner, by about 0.8 % at fast_hot with the 2 pF
-     point read away from the reference. Its 1 pF period moved by under
-     0.06 % with the reference at codes 0, 16 and 31, so this is the ring's
-     own curvature, which the equation's two parameters cannot follow.
+   - The sensor ring's period at 1 pF lies 0.4 to 0.6 % below the straight
+     line through 2 and 8 pF at every corner, with the fit points read at
+     code 31. Its 1 pF period moved by under 0.07 % with the reference at
+     codes 0, 16 and 31, so this is the ring's own curvature, which the
+     equation's two parameters cannot follow.
 
 Fix
    The fit points run with the reference at code 31, where the rings run 11 %
