@@ -20,8 +20,8 @@ FITTED = (2e-12, 8e-12)
 COMPARED = (1e-12, 4e-12, 10e-12)
 
 # The reference at mid-code runs within 3 % of the 2 pF sensor ring at fast_hot, and
-# there it lengthened the sensor ring's period by 0.2 %, which the fit carried to 1 %
-# at 1 pF. At code 31 the reference sits 12 % or more above 2 pF at every corner
+# there it lengthened the sensor ring's period by 0.2 %, which the fit carried to 0.5 %
+# at 1 pF. At code 31 the rings run 11 % or more apart at 2 pF at every corner
 # (design notes, Sensor ring fit beside the reference).
 FIT_CODE = 31
 
@@ -200,7 +200,7 @@ try:
         raise MeasurementError(f"the model's reference reads {model_c_ref:.6g} F against {python_c_ref:.6g} F")
 
     transistor_ratios = {sensor: results[(sensor, CODE)][1] / results[(sensor, CODE)][0] for sensor in COMPARED}
-    worst_label, worst = worst_error_pct(
+    _, worst = worst_error_pct(
         (label(sensor), model_ratios[sensor], transistor_ratios[sensor]) for sensor in COMPARED)
 except MeasurementError as error:
     fail(error)
