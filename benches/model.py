@@ -25,6 +25,11 @@ COMPARED = (1e-12, 4e-12, 10e-12)
 # (design notes, Sensor ring fit beside the reference).
 FIT_CODE = 31
 
+# The rings pull each other's periods by up to 0.2 % from one period to the next at
+# fast_hot, and the fit extrapolates an error at 2 pF 2.3 times into 1 pF, so each
+# point is read over six periods, where the linearity bench reads two.
+PERIODS = 6
+
 
 def fail(message):
     print(f"model: {message}", file=sys.stderr)
@@ -178,7 +183,7 @@ try:
 
     # TRANSISTORS
     points = sorted([(sensor, FIT_CODE) for sensor in FITTED] + [(sensor, CODE) for sensor in COMPARED])
-    results = frequencies(FOLDER / "points", [(sensor, [code]) for sensor, code in points])
+    results = frequencies(FOLDER / "points", [(sensor, [code]) for sensor, code in points], periods=PERIODS)
 
     # SENSOR RING FIT
     # The lead's capacitance on x bends the sensor ring's period a little, and the fit

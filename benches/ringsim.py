@@ -181,8 +181,9 @@ class CodeWalk:
     it has settled, so a trial costs a few reference periods.
     """
 
-    def __init__(self, session, csens, vdd, first_code, label="trial"):
+    def __init__(self, session, csens, vdd, first_code, label="trial", periods=MEASURE_PERIODS):
         self.session = session
+        self.periods = periods  # measured at the first code
         self.label = label
         self.csens = csens
         self.vdd = vdd
@@ -210,9 +211,9 @@ class CodeWalk:
         self.trials += 1
         if self.sensor is None:
             slower = nominal_period(max(self.csens, C_REFERENCE))
-            self.time = RAMP + (SETTLE_PERIODS + MEASURE_PERIODS + 1) * slower
+            self.time = RAMP + (SETTLE_PERIODS + self.periods + 1) * slower
             self.session.transient(self.time, self.csens, limit=self.time + LIMIT_PERIODS * slower)
-            self.sensor, reference = self.advance(RAMP, ("sensor", "reference"), MEASURE_PERIODS,
+            self.sensor, reference = self.advance(RAMP, ("sensor", "reference"), self.periods,
                                                   SETTLE_PERIODS, nominal_period(self.csens))
             self.reference_period = 1 / reference
             return self.sensor, reference
@@ -247,7 +248,7 @@ def with_reruns(run, folder, name):
     raise AssertionError("unreachable")
 
 
-def frequencies(folder, points, vdd=None, temp=None):
+def frequencies(folder, points, vdd=None, temp=None, periods=MEASURE_PERIODS):
     """Ring frequencies at (csens, codes) points, all in one ngspice process.
 
     Each point is one transient from the supply ramp. Where a point lists more than one
@@ -260,13 +261,13 @@ def frequencies(folder, points, vdd=None, temp=None):
 
     def run(where, scale):
         left = [(csens, codes) for csens, codes in points if any((csens, code) not in results for code in codes)]
-        _run_points(where, left, vdd, temp, scale, results)
+        _run_points(where, left, vdd, temp, scale, results, periods)
 
     with_reruns(run, folder.parent, folder.name)
     return results
 
 
-def _run_points(folder, points, vdd, temp, scale, results):
+def _run_points(folder, points, vdd, temp, scale, results, periods=MEASURE_PERIODS):
     session = None
     level = vdd_level(vdd)
     try:
@@ -278,7 +279,7 @@ def _run_points(folder, points, vdd, temp, scale, results):
                 session.command(f"alterparam csens={csens:g}")
                 session.command("reset")
                 session.set_code(codes[0], level)
-            walk = CodeWalk(session, csens, level, codes[0], label=f"{csens * 1e12:g}pf_trial")
+            walk = CodeWalk(session, csens, level, codes[0], label=f"{csens * 1e12:g}pf_trial", periods=periods)
             found = {}
             for code in codes:
                 found[(csens, code)] = walk.measure(code)

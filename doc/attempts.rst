@@ -384,15 +384,23 @@ Attempt 3
    0.581 % at slow_cold.
 
 Analysis
-   Three terms remain at fast_hot. The sensor ring's 1 pF period lies 0.4 to
-   0.5 % below the line through 2 and 8 pF (0.6 % at typ and 0.5 % at
-   slow_cold), and it moved by under 0.07 % with the reference at codes 0, 16
-   and 31, so it is the ring's own curvature. The reference ring read 0.19 to
-   0.24 % slower at the 1 pF point than at 4 and 10 pF in the same session. The
-   model's reference sits 0.25 % below the transistors' slope between 4 and
-   10 pF, where typ shows 0.09 %, which matches the reference ring bending
-   beyond C_ring at fast_hot (attempts, Ring-period cross-check). The
-   equation's two parameters cannot follow the curvature from 2 and 8 pF.
-   Reaching 1 % needs a sensor ring whose period stays straight down to 1 pF
-   (U1's delay), a reference ring that follows C_ring at fast_hot, or a model
-   term that the specification's equation does not have.
+   After attempt 3, three terms remained at fast_hot. The sensor ring's 1 pF
+   period lies 0.4 to 0.5 % below the line through 2 and 8 pF (0.6 % at typ
+   and 0.5 % at slow_cold), and it moved by under 0.07 % with the reference at
+   codes 0, 16 and 31, so it is the ring's own curvature. The reference ring
+   read 0.19 to 0.24 % slower at the 1 pF point than at 4 and 10 pF in the
+   same session. The model's reference sits 0.25 % below the transistors'
+   slope between 4 and 10 pF, where typ shows 0.09 %, which matches the
+   reference ring bending beyond C_ring at fast_hot (attempts, Ring-period
+   cross-check). The equation's two parameters cannot follow the curvature,
+   so the remaining lever in the bench is the reading itself: two periods a
+   point leave the rings' pull on each period in every figure.
+
+Attempt 4
+   As attempt 3, with each point read over six periods in place of two
+   (run build/model_fast_hot3, one stall at 8 pF and its rerun, 1,399 CPU
+   seconds). ratio_error_pct read 0.885 %, with +0.885, +0.360 and +0.459 %
+   at 1, 4 and 10 pF. The 2 pF point read 3.29313 us, so the fit's offset
+   fell from 32.29 to 29.71 fF, and the reference at the 1 pF point read
+   within 0.15 % of the other points. Met, with 0.115 % to spare, so the
+   curvature and the reference's 0.25 % remain and leave little margin.

@@ -2169,7 +2169,8 @@ parameters, stalled_runs and cpu_seconds.
   benches/model_tb.sv runs the model in Icarus and takes each ring's period
   over eight periods of its clock. The five transistor points (2 and 8 pF at
   code 31, then 1, 4 and 10 pF at code 16) run in one ngspice session through
-  ringsim.frequencies, two periods a point as in the linearity bench.
+  ringsim.frequencies, six periods a point where the linearity bench reads
+  two.
 
 The wiring is the same at every corner, since there is one extraction.
 
@@ -2185,22 +2186,24 @@ C_PLATE_GROUND   2.726 fF   one unit plate to every other net
 ===============  =========  ======================================================
 
 Results from the model against the extracted layout, one ``signoff sim`` run a
-corner (runs build/model_typ2, build/model_slow_cold2 and
-build/model_fast_hot2, two ring periods a point, no stall):
+corner (runs build/model_typ3, build/model_slow_cold3 and
+build/model_fast_hot3). At fast_hot the 8 pF point stalled once, and the 8 and
+10 pF points ran again with the step ceiling scaled by 0.8.
 
-=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
+=========  ======  ======  ============  ============  =========  ======  ======  ======  ======
 Corner     C_CELL  R_EFF   C_OFFSET_SNS  C_OFFSET_REF  Reference  1 pF    4 pF    10 pF   CPU
-=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
-typ        11.243  795.01  32.88         5.13          2.16008    +0.503  -0.124  +0.001  361 s
-slow_cold  12.324  882.38  36.90         9.15          2.35339    +0.581  -0.008  +0.016  393 s
-fast_hot   10.164  736.90  32.29         4.54          1.96683    +1.096  +0.297  +0.271  420 s
-=========  ======  ======  ============  ============  =========  ======  ======  ======  =====
+=========  ======  ======  ============  ============  =========  ======  ======  ======  ======
+typ        11.243  795.08  31.23         3.48          2.16008    +0.414  -0.097  +0.018  1068 s
+slow_cold  12.324  882.61  35.56         7.80          2.35339    +0.524  +0.000  +0.076  1086 s
+fast_hot   10.164  738.41  29.71         1.96          1.96683    +0.885  +0.360  +0.459  1399 s
+=========  ======  ======  ============  ============  =========  ======  ======  ======  ======
 
 C_CELL and the offsets are in fF, R_EFF in kOhm, the reference at code 16 in
-pF and the points in % of the transistors' ratio. The row holds at typ and slow_cold and
-misses at fast_hot (attempts, Model agreement at fast_hot).
-model/params_typ.svh is the include of run build/model_typ2, and the logic
-bench passed all 1,758 checks with it (run build/logic_model2).
+pF and the points in % of the transistors' ratio. The row holds at every
+corner, at fast_hot with 0.115 % to spare (attempts, Model agreement at
+fast_hot).
+model/params_typ.svh is the include of run build/model_typ3, and the logic
+bench passed all 1,758 checks with it (run build/logic_model3).
 
 The planted fault tests/faults/trim_bits.patch exchanges trim pins 3 and 4
 where cdc_core wires the array. The layout's trim pins now follow cdc_core's
@@ -2282,8 +2285,12 @@ Cause
 
 Fix
    The fit points run with the reference at code 31, where the rings run 11 %
-   (fast_hot) to 33 % (slow_cold) apart at 2 pF. The comparison points stay at
-   code 16. The worst point is now 0.503 % at typ, 0.581 % at slow_cold and
-   1.096 % at fast_hot. Note that typ and slow_cold rose, because the pull at
-   code 16 had offset part of the curvature there. fast_hot stays over the
-   limit.
+   (fast_hot) to 33 % (slow_cold) apart at 2 pF, and the comparison points
+   stay at code 16. With two periods a point the worst point was then 0.503 %
+   at typ, 0.581 % at slow_cold and 1.096 % at fast_hot (runs
+   build/model_typ2, build/model_slow_cold2 and build/model_fast_hot2). typ
+   and slow_cold rose because the pull at code 16 had offset part of the
+   curvature there. Every point is now read over six periods, which brought
+   fast_hot to 0.885 % (see Model bench). The bench costs about three times
+   as much for it, 18 to 23 CPU minutes a corner, and the margin at fast_hot
+   stays small because the curvature remains.
