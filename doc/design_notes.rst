@@ -2213,10 +2213,11 @@ array's own tracks, so the extracted core would not have carried the fault
 and LVS would have failed against the patched schematic instead. The
 unpatched GDS is unchanged (polygons, labels and references compared with
 gdstk). On a patched copy with ``make gds`` and ``signoff sim`` at typ,
-ratio_error_pct read 7.94 %, with -7.36, -7.94 and -7.94 % at 1, 4 and 10 pF
-(run build/fault_typ2 of the copy, 363 CPU seconds). Every bit is set at code
-31, so the fit points do not see the exchange, and R_EFF and both offsets came
-out as in the unpatched run.
+ratio_error_pct read 7.90 %, with -7.44, -7.90 and -7.87 % at 1, 4 and 10 pF
+(run build/fault_typ3 of the copy, 1,069 CPU seconds). Every bit is set at
+code 31, so the fit points do not see the exchange, and R_EFF and both offsets
+came out as in the unpatched run. The fault was not run at slow_cold or
+fast_hot.
 
 Reference ring's wiring in the model
 ------------------------------------
