@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -7,8 +8,9 @@ from pathlib import Path
 
 from corcdc import MeasurementError
 from corcdc.netlist import inner_node, node_capacitance, ring_wiring, spice_value
-from corcdc.ringmodel import (ReferenceWiring, c_ring, fit_sensor_ring, line_intercept,
-                              reference_capacitance, worst_error_pct)
+from corcdc.resolution import count_noise, period_jitter, quantisation, resolution, x_noise
+from corcdc.ringmodel import (LN3, ReferenceWiring, c_ring, fit_sensor_ring, line_intercept,
+                              reference_capacitance, reference_sides, worst_error_pct)
 import ringsim
 from ringsim import cpu_seconds, frequencies
 
@@ -18,6 +20,8 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "unknown")
 CODE = 16
 FITTED = (2e-12, 8e-12)
 COMPARED = (1e-12, 4e-12, 10e-12)
+RESOLVED = 4e-12  # the resolution estimate's sensor
+CYCLES = 128  # sensor periods a conversion
 
 # The reference at mid-code runs within 3 % of the 2 pF sensor ring at fast_hot, and
 # there it lengthened the sensor ring's period by 0.2 %, which the fit carried to 0.5 %
@@ -112,20 +116,74 @@ echo "c_cell_ff = $&c_cell_ff"
 """
 
 
-def measure_cell(side):
-    folder = FOLDER / "cell"
+def run_deck(name, text):
+    """Run one small deck in a folder of its own; returns ngspice's output."""
+    folder = FOLDER / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cell.sp").write_text(CELL_DECK.format(header=os.environ["SIGNOFF_HEADER"], side=side))
-    run = subprocess.run([tool("ngspice"), "-b", "cell.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "cell.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run([tool("ngspice"), "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if "rror" in line and not line.lstrip().startswith(("Warning", "Note"))]
+              if ("rror" in line or "failed" in line) and not line.lstrip().startswith(("Warning", "Note"))]
     if run.returncode or errors:
-        raise MeasurementError(f"cell deck failed (exit {run.returncode}) in {folder}: {errors[:1]}")
-    c_cell = figure("c_cell_ff", run.stdout, folder / "cell.log") * 1e-15
+        raise MeasurementError(f"{name} deck failed (exit {run.returncode}) in {folder}: {errors[:1]}")
+    return run.stdout, folder / f"{name}.log"
+
+
+def measure_cell(side):
+    text, source = run_deck("cell", CELL_DECK.format(header=os.environ["SIGNOFF_HEADER"], side=side))
+    c_cell = figure("c_cell_ff", text, source) * 1e-15
     if not 0 < c_cell < 1e-12:
-        raise MeasurementError(f"one cell reads {c_cell!r} F in {folder}")
+        raise MeasurementError(f"one cell reads {c_cell!r} F in {source}")
     return c_cell
+
+
+# U1'S NOISE AT ITS SWITCHING POINT
+# .noise needs an operating point, so x is held by a source at U1's switching point,
+# where the two equal ratioed stages meet (n1a equal to g1). The deck runs the ring's
+# schematic: in the extracted core the reference ring shares en and sits at its own
+# balance point, where the operating point took minutes of gmin and source stepping.
+# KLU breaks .noise in this ngspice, so the deck takes the default sparse solver. The
+# noise is read at n1b, after both ratioed stages, and referred to x by their gain at
+# 1 kHz; 1 kHz is about one over a conversion at 4 pF.
+NOISE_DECK = """* U1 of the sensor ring at its switching point
+.include {header}
+.include {ring}
+.option sparse
+vsup vdd 0 dc {{vdd}}
+ven en 0 dc {{vdd}}
+vx x 0 dc {{vdd/2}} ac 1
+csens drv x {csens:g}
+xring vdd 0 en drv x clk cdc_ring
+* the counter's clock input, an estimate
+cclk clk 0 10f
+
+.control
+set num_threads=1
+dc vx {low:.6g} {high:.6g} {step:.6g}
+let balance = v(xring.n1a) - v(xring.g1)
+meas dc v_switch when balance=0
+alter vx dc = $&v_switch
+ac dec 10 1k 10G
+meas ac u1_gain find vm(xring.n1b) at=1k
+noise v(xring.n1b) vx dec 20 1k 100G
+print onoise_total
+.endc
+.end
+"""
+
+
+def measure_u1_noise(vdd):
+    """U1's switching point, its gain to n1b and its rms input noise from 1 kHz to 100 GHz."""
+    deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], ring=ROOT / "circuits" / "cdc_ring.spice",
+                             csens=RESOLVED, low=0.2 * vdd, high=0.8 * vdd, step=vdd / 500)
+    text, source = run_deck("noise", deck)
+    v_switch = figure("v_switch", text, source)
+    gain = figure("u1_gain", text, source)
+    output = figure("onoise_total", text, source)
+    if not 0.2 * vdd < v_switch < 0.8 * vdd or gain < 5:
+        raise MeasurementError(f"U1 switches at {v_switch!r} V with a gain of {gain!r} in {source}")
+    return v_switch, gain, output / gain
 
 
 # MODEL IN ICARUS
@@ -180,6 +238,8 @@ try:
                              plate_ground=found.plate_ground)
 
     c_cell = measure_cell(side)
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    v_switch, u1_gain, u1_noise = measure_u1_noise(vdd)
 
     # TRANSISTORS
     points = sorted([(sensor, FIT_CODE) for sensor in FITTED] + [(sensor, CODE) for sensor in COMPARED])
@@ -207,6 +267,21 @@ try:
     transistor_ratios = {sensor: results[(sensor, CODE)][1] / results[(sensor, CODE)][0] for sensor in COMPARED}
     _, worst = worst_error_pct(
         (label(sensor), model_ratios[sensor], transistor_ratios[sensor]) for sensor in COMPARED)
+
+    # RESOLUTION AT 4 PF, AN ESTIMATE
+    # U1's input noise and R1's kT/C on x, in quadrature, turned into each ring's period
+    # jitter through the ramp's slope at the switching point, summed over the conversion's
+    # 128 sensor periods and its reference periods, with one count's quantisation.
+    x_sensor = RESOLVED + lead
+    x_reference = sum(reference_sides(CODE, c_cell, wiring))
+    jitter_sensor = period_jitter(math.hypot(u1_noise, x_noise(x_sensor, temp)), v_switch, vdd)
+    jitter_reference = period_jitter(math.hypot(u1_noise, x_noise(x_reference, temp)), v_switch, vdd)
+    f_sensor, f_reference = results[(RESOLVED, CODE)]
+    code_resolved = CYCLES * f_reference / f_sensor
+    # code = 128 f_ref T_sns with T_sns = 2 ln3 r_eff (C + c_offset), the fitted line
+    counts_per_farad = CYCLES * f_reference * 2 * LN3 * r_eff
+    noise_counts = count_noise(jitter_sensor, jitter_reference, code_resolved, CYCLES)
+    resolved = resolution(noise_counts, counts_per_farad)
 except MeasurementError as error:
     fail(error)
 
@@ -234,5 +309,18 @@ for sensor in COMPARED:
     print(f"model_ratio_{label(sensor)} = {model_ratios[sensor]:.6f}")
     print(f"error_pct_{label(sensor)} = {(model_ratios[sensor] / transistor_ratios[sensor] - 1) * 100:+.4f}")
 print(f"ratio_error_pct = {worst:.4f}")
+print(f"u1_switch_v = {v_switch:.4f}")
+print(f"u1_gain = {u1_gain:.2f}")
+print(f"u1_noise_uv = {u1_noise * 1e6:.2f}")
+print(f"x_noise_sns_uv = {x_noise(x_sensor, temp) * 1e6:.2f}")
+print(f"x_noise_ref_uv = {x_noise(x_reference, temp) * 1e6:.2f}")
+print(f"period_jitter_sns_ppm = {jitter_sensor * 1e6:.2f}")
+print(f"period_jitter_ref_ppm = {jitter_reference * 1e6:.2f}")
+print(f"code_4pf = {code_resolved:.3f}")
+print(f"lsb_ff = {1e15 / counts_per_farad:.3f}")
+print(f"noise_counts = {noise_counts:.4f}")
+print(f"noise_ff = {noise_counts / counts_per_farad * 1e15:.4f}")
+print(f"quantisation_ff = {quantisation() / counts_per_farad * 1e15:.4f}")
+print(f"resolution_ff = {resolved * 1e15:.4f}")
 print(f"stalled_runs = {len(ringsim.STALLS)}")
 print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -2013,34 +2013,30 @@ model/cdc_core_model.sv gives each ring the specification's equation in the
 ring's own form. A half period is r_eff (C_ring + c_offset) ln 3, taken afresh
 at the start of every half period from csens and trim as they are then. The
 sensor ring's C_ring is csens alone, so the fixture's 60 fF on sns_x lives in
-c_offset_sns. The reference ring's C_ring is the drawn unit law of
-corcdc.trim.ring_cells (143 fixed cells, two cells a unit and one shunt cell
-for an off unit) times c_cell, one cap_cmim cell as the ring sees it. Both
-rings share r_eff. While en is low both clocks are held low, as the buffer's
+c_offset_sns. The reference ring's C_ring is the drawn unit law (143 fixed
+cells, two cells a unit and one shunt cell for an off unit) with c_cell, one
+cap_cmim cell by charge, and the reference ring's extracted wiring, through
+C_ring (see Reference ring's wiring in the model). Both rings share r_eff. While en is low both clocks are held low, as the buffer's
 NOR holds them, and each ring makes its first rising edge one half period
 after en rises. An unknown en, an unknown trim or a capacitance that gives no
 positive half period drives the clock to x.
 
-==============  ============  =================================================
-Parameter       Typical       Taken from (clean-clone run of commit 600e54b)
-==============  ============  =================================================
-R_EFF           795.300 kOhm  reference period at code 16 and the 4 pF ratio
-C_OFFSET_SNS    31.34 fF      linearity, offset_ff
-C_OFFSET_REF    2.076 fF      trim_period, c0_ref_ff scaled to R_EFF
-C_CELL          12.077 fF     trim_period, C_ring at code 16 scaled to R_EFF
-==============  ============  =================================================
+The model's parameters now come from the model bench at each corner (see
+Model bench): R_EFF and C_OFFSET_SNS from the sensor ring, C_CELL from one
+cell by charge, C_OFFSET_REF from C_OFFSET_SNS less the sensor lead's share,
+and five wiring parameters of the reference ring from the extracted netlist.
+model/params_typ.svh is the include that the bench wrote at typ in run
+build/model_typ3, and the logic bench includes it.
 
-The parameters have no defaults, so an instance must name all four. The
-typical set in model/params_typ.svh is an estimate until the model bench fits
-it at each corner, and the file gives the arithmetic. With it the model's
-f_ref/f_sns at code 16 lies +0.52, -0.07, 0, +0.03 and +0.15 % from the
-transistors' at 1, 2.5, 4, 7 and 10 pF (linearity bench of the same run,
-extracted core, typ). That comparison was computed from the equation by hand,
-and no model bench ran it. The 4 pF point agrees by construction.
-
-Note that C_CELL is 7.3 % above one cell by charge on the schematic array
-(11.256 fF in the same run). The reference ring's period carries that
-difference, and a fit from one unit measured alone must account for it.
+The first cut had four parameters and took them by hand from the linearity
+and trim_period benches of the clean-clone run of commit 600e54b: R_EFF
+795.300 kOhm, C_OFFSET_SNS 31.34 fF, C_OFFSET_REF 2.076 fF and C_CELL
+12.077 fF, the last from the reference ring's period at code 16. With them
+the model's f_ref/f_sns at code 16 lay +0.52, -0.07, 0, +0.03 and +0.15 %
+from the transistors' at 1, 2.5, 4, 7 and 10 pF, computed from the equation
+by hand; the 4 pF point agreed by construction. That C_CELL was 7.3 % above
+one cell by charge (11.256 fF in the same run), which the reference ring's
+wiring explains (see Reference ring's wiring in the model).
 
 The model has no start-up transient, no jitter and no pulling between the
 rings. Its rings are exactly periodic, so a count depends only on where the

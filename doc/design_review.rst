@@ -250,9 +250,18 @@ named here are on the schematic unless a row says extracted.
    * - L7
      - A model with a fixed slope misses the ring by 1.8 to 2 % at 1 pF.
      - high
-     - Slope and intercept fitted from the sensor ring, the reference from
-       drawn unit counts.
-     - Comes with the model, not built yet (pending).
+     - Slope and intercept fitted from the sensor ring at 2 and 8 pF, with
+       the reference at code 31 so that the rings do not pull each other; the
+       reference from the drawn unit counts, one cell by charge and the
+       reference ring's extracted wiring (design notes, Model bench;
+       Reference ring's wiring in the model; Sensor ring fit beside the
+       reference).
+     - model_agreement at every corner on the extracted core: 0.414 % (typ),
+       0.524 % (slow_cold) and 0.885 % (fast_hot) in single-bench runs
+       build/model_typ3, build/model_slow_cold3 and build/model_fast_hot3.
+       The planted fault trim_bits (trim bits 3 and 4 exchanged where cdc_core
+       wires the array) read 7.90 % at typ on a patched copy. Both run in
+       CI from the clean-clone run that the README names.
    * - L8
      - Counts after a fresh start repeat exactly, so their mean need not
        converge. Back to back with en high, fixed-length conversions still
