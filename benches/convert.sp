@@ -13,7 +13,12 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 .param r1_nominal=800k
 .param tstop={3u + 175*2.4*r1_nominal*csens}
 .param ceiling_scale=1
-.param tmax={ceiling_scale*r1_nominal*2p/10}
+* Above 5 pF the first run starts at 0.64 of the ceiling. At 10 pF the full ceiling
+* stalls at 870 us and 0.8 of it at 77 us in every run, while 0.64 runs through, so
+* the two runs that stall cost a quarter of the time-out for nothing (attempts,
+* Conversion at 10 pF within 60 CPU minutes). 1 and 4 pF run through at the full ceiling.
+.param first_scale={csens > 5p ? 0.64 : 1}
+.param tmax={first_scale*ceiling_scale*r1_nominal*2p/10}
 .csparam tstop={tstop}
 
 * SUPPLY AND HOST

@@ -337,6 +337,18 @@ Result on an idle host
    reached its 60-minute time-out, so the point is met with about 8 minutes
    of margin on an idle host only.
 
+Attempt 4
+   In the clean-clone run of commit dc2d8dc, on an otherwise idle machine,
+   the 10 pF conversion stalled at 870 us after 13.5 minutes and its rerun
+   at 0.8 of the ceiling at 77 us after 1.5 minutes, exactly as in the run of
+   795bea7, so both stalls repeat from run to run. Its third run, at 0.64,
+   went at about 56 us of simulated time a minute of wall time (620 us after
+   10 minutes, 1,215 us after 20.6), too slow to reach done at 2.70 ms within
+   the time-out. Since the deck is deterministic, the two runs that stall
+   only spend 15 minutes of the 60, so the deck now starts a sensor above
+   5 pF at 0.64 of the ceiling, the run that has gone through every time,
+   and 1 and 4 pF stay at the full ceiling, where no conversion has stalled.
+
 Analysis
    Without a stall the 10 pF conversion fits in 60 CPU minutes with about
    5 minutes to spare, on a machine loaded as ours was. A stall costs the
