@@ -283,6 +283,15 @@ Analysis
    The four supply and temperature points of a corner each repeat the same
    search at 1.0 V and 27 C, because a run shares no results with another.
 
+Model bench
+   The model bench, which came after the five attempts, is a ring bench on
+   the extracted core too. In the clean-clone run of commit 86d5faf it took
+   60.7 CPU minutes at three corners, and the ring benches 398.2 in all
+   (337.5 without it, where b75cf37 took 264.1 on a busier host). It reads
+   six periods a point, three times the other benches, because two periods
+   left the fast_hot point over the row (design notes, Sensor ring fit
+   beside the reference). run_time stays listed.
+
 Conversion at 10 pF within 60 CPU minutes
 -----------------------------------------
 
@@ -348,20 +357,27 @@ Attempt 4
    only spend 15 minutes of the 60, so the deck now starts a sensor above
    5 pF at 0.64 of the ceiling, the run that has gone through every time,
    and 1 and 4 pF stay at the full ceiling, where no conversion has stalled.
+   In the clean-clone run of commit 86d5faf it ran through with no stall:
+   code 639, -0.04 counts, done at 2.703 ms, 578,489 time points (the same
+   as the third run of 795bea7), 2,851 CPU seconds and 49 minutes of wall
+   time, with the other benches of the run beside it.
 
 Analysis
    Without a stall the 10 pF conversion fits in 60 CPU minutes with about
    5 minutes to spare, on a machine loaded as ours was. A stall costs the
    conversion up to that point again, so one stall is enough to pass the
-   limit, and no whole 10 pF conversion has run with this deck. Three
+   limit, and at the time no whole 10 pF conversion had run with this deck. Three
    stalls came in about 7,600 flips of the 10 pF runs, where
    the three 4 pF runs with chgtol 1e-15 and 3e-15 at typ and slow_cold
    (about 8,000 flips) met none; these counts are small. A looser charge
    tolerance stalls sooner (attempt 3) and a tighter one costs more CPU a
-   flip (chgtol = 1e-16 costs about 45 % more than 1e-15 at 4 pF), so the
-   row's 10 pF point stays on signoff/pending with the figure of one whole
-   run outside CI. That run (build/lead/c10/out, bench convert_chg16, a copy of
-   the deck at chgtol = 1e-16, the ring benches' setting) ran through with no
+   flip (chgtol = 1e-16 costs about 45 % more than 1e-15 at 4 pF). The
+   stalls turned out to repeat exactly from run to run, so the deck starts
+   at the ceiling that runs through (attempt 4), and the row's 10 pF point
+   is met in CI with about 11 minutes of its time-out to spare. Before
+   that, one whole run outside CI (build/lead/c10/out, bench convert_chg16,
+   a copy of the deck at chgtol = 1e-16, the ring benches' setting) ran
+   through with no
    stall in 4,463.5 s of CPU (74.4 minutes, beside the clean-clone run and
    two other conversions): code 639, done at 2.702 ms, ratio 4.994594, so
    -0.31 counts (-0.048 %) from 128 times the ratio, within the row's

@@ -16,7 +16,8 @@ Every figure below names its view (schematic, extracted layout or model) and
 the run that made it. "CI run" is the clean-clone run of ``.ci/run`` of
 commit a746e54 on 2026-12-21, whose sign-off folder is
 build/signoff/corcdc. The plots come from that folder through
-``doc/plots.py``.
+``doc/plots.py``. "Model run" is the model bench in the clean-clone
+run of commit 86d5faf, the first in which it ran whole.
 
 Block diagram
 -------------
@@ -113,6 +114,9 @@ Energy a conversion, 1 pF                             7.5                 nJ    
 Energy a conversion, 4 pF                             25                  nJ      power times conversion time, see below
 Energy a conversion, 10 pF                            63                  nJ      power times conversion time, see below
 sns_x swing, 10 pF                          -0.79               1.74      V       extracted, CI run (startup), fast_hot
+Model against transistors, f_ref/f_sns     -0.10               +0.89     %       model against extracted, model run, 1 to 10 pF
+Resolution, one conversion at 4 pF, rms               4.88                fF      estimate from .noise, model run, typ
+One count at 4 pF                                     16.9                fF      extracted, model run, typ
 Counter area (cells)                                  6330                um2     routed counter, CI run (flow)
 Counter power                               2.97                4.23      uW      routed counter, CI run (flow), see below
 ==========================================  ========  ========  ========  ======  ==========================================
@@ -247,10 +251,65 @@ slack is 1299.4 ns and the worst hold slack 0.117 ns (routed counter, CI run,
 flow bench). The kit has no Liberty below 1.08 V, so timing at 0.9 V is not
 shown.
 
-Not yet in this datasheet
--------------------------
+Real-number model
+-----------------
 
-The real-number model's agreement with the transistors at each corner and
-the resolution estimate from .noise are not measured yet, and the model's
-parameters are typical estimates (signoff/pending, model and
-model_agreement).
+``model/cdc_core_model.sv`` models both rings in one SystemVerilog module
+with real numbers, for records too long for the transistors (the logic
+bench's trims and back-to-back conversions). Each half period is::
+
+   T/2 = R_EFF (C + C_OFFSET_SNS) ln 3                 (sensor ring)
+   T/2 = R_EFF (C_ring(code) + C_OFFSET_REF) ln 3      (reference ring)
+
+with C_ring(code) the drawn unit law with one cap_cmim cell by charge
+(C_CELL) and the reference ring's extracted wiring, through the ring's
+C_ring. The clocks are held low while en is low, and an unknown en or trim
+drives them to x. The model has no start-up transient, no jitter and no
+pulling between the rings.
+
+The model bench fits it at each corner from block simulations of that
+corner: R_EFF and C_OFFSET_SNS from the extracted sensor ring at 2 and 8 pF,
+C_CELL from one cell alone by charge, and the wiring from the extracted
+netlist. No parameter comes from the reference ring's period or the array
+as a whole, so a wiring slip in the circuit shows as a disagreement. It
+then compares f_ref/f_sns at code 16 with the extracted core at 1, 4 and
+10 pF ("model run": the model bench in the clean-clone run of commit
+86d5faf; the single-bench runs build/model_*3 read the same):
+
+==========  =======  ======  ==========  ==========  =========  =======  =======  =======
+Corner      C_CELL   R_EFF   C_OFF_SNS   C_OFF_REF   C_ref(16)  1 pF     4 pF     10 pF
+==========  =======  ======  ==========  ==========  =========  =======  =======  =======
+typ         11.243   795.08  31.23       3.48        2.16008    +0.414   -0.097   +0.018
+slow_cold   12.324   882.61  35.56       7.80        2.35339    +0.524   +0.000   +0.076
+fast_hot    10.164   738.41  29.71       1.96        1.96683    +0.885   +0.360   +0.459
+==========  =======  ======  ==========  ==========  =========  =======  =======  =======
+
+C_CELL and the offsets in fF, R_EFF in kOhm, the reference at code 16 in pF
+and the points in % of the transistors' ratio, against a limit of 1 %. The
+1 pF point is the worst at every corner, because the sensor ring's period at
+1 pF lies 0.4 to 0.6 % below the straight line through 2 and 8 pF, a
+curvature that the equation's two parameters cannot follow. With trim bits
+3 and 4 exchanged where cdc_core wires the array (a planted fault), the
+model misses by 7.90 % at typ, 7.77 % at slow_cold and 7.27 % at fast_hot
+(model run's fault check).
+
+``model/params_typ.svh`` is the bench's typical set, which the logic bench
+includes. For another corner, take the include that the bench writes in its
+run folder (icarus/model_params.svh).
+
+Resolution
+----------
+
+One conversion at 4 pF resolves about 4.88 fF rms at typ (model run,
+estimate from .noise), and 5.33 and 4.47 fF at slow_cold and fast_hot, where
+one count is 18.5 and 15.4 fF. This is an estimate: ngspice has no periodic noise
+analysis and its devices make no noise in a transient. U1's input-referred
+noise at its switching point comes from .noise (265 uV rms from 1 kHz to
+100 GHz, on the ring's schematic), R1's kT/C on x is added (32 uV), and both
+turn into 345 ppm of period jitter a period through the ramp's slope at the
+switching point. Summed over the 128 sensor periods of the gate and the 239
+reference periods that it counts, that is 0.009 count, 0.15 fF. One count
+is 16.9 fF at 4 pF, and its quantisation, 4.88 fF rms, is what sets the
+resolution. Flicker noise correlated over many periods, the noise of U2, U3
+and the supply, and the pulling between the rings are left out (design
+notes, Resolution estimate from .noise).

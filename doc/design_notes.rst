@@ -1845,7 +1845,8 @@ linearity     8.2 min                         whole run of commit 7dc5486  30
 frequency     572 s, typ, 10 pF, one stall    build/ring_before_typ        30
 power         5.6 min                         whole run of commit 7dc5486  20
 trim_period   16.0 min, fast_hot              build/p_tp3_fh               45
-convert       about 55 min, 10 pF             build/exp/c10_chg3           60
+convert       2,851 s, 10 pF, at 0.64         clean-clone run of 86d5faf   60
+model         1,399 s, fast_hot, one stall    build/model_fast_hot3        60
 ============  ==============================  ===========================  ========
 
 In the whole run of commit 7dc5486 the longest start-up run took 12.6
@@ -2298,3 +2299,69 @@ Fix
    fast_hot to 0.885 % (see Model bench). The bench costs about three times
    as much for it, 18 to 23 CPU minutes a corner, and the margin at fast_hot
    stays small because the curvature remains.
+
+
+Resolution estimate from .noise
+-------------------------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the resolution of one conversion is an estimate. The model
+bench makes it at every corner, and the specification's stretch row reads it
+at typ (corcdc/resolution.py, benches/model.py).
+
+- U1's switching point. x is held by a source, and a DC sweep finds where
+  the two equal ratioed stages meet (n1a equal to g1). The deck runs the
+  ring's schematic with the corner's models: on the extracted core the
+  reference ring shares en and sits at its own balance point, and the
+  operating point there took minutes of gmin and source stepping a point (a
+  trial outside the bench, stopped after ten minutes). KLU breaks .noise in
+  this ngspice, so the deck takes the default sparse solver.
+- U1's input noise. .noise from x to n1b, after both ratioed stages, from
+  1 kHz (about one over a conversion at 4 pF) to 100 GHz, divided by the two
+  stages' gain at 1 kHz. The stages' own bandwidth, 87 MHz at typ, limits the
+  band.
+- R1's thermal noise on x, kT/C of the capacitance that x sees, added in
+  quadrature. It is an upper bound, since x has relaxed for less than a
+  time constant's worth of settling when it crosses.
+- Period jitter. x relaxes towards the rail that U3 drives with time
+  constant tau and crosses v_switch at v_switch/tau going down and
+  (vdd - v_switch)/tau going up. A half period is tau ln 3, so a period's
+  relative jitter is sigma_v sqrt(1/v_switch^2 + 1/(vdd - v_switch)^2)/(2 ln 3),
+  whatever the capacitance.
+- A conversion. Each half period starts afresh, so the gate of 128 sensor
+  periods errs by sqrt(128) periods' jitter, code/sqrt(128) counts of the
+  relative jitter, and the reference ring walks by sqrt(code) of its own over
+  its code periods. One count's quantisation adds 1/sqrt(12) count. Counts
+  turn into capacitance through the fitted line, 128 f_ref 2 ln 3 R_EFF
+  counts a farad.
+
+Model bench in the clean-clone run of commit 86d5faf (the row is read at typ;
+the other corners are printed alike). A first ``signoff sim`` of the bench at
+typ (run runs/model_typ, outside the repository) read the same figures, but
+its code_4pf line printed the last point's trim code, 16, and was mended:
+
+=====================================  =========  =========  =========
+Figure                                 typ        slow_cold  fast_hot
+=====================================  =========  =========  =========
+U1 switching point, V                  0.4816     0.5200     0.4693
+Gain of the two ratioed stages, 1 kHz  55.4       115.8      22.7
+U1 input noise, 1 kHz to 100 GHz, uV   265.3      231.0      651.9
+R1's kT/C, sensor ring at 4 pF, uV     31.9       30.4       34.1
+R1's kT/C, reference ring, uV          42.4       38.8       47.4
+Period jitter, sensor ring, ppm        345        346        727
+Code at 4 pF                           238.7      218.8      261.1
+One count, fF                          16.89      18.46      15.43
+Noise of one conversion, count         0.0090     0.0084     0.0205
+Noise of one conversion, fF            0.153      0.156      0.316
+Quantisation, fF                       4.877      5.328      4.456
+Resolution, rms, fF                    4.879      5.331      4.467
+=====================================  =========  =========  =========
+
+So one conversion at 4 pF resolves about 4.9 fF rms at typ, 0.054 % of the
+9 pF span, and that is one count's quantisation: the rings' noise over a
+whole conversion is one to two hundredths of a count. At fast_hot U1's gain
+at its switching point is lowest and its noise highest. The estimate leaves out flicker noise
+correlated over many periods, beyond what the 1 kHz lower bound takes, the
+noise of U2, U3 and the supply, and the pulling between the rings. A
+quieter count needs more sensor cycles a conversion or the back-to-back
+averaging of the trim.

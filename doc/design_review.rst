@@ -257,11 +257,12 @@ named here are on the schematic unless a row says extracted.
        Reference ring's wiring in the model; Sensor ring fit beside the
        reference).
      - model_agreement at every corner on the extracted core: 0.414 % (typ),
-       0.524 % (slow_cold) and 0.885 % (fast_hot) in single-bench runs
-       build/model_typ3, build/model_slow_cold3 and build/model_fast_hot3.
-       The planted fault trim_bits (trim bits 3 and 4 exchanged where cdc_core
-       wires the array) read 7.90 % at typ on a patched copy. Both run in
-       CI from the clean-clone run that the README names.
+       0.524 % (slow_cold) and 0.885 % (fast_hot) in the clean-clone run of
+       commit 86d5faf, as in the single-bench runs build/model_typ3,
+       build/model_slow_cold3 and build/model_fast_hot3. The planted fault
+       trim_bits (trim bits 3 and 4 exchanged where cdc_core wires the
+       array) is caught: 7.90, 7.77 and 7.27 % at typ, slow_cold and
+       fast_hot in the same run.
    * - L8
      - Counts after a fresh start repeat exactly, so their mean need not
        converge. Back to back with en high, fixed-length conversions still
@@ -386,6 +387,62 @@ build/p_* are single-bench runs outside CI, described in the design notes.
        the same in the clean-clone run of commit 600e54b.
        Both rows and the cross-check stay pending after its fourth
        attempt.
+
+Review of the model and the logic views
+---------------------------------------
+
+These rows carry the faults found while the real-number model, its bench and
+the logic bench were built, M1 to M4, from single-bench runs of each; the runs
+named are described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - M1
+     - With one cell by charge and the drawn unit law alone, the model put
+       the reference at code 16 at 2.0105 pF, where the transistors make it
+       2.1640 pF: the drawn array's wiring on the reference ring's x and
+       plates adds 149.5 fF through C_ring, a 7.4 % gain term that the
+       sensor ring does not share.
+     - high
+     - The model takes the reference ring's wiring from the extracted
+       netlist (five parameters beside C_CELL), never from the reference
+       ring's period (design notes, Reference ring's wiring in the model).
+     - model_agreement at every corner (runs build/model_*3, and the
+       clean-clone run of commit 86d5faf). With trim bits 3 and 4
+       exchanged the row reads 7.90 % at typ (planted fault trim_bits).
+   * - M2
+     - Fitted with the reference at mid-code, the sensor ring's 2 pF point
+       ran within 2.6 % of the reference at fast_hot and was pulled 0.2 %
+       long, which the fit carried to +1.418 % at 1 pF.
+     - high
+     - The fit points run with the reference at code 31, and each point
+       reads six periods (design notes, Sensor ring fit beside the
+       reference).
+     - fast_hot 0.885 % against the 1 % limit (run build/model_fast_hot3);
+       the margin is small because of M3.
+   * - M3
+     - The sensor ring's period at 1 pF lies 0.4 to 0.6 % below the line
+       through 2 and 8 pF at every corner, a curvature that the equation's
+       two parameters cannot follow.
+     - medium
+     - None in the model, whose form the specification sets. The datasheet
+       states the 1 pF point as the model's worst.
+     - model_agreement prints each point; the 1 pF point is the worst at
+       every corner.
+   * - M4
+     - Fixed-length conversions back to back walk the gate's phase by a
+       fixed step, so the mean of 16 missed 0.1 count at 5 of 32 codes.
+     - medium
+     - The counter opens the next gate on the edge that closed the last
+       while start is high (L8).
+     - logic bench, 0 of 1,758 checks failed, worst mean 0.042 count.
 
 Crossed corners
 ---------------

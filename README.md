@@ -53,17 +53,17 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ), -2.08 % (slow_cold), -2.78 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit a746e54, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the runs of commits 600e54b and b75cf37 read the same.
+These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 86d5faf, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the runs of commits 600e54b, b75cf37 and a746e54 read the same.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit a746e54, in which signoff/corcdc.toml ends with SIGNOFF OPEN; the run of commit b75cf37 read the same ring and conversion figures. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 86d5faf, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37 and a746e54 read the same ring and conversion figures. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
 | Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF, +0.42 at 4 pF and -0.04 at 10 pF (code 639) in the run of commit 795bea7 on an idle host; the 10 pF run stalls twice and its third run at 0.64 of the ceiling took 52 minutes there, while on the busier hosts of the runs of b75cf37 and a746e54 it ended at its 60-minute time-out (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
+| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF, +0.42 at 4 pF and -0.04 at 10 pF (code 639); the 10 pF conversion starts at 0.64 of the step ceiling, where it runs through with no stall, and took 47.5 CPU minutes (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
 | Code at 4 pF against the ring ratio | within 1 % | +0.165 % (typ), +0.076 % (slow_cold), -0.253 % (fast_hot) | schematic |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
 | Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
@@ -83,32 +83,35 @@ The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of co
 | Setup and hold slack of the routed counter, slow and fast Liberty, 5 % derate | at least 0 ns | 1299.39 ns and 0.117 ns, 6,330 um2 of cells | routed counter |
 | Routing violations of the counter | 0 | 0 | routed counter |
 | Planted counter fault (gate held 127 sensor cycles) | fails the logic bench | caught: 34 failed checks | model with counter |
-| Model agreement, resolution | | not built yet; the model's parameters are typical estimates | |
+| Model against transistors, f_ref/f_sns at 1, 4 and 10 pF | within 1 % | 0.414 % (typ), 0.524 % (slow_cold), 0.885 % (fast_hot), worst at 1 pF every time | model fitted from the extracted core, against the extracted core |
+| Planted model fault (trim bits 3 and 4 exchanged at the array) | fails model agreement | caught: 7.90 % (typ), 7.77 % (slow_cold), 7.27 % (fast_hot) | model against the extracted core |
+| Resolution a conversion at 4 pF (stretch) | no limit | 4.88 fF rms, one count's quantisation; the rings' noise adds 0.15 fF | estimate from .noise at typ |
 
 The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim reads mid-code and the code that the drawn unit law predicts from it, and reads one neighbour only where the law has not settled the choice (design notes, Trim search by prediction; Trim search without the neighbour's reading). 21 of the 22 trim runs read two codes. It chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, as the earlier search did, so at slow_cold the 15 % range has one code left.
 
 The reference ring's own steps are read by trim_period with the sensor ring held still by a 1 nF sensor, so that its edges do not beat with the reference ring through the supply. They fall from code 0 to 31 faster than C_ring by charge says, because the drawn wiring on each floating plate and on x raises an off unit's share, and the ring's offset moves by about 54 fF between typ and fast_hot. No count of fixed cells meets a 1 % step and a 15 % range at every corner, and a smaller shunt would let the off plates swing past the supply, so these rows stay listed after four attempts (attempts, Ring-period cross-check).
 
-Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). In the run above 6 of the 40 ring runs met a stall once and then ran through, and the 10 pF conversion stalled at 2.334 ms, as it does in every run of that deck. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
+Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). The 10 pF conversion stalls at the full ceiling and at 0.8 of it at the same places in every run, so it starts at 0.64, where it runs through (attempts, Conversion at 10 pF within 60 CPU minutes). In the run above 7 of the 43 ring runs met a stall once and then ran through. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 90.2 minutes of wall time on 8 cores, with two ngspice runs of our own beside it throughout; the models configuration's spec check took 80 minutes and its two faults 8. The run of commit b75cf37, before the logic bench and the counter's follow-on gates, took 71.2 minutes, with those two runs beside it for its last 50 minutes. The ring benches took 334.6 CPU minutes in the run of commit a746e54 and 264.1 in that of b75cf37, over the plan's 250 either way (signoff/pending, run_time; attempts, Run time). The trim bench did the same work in both runs, or less in the later one, so the host's load alone moves a bench's CPU by up to 30 %. The conversions took 151 CPU minutes, of which 60 are the 10 pF time-out. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 121.2 minutes of wall time on 8 cores with nothing else on the machine: the build, the unit tests and signoff/cdc_core.toml about 9, the models configuration's spec check 75.7 and its three faults 41.9. That is over the specification's aim of 30 minutes and, by 1.2 minutes, the plan's limit of 120 (signoff/pending, ci_time). The ring benches on the extracted core took 398.2 CPU minutes, 60.7 of them the model bench, against the plan's 250; without the model bench they took 337.5, where the run of commit b75cf37 took 264.1 (signoff/pending, run_time; attempts, Run time). The host's load alone moves a bench's CPU by up to 30 %. The conversions took 137.2 CPU minutes, 47.5 of them the 10 pF conversion. Each bench's time-out is its minutes in the configuration, at most 60.
 
-| Bench | Runs | CPU minutes, a746e54 | CPU minutes, b75cf37 | Longest run, a746e54 |
+| Bench | Runs | CPU minutes, 86d5faf | CPU minutes, a746e54 | Longest run, 86d5faf |
 |---|---|---|---|---|
-| trim | 22 | 183.9 | 135.5 | 12.1 |
-| convert | 5 | 151.2 | 138.0 | 60 (10 pF, time-out) |
-| startup | 8 | 59.7 | 61.3 | 12.6 (typ, 10 pF, one stall) |
-| trim_period | 3 | 39.1 | 28.1 | 15.2 |
-| linearity | 3 | 31.7 | 20.3 | 11.0 |
-| frequency | 3 | 8.6 | 10.7 | 5.9 (10 pF, one stall) |
-| power | 1 | 7.4 | 4.7 | 7.4 (one stall) |
-| trim_array | 13 | 4.0 | 3.5 | 0.3 |
-| flow | 1 | 4.0 | 2.5 | 4.0 |
-| logic | 1 | 0.2 | | 0.2 |
+| trim | 22 | 174.1 | 183.9 | 10.8 |
+| convert | 5 | 137.2 | 151.2 | 47.5 (10 pF; 60, its time-out, in a746e54) |
+| startup | 8 | 71.2 | 59.7 | 14.7 (typ, 10 pF, one stall) |
+| model | 3 | 60.7 | | 22.4 (fast_hot, one stall) |
+| trim_period | 3 | 39.7 | 39.1 | 14.9 |
+| linearity | 3 | 29.4 | 31.7 | 10.1 |
+| frequency | 3 | 11.8 | 8.6 | 7.9 (10 pF, one stall) |
+| power | 1 | 6.7 | 7.4 | 6.7 (one stall) |
+| trim_array | 13 | 4.3 | 4.0 | 0.4 |
+| flow | 1 | 3.9 | 4.0 | 3.9 |
+| logic | 1 | 0.1 | 0.2 | 0.1 |
 
-A last clean-clone run of commit 795bea7, which changed only documents and comments after a746e54, ran with the machine otherwise idle: 67.1 minutes of wall time, which ended SIGNOFF FAIL only because its 10 pF conversion finished (code 639, -0.04 counts, 52 CPU minutes after two stalls and reruns) and so left the convert_typical pending row with nothing under it; that row is removed since. On a busier host the same run ends at its 60-minute time-out, and 281.9 CPU minutes for the ring benches (trim 145.7).
+Earlier clean-clone runs: commit a746e54 took 90.2 minutes with two ngspice runs of our own beside it, and its 10 pF conversion ended at its time-out; commit 795bea7, on an idle machine, took 67.1 minutes, and its 10 pF conversion finished after two stalls and reruns in 52 minutes. The clean-clone run of commit dc2d8dc, the first with the model bench, was stopped during its last fault run once its 10 pF conversion had timed out at 2.69 of its 2.70 ms, which the deck's new starting ceiling addresses (attempts, Conversion at 10 pF within 60 CPU minutes, attempt 4); its model bench and the trim-bits fault at typ and slow_cold read as in the run above.
 
-Conversions alone, in the run of commit a746e54: 13.0 CPU minutes at 1 pF and 25.3 at 4 pF at typ, 24.6 at slow_cold and 28.4 at fast_hot. The counter's new gates left every conversion's code as it was.
+Conversions alone, in the run of commit 86d5faf: 14.1 CPU minutes at 1 pF and 24.4 at 4 pF at typ, 24.1 at slow_cold and 27.0 at fast_hot, and 47.5 at 10 pF.
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. trim_array ran at the same crossings on the schematic of the array: range 15.17 to 15.20 % and largest step 0.993 to 0.995 %. The design review lists each crossing.
 
@@ -136,7 +139,7 @@ Other targets: `make logic` runs the counter's own testbench and the logic bench
 | Reference capacitor and trim array | `circuits/cdc_ref_trim.spice` |
 | Analog top | `circuits/cdc_core.spice` |
 | Counter and its d_cosim wrapper | `rtl/cdc_counter.sv`, `rtl/cdc_counter_cosim.sv` |
-| Real-number model of both rings, typical parameters | `model/cdc_core_model.sv`, `model/params_typ.svh` |
+| Real-number model of both rings, its typical parameters from the model bench | `model/cdc_core_model.sv`, `model/params_typ.svh` |
 | Counter through the stock OpenROAD flow | `flow/` (script, configuration, constraints) |
 | Logic bench and counter testbench | `tests/logic/` |
 | Trim search, calibration, measurements | `corcdc/` |
