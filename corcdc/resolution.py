@@ -12,22 +12,19 @@ crossing, so a ring's phase walks: over N periods its time error grows as sqrt(N
 import math
 
 from corcdc import MeasurementError
+from corcdc.ringmodel import LN3, _finite
 
 BOLTZMANN = 1.380649e-23
-LN3 = math.log(3)
 
 
 def _positive(name, value):
-    value = float(value)
-    if not math.isfinite(value) or value <= 0:
-        raise MeasurementError(f"{name} must be finite and positive, got {value!r}")
-    return value
+    return _finite(name, value, positive=True)
 
 
 def x_noise(capacitance, temp_c):
     """rms of R1's thermal noise on x, kT/C of the capacitance that x sees (an upper bound)."""
     capacitance = _positive("capacitance on x", capacitance)
-    return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
+    return math.sqrt(BOLTZMANN * (_finite("temperature", temp_c) + 273.15) / capacitance)
 
 
 def period_jitter(sigma_v, v_switch, vdd):
