@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from corcdc import MeasurementError
@@ -31,8 +32,46 @@ FIT_CODE = 31
 
 # The rings pull each other's periods by up to 0.2 % from one period to the next at
 # fast_hot, and the fit extrapolates an error at 2 pF 2.3 times into 1 pF, so each
-# point is read over six periods, where the linearity bench reads two.
+# compared point is read over six periods, where the linearity bench reads two.
 PERIODS = 6
+
+# The fit points are read over twelve periods of the sensor ring. At 2 pF the rings'
+# pull beats with a cycle of about ten sensor periods at fast_hot, and at 8 pF single
+# periods at fast_hot come 0.1 % short, every few periods and at different places for
+# different step ceilings. Three and six periods read the 8 pF point from 76.758 to
+# 76.855 kHz, which moved the 1 pF point from 0.885 to 1.044 %; two windows of twelve
+# periods in one record read 76.786 and 76.776 kHz (design notes, Model bench reading
+# length).
+FIT_PERIODS = 12
+
+# At 10 pF the sensor ring runs 5 times slower than the reference, so six of its
+# periods cost 36 to 43 reference periods. Three sensor periods, with the reference
+# read over its last six in the same record, read the 10 pF ratio within 0.035 % of
+# six periods at every corner in the traces of the clean-clone run of 86d5faf, and the
+# sensor ring within 0.05 % of twelve periods at fast_hot at four step ceilings (design
+# notes, Model bench reading length).
+SLOW_SENSOR = 10e-12
+SLOW_SENSOR_PERIODS = (3, 6)
+
+# The points run two at a time, each in an ngspice process and folder of its own, the
+# longest first, so that a corner's points cost about half their sum in wall time.
+WORKERS = 2
+
+
+def point_periods(sensor, code):
+    if code == FIT_CODE:
+        return FIT_PERIODS
+    return SLOW_SENSOR_PERIODS if sensor >= SLOW_SENSOR else PERIODS
+
+
+def longest_first(points):
+    """Points by their cost, the periods of both rings in the record from the supply ramp, longest first."""
+    def cost(point):
+        sensor, code = point
+        periods = ringsim.ring_periods(point_periods(sensor, code))
+        record = max((periods["sensor"] + 2) * sensor, (periods["reference"] + 2) * ringsim.C_REFERENCE)
+        return record * (1 / sensor + 1 / ringsim.C_REFERENCE)
+    return sorted(points, key=cost, reverse=True)
 
 
 def fail(message):
@@ -243,7 +282,16 @@ try:
 
     # TRANSISTORS
     points = sorted([(sensor, FIT_CODE) for sensor in FITTED] + [(sensor, CODE) for sensor in COMPARED])
-    results = frequencies(FOLDER / "points", [(sensor, [code]) for sensor, code in points], periods=PERIODS)
+
+    def measure(point):
+        sensor, code = point
+        periods = point_periods(sensor, code)
+        return frequencies(FOLDER / f"points_{label(sensor)}", [(sensor, [code])], periods=periods)
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for point_results in pool.map(measure, longest_first(points)):
+            results.update(point_results)
 
     # SENSOR RING FIT
     # The lead's capacitance on x bends the sensor ring's period a little, and the fit

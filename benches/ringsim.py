@@ -183,7 +183,7 @@ class CodeWalk:
 
     def __init__(self, session, csens, vdd, first_code, label="trial", periods=MEASURE_PERIODS):
         self.session = session
-        self.periods = periods  # measured at the first code
+        self.periods = ring_periods(periods)  # measured at the first code, each ring's own
         self.label = label
         self.csens = csens
         self.vdd = vdd
@@ -192,15 +192,19 @@ class CodeWalk:
         self.code = first_code
         self.trials = 0
 
-    def advance(self, start, clocks, periods, settle, chunk):
-        """Run on in chunks until every clock shows its settled periods after start."""
+    def advance(self, start, periods, settle, chunk):
+        """Run on in chunks until every clock shows its settled periods after start.
+
+        periods maps each clock to read, sensor or reference, to its count; each clock is
+        read over its last periods in the record.
+        """
         for _ in range(MAX_CHUNKS):
             time, sensor, reference, supply = self.session.rings(f"{self.label}{self.trials}")
             level = 0.5 * supply[-1]
-            found = [settled_edges(time, {"sensor": sensor, "reference": reference}[name],
-                                   level, start, periods, settle) for name in clocks]
-            if all(edges is not None for edges in found):
-                return [frequency(edges[-(periods + 1):]) for edges in found]
+            found = {name: settled_edges(time, {"sensor": sensor, "reference": reference}[name],
+                                         level, start, count, settle) for name, count in periods.items()}
+            if all(edges is not None for edges in found.values()):
+                return [frequency(edges[-(periods[name] + 1):]) for name, edges in found.items()]
             self.time += chunk
             self.session.resume(self.time)
         raise MeasurementError(
@@ -211,10 +215,12 @@ class CodeWalk:
         self.trials += 1
         if self.sensor is None:
             slower = nominal_period(max(self.csens, C_REFERENCE))
-            self.time = RAMP + (SETTLE_PERIODS + self.periods + 1) * slower
+            # the record that the ring needing the longer one asks for
+            record = max((SETTLE_PERIODS + self.periods[name] + 1) * nominal_period(capacitance)
+                         for name, capacitance in (("sensor", self.csens), ("reference", C_REFERENCE)))
+            self.time = RAMP + record
             self.session.transient(self.time, self.csens, limit=self.time + LIMIT_PERIODS * slower)
-            self.sensor, reference = self.advance(RAMP, ("sensor", "reference"), self.periods,
-                                                  SETTLE_PERIODS, nominal_period(self.csens))
+            self.sensor, reference = self.advance(RAMP, self.periods, SETTLE_PERIODS, nominal_period(self.csens))
             self.reference_period = 1 / reference
             return self.sensor, reference
 
@@ -224,8 +230,19 @@ class CodeWalk:
             self.code = code
         self.time += (WALK_SETTLE + WALK_PERIODS + 0.5) * self.reference_period
         self.session.resume(self.time)
-        (reference,) = self.advance(start, ("reference",), WALK_PERIODS, WALK_SETTLE, self.reference_period)
+        (reference,) = self.advance(start, {"reference": WALK_PERIODS}, WALK_SETTLE, self.reference_period)
         return self.sensor, reference
+
+
+def ring_periods(periods):
+    """Periods read at a point's first code: one count for both rings, or (sensor, reference)."""
+    if isinstance(periods, tuple):
+        sensor, reference = periods
+    else:
+        sensor = reference = periods
+    if not all(type(count) is int and count >= 1 for count in (sensor, reference)):
+        raise MeasurementError(f"periods must be whole numbers of at least one, got {periods!r}")
+    return {"sensor": sensor, "reference": reference}
 
 
 def with_reruns(run, folder, name):
@@ -250,6 +267,9 @@ def with_reruns(run, folder, name):
 
 def frequencies(folder, points, vdd=None, temp=None, periods=MEASURE_PERIODS):
     """Ring frequencies at (csens, codes) points, all in one ngspice process.
+
+    periods is the count read at each point's first code, one for both rings or a
+    (sensor, reference) pair (ring_periods).
 
     Each point is one transient from the supply ramp. Where a point lists more than one
     code, the trim pins step to the next code while the rings run. The result maps

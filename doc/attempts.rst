@@ -290,7 +290,11 @@ Model bench
    (337.5 without it, where b75cf37 took 264.1 on a busier host). It reads
    six periods a point, three times the other benches, because two periods
    left the fast_hot point over the row (design notes, Sensor ring fit
-   beside the reference). run_time stays listed.
+   beside the reference). Its fit points now read twelve sensor periods and
+   its 10 pF point three (Model agreement at fast_hot, attempt 6), which
+   took 1,026 to 1,268 CPU seconds a corner on a host with six ngspice runs
+   (runs build/m3_typ, build/m3_slow_cold and build/m3_fast_hot).
+   run_time stays listed.
 
 Conversion at 10 pF within 60 CPU minutes
 -----------------------------------------
@@ -473,3 +477,29 @@ Attempt 4
    fell from 32.29 to 29.71 fF, and the reference at the 1 pF point read
    within 0.15 % of the other points. Met, with 0.115 % to spare, so the
    curvature and the reference's 0.25 % remain and leave little margin.
+
+Attempt 5
+   The points in processes of their own, two at a time, with the 8 and
+   10 pF points read over three sensor periods (run build/m2_fast_hot, no
+   stall). ratio_error_pct read 1.044 %, with +1.044, +0.271 and +0.247 % at
+   1, 4 and 10 pF. The 1, 2 and 4 pF points read as in attempt 4 to the
+   last digit; the 8 pF point read 76.855 kHz against 76.758 kHz. In attempt
+   4 that point had stalled at the full ceiling and run again at 0.8 of it,
+   and in this run it ran through at the full ceiling. Single 8 pF periods
+   at fast_hot come up to 0.1 % short every few periods, at places that
+   change with the ceiling, so a read of three or six periods depends on
+   where they fall, and attempt 4 met the row by that reading (design notes,
+   Model bench reading length).
+
+Attempt 6
+   The fit points read over twelve sensor periods, the compared points as
+   in attempt 4 and the 10 pF point over three sensor periods with the
+   reference over six (run build/m3_fast_hot, the 8 pF point stalled at the
+   full ceiling and ran again at 0.8 of it, 1,268 CPU seconds).
+   ratio_error_pct read 0.907 %, with +0.907, +0.348 and +0.366 % at 1, 4
+   and 10 pF, and 0.405 % at typ and 0.532 % at slow_cold. Met, with
+   0.093 % to spare. Computed from the model's equation with the readings
+   of the longer records outside the bench, the 1 pF figure lies between
+   0.91 and 0.97 % for twelve-period reads in different windows, so the
+   margin at fast_hot is about the size of what is left of the rings' pull
+   in the reading.

@@ -1846,7 +1846,7 @@ frequency     572 s, typ, 10 pF, one stall    build/ring_before_typ        30
 power         5.6 min                         whole run of commit 7dc5486  20
 trim_period   16.0 min, fast_hot              build/p_tp3_fh               45
 convert       2,851 s, 10 pF, at 0.64         clean-clone run of 86d5faf   60
-model         1,399 s, fast_hot, one stall    build/model_fast_hot3        60
+model         1,268 s, fast_hot, one stall    build/m3_fast_hot            60
 ============  ==============================  ===========================  ========
 
 In the whole run of commit 7dc5486 the longest start-up run took 12.6
@@ -2172,9 +2172,12 @@ parameters, stalled_runs and cpu_seconds.
 - The parameters go into an include in the run folder, and
   benches/model_tb.sv runs the model in Icarus and takes each ring's period
   over eight periods of its clock. The five transistor points (2 and 8 pF at
-  code 31, then 1, 4 and 10 pF at code 16) run in one ngspice session through
-  ringsim.frequencies, six periods a point where the linearity bench reads
-  two.
+  code 31, 1, 4 and 10 pF at code 16) run through ringsim.frequencies, each in
+  an ngspice process and folder of its own on one thread, two at a time with
+  the longest record first. The fit points are read over twelve periods, 1
+  and 4 pF over six, where the linearity bench reads two, and 10 pF over
+  three sensor periods with the reference over its last six (see Model bench
+  reading length).
 
 The wiring is the same at every corner, since there is one extraction.
 
@@ -2190,22 +2193,24 @@ C_PLATE_GROUND   2.726 fF   one unit plate to every other net
 ===============  =========  ======================================================
 
 Results from the model against the extracted layout, one ``signoff sim`` run a
-corner (runs build/model_typ3, build/model_slow_cold3 and
-build/model_fast_hot3). At fast_hot the 8 pF point stalled once, and the 8 and
-10 pF points ran again with the step ceiling scaled by 0.8.
+corner, the three at once (runs build/m3_typ, build/m3_slow_cold and
+build/m3_fast_hot). At fast_hot the 8 pF point stalled once and ran again
+with the step ceiling scaled by 0.8.
 
 =========  ======  ======  ============  ============  =========  ======  ======  ======  ======
 Corner     C_CELL  R_EFF   C_OFFSET_SNS  C_OFFSET_REF  Reference  1 pF    4 pF    10 pF   CPU
 =========  ======  ======  ============  ============  =========  ======  ======  ======  ======
-typ        11.243  795.08  31.23         3.48          2.16008    +0.414  -0.097  +0.018  1068 s
-slow_cold  12.324  882.61  35.56         7.80          2.35339    +0.524  +0.000  +0.076  1086 s
-fast_hot   10.164  738.41  29.71         1.96          1.96683    +0.885  +0.360  +0.459  1399 s
+typ        11.243  795.05  31.07         3.32          2.16008    +0.405  -0.094  +0.025  1026 s
+slow_cold  12.324  882.67  35.72         7.96          2.35339    +0.532  -0.003  +0.068  1059 s
+fast_hot   10.164  738.30  30.19         2.44          1.96683    +0.907  +0.348  +0.366  1268 s
 =========  ======  ======  ============  ============  =========  ======  ======  ======  ======
 
 C_CELL and the offsets are in fF, R_EFF in kOhm, the reference at code 16 in
 pF and the points in % of the transistors' ratio. The row holds at every
-corner, at fast_hot with 0.115 % to spare (attempts, Model agreement at
-fast_hot).
+corner, at fast_hot with 0.093 % to spare (attempts, Model agreement at
+fast_hot). Each corner took about 9 minutes of wall time at typ and
+slow_cold and 12 at fast_hot, with its stall, where one session took 18 to 23
+in the clean-clone run of 86d5faf.
 model/params_typ.svh is the include of run build/model_typ3, and the logic
 bench passed all 1,758 checks with it (run build/logic_model3).
 
@@ -2300,6 +2305,61 @@ Fix
    as much for it, 18 to 23 CPU minutes a corner, and the margin at fast_hot
    stays small because the curvature remains.
 
+
+Model bench reading length
+--------------------------
+
+Failure
+   With the five points in processes of their own and the 8 and 10 pF points
+   read over three sensor periods, ratio_error_pct read 1.044 % at fast_hot
+   (run build/m2_fast_hot), over the row, where one session with six periods
+   a point had read 0.885 % (run build/model_fast_hot3 and the clean-clone
+   run of 86d5faf). The 1, 2 and 4 pF points read as before to the last
+   digit. The 8 pF point read 76.855 kHz against 76.758 kHz.
+
+Cause
+   Single sensor periods at 8 pF and fast_hot come up to 0.1 % short every
+   few periods, at places that change with the step ceiling. In the two
+   earlier runs the 8 pF point had stalled at the full ceiling and run again
+   at 0.8 of it; here it ran through at the full ceiling. One point in runs
+   of its own at fast_hot (exp/ceil on this machine, outside the
+   repository; f_sns in kHz):
+
+   ==============================  ========  ========  ========  ========
+   Reading                         1         0.8       0.64      0.5
+   ==============================  ========  ========  ========  ========
+   8 pF, 3 periods                 76.855    76.761    stalled   76.819
+   10 pF, 3 periods                61.462    61.489    61.501    61.456
+   10 pF, 12 periods               61.484                        61.475
+   ==============================  ========  ========  ========  ========
+
+   An 18-period record of 8 pF at 0.5 of the ceiling had periods from 13.013
+   to 13.029 us, and its first and last twelve read 76.786 and 76.776 kHz; a
+   16-period record at the full ceiling stalled. At 2 pF a 16-period record
+   read the same at the full ceiling and at 0.5 of it (0.003 %), and showed
+   the rings' pull as a beat of about ten sensor periods with a swing of
+   0.25 %; the first six periods read 303.663 kHz and the first twelve
+   303.647 kHz. Through the model's equation the fit carries an error at
+   8 pF 1.2 times and at 2 pF 2.3 times into the 1 pF point, so the readings
+   above put the 1 pF figure anywhere from 0.885 to 1.087 %, and twelve-period
+   reads at both fit points between 0.91 and 0.97 %.
+
+Fix
+   The fit points are read over twelve sensor periods, more than a beat at
+   2 pF and several of the short periods at 8 pF. The 10 pF point is read
+   over three sensor periods, with the reference over its last six in the
+   same record; its three-period reads lie within 0.05 % of the twelve-period
+   ones, and the 10 pF figure has over 0.6 % to spare. The bench then read
+   0.405, 0.532 and 0.907 % (table in Model bench). The row holds at fast_hot
+   with 0.093 % to spare, about the size of what is left of the pull in the
+   reading, and the step ceiling stays R1 C/100 as in every ring bench.
+
+   The points run two at a time in processes of their own, so a corner takes
+   about half the wall time of one session. A run of the bench takes two
+   cores for most of its length, one more than signoff gives it. The
+   trim-bits fault reruns the bench at three corners on the two cores that
+   signoff gives each fault, which took 42 minutes with one session a
+   corner.
 
 Resolution estimate from .noise
 -------------------------------

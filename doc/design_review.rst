@@ -392,7 +392,7 @@ Review of the model and the logic views
 ---------------------------------------
 
 These rows carry the faults found while the real-number model, its bench and
-the logic bench were built, M1 to M4, from single-bench runs of each; the runs
+the logic bench were built, M1 to M5, from single-bench runs of each; the runs
 named are described in the design notes.
 
 .. list-table::
@@ -443,6 +443,17 @@ named are described in the design notes.
      - The counter opens the next gate on the edge that closed the last
        while start is high (L8).
      - logic bench, 0 of 1,758 checks failed, worst mean 0.042 count.
+   * - M5
+     - The 0.885 % of M2 came from an 8 pF point that had stalled and run
+       again at 0.8 of the ceiling. Run through at the full ceiling with
+       three periods, the same point read 0.13 % faster and the row 1.044 %
+       at fast_hot: single 8 pF periods there come up to 0.1 % short every
+       few periods, at places that change with the ceiling.
+     - high
+     - The fit points read twelve sensor periods (design notes, Model bench
+       reading length).
+     - fast_hot 0.907 % (run build/m3_fast_hot); the reading's own spread
+       at fast_hot is about the margin left.
 
 Crossed corners
 ---------------
