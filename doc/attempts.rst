@@ -296,6 +296,46 @@ Model bench
    (runs build/m3_typ, build/m3_slow_cold and build/m3_fast_hot).
    run_time stays listed.
 
+Whole CI run
+------------
+
+The specification aims at 30 minutes for the whole of CI on 8 cores, and the
+plan at 90, with 120 as its limit. Each figure below is a clean-clone run of
+``.ci/run`` with nothing else on the machine.
+
+Attempt 1
+   Commit 795bea7, before the model bench and its fault existed: 67.1
+   minutes, with the 10 pF conversion finished after two stalls and reruns
+   in 52 minutes.
+
+Attempt 2
+   Commit 86d5faf, with the model bench and the trim-bits fault: 121.2
+   minutes, over the plan's limit. The spec check took 75.7 minutes and the
+   three faults 41.9. The trim-bits fault reruns the model bench at three
+   corners on the two cores that signoff gives a fault, and one session a
+   corner took 19 to 22 minutes of wall time in the spec check, so the
+   fault took two of them in a row.
+
+Attempt 3
+   Commit c368083: the model bench runs its five points two at a time in
+   ngspice processes of their own (design notes, Model bench reading
+   length). 84.0 minutes: the build, the unit tests and
+   signoff/cdc_core.toml 2.8, the spec check 63.3 and the faults 17.9, of
+   which the trim-bits fault's model runs took 9.0, 9.0 and 8.8 minutes a
+   corner. Within the plan's aim of 90 minutes. The benches that did not
+   change took 10 to 21 % less CPU than in attempt 2, from the host.
+
+Analysis
+   The spec check is bounded by CPU. Its benches took about 460 CPU minutes
+   (ring benches 336.2, conversions 118.8, flow 3.5), which is 57 minutes on
+   8 cores before any run waits for another. The 10 pF conversion alone took
+   39.6 CPU minutes on one thread, and one ngspice run is one thread, so no
+   schedule of the conversion rows on the transistor schematic finishes CI
+   in 30 minutes; neither does a spec check whose ring benches alone need
+   42 minutes of 8 cores. trim_period, the last row, starts when the earlier
+   rows free their cores and ends the spec check. The 30 minutes stay
+   listed in signoff/pending as ci_time.
+
 Conversion at 10 pF within 60 CPU minutes
 -----------------------------------------
 

@@ -17,7 +17,8 @@ the run that made it. "CI run" is the clean-clone run of ``.ci/run`` of
 commit a746e54 on 2026-12-21, whose sign-off folder is
 build/signoff/corcdc. The plots come from that folder through
 ``doc/plots.py``. "Model run" is the model bench in the clean-clone
-run of commit 86d5faf, the first in which it ran whole.
+run of commit c368083 on 2026-12-22, whose other figures read as in the CI
+run.
 
 Block diagram
 -------------
@@ -114,7 +115,7 @@ Energy a conversion, 1 pF                             7.5                 nJ    
 Energy a conversion, 4 pF                             25                  nJ      power times conversion time, see below
 Energy a conversion, 10 pF                            63                  nJ      power times conversion time, see below
 sns_x swing, 10 pF                          -0.79               1.74      V       extracted, CI run (startup), fast_hot
-Model against transistors, f_ref/f_sns     -0.10               +0.89     %       model against extracted, model run, 1 to 10 pF
+Model against transistors, f_ref/f_sns     -0.09               +0.91     %       model against extracted, model run, 1 to 10 pF
 Resolution, one conversion at 4 pF, rms               4.88                fF      estimate from .noise, model run, typ
 One count at 4 pF                                     16.9                fF      extracted, model run, typ
 Counter area (cells)                                  6330                um2     routed counter, CI run (flow)
@@ -224,8 +225,9 @@ neighbour only where the law has not settled the choice::
 not an integer code. The sixteen conversions run back to back with en high,
 so their gates follow on from each other and their mean is one long count.
 In the logic bench on the real-number model, the mean of 16 back-to-back
-conversions at 4 pF is within 0.042 count of 128 f_ref/f_sns at every one
-of the 32 codes (model, CI run, logic bench). One count at 4 pF is 0.39 of
+conversions at 4 pF is within 0.043 count of 128 f_ref/f_sns at every one
+of the 32 codes (model with the typical set of run build/m3_typ, logic
+bench through ``make logic``). One count at 4 pF is 0.39 of
 a trim step.
 
 Two-point calibration at 1 and 10 pF then maps a code to capacitance::
@@ -274,24 +276,26 @@ netlist. No parameter comes from the reference ring's period or the array
 as a whole, so a wiring slip in the circuit shows as a disagreement. It
 then compares f_ref/f_sns at code 16 with the extracted core at 1, 4 and
 10 pF ("model run": the model bench in the clean-clone run of commit
-86d5faf; the single-bench runs build/model_*3 read the same):
+c368083; the single-bench runs build/m3_* read the same):
 
 ==========  =======  ======  ==========  ==========  =========  =======  =======  =======
 Corner      C_CELL   R_EFF   C_OFF_SNS   C_OFF_REF   C_ref(16)  1 pF     4 pF     10 pF
 ==========  =======  ======  ==========  ==========  =========  =======  =======  =======
-typ         11.243   795.08  31.23       3.48        2.16008    +0.414   -0.097   +0.018
-slow_cold   12.324   882.61  35.56       7.80        2.35339    +0.524   +0.000   +0.076
-fast_hot    10.164   738.41  29.71       1.96        1.96683    +0.885   +0.360   +0.459
+typ         11.243   795.05  31.07       3.32        2.16008    +0.405   -0.094   +0.025
+slow_cold   12.324   882.67  35.72       7.96        2.35339    +0.532   -0.003   +0.068
+fast_hot    10.164   738.30  30.19       2.44        1.96683    +0.907   +0.348   +0.366
 ==========  =======  ======  ==========  ==========  =========  =======  =======  =======
 
 C_CELL and the offsets in fF, R_EFF in kOhm, the reference at code 16 in pF
 and the points in % of the transistors' ratio, against a limit of 1 %. The
 1 pF point is the worst at every corner, because the sensor ring's period at
 1 pF lies 0.4 to 0.6 % below the straight line through 2 and 8 pF, a
-curvature that the equation's two parameters cannot follow. With trim bits
-3 and 4 exchanged where cdc_core wires the array (a planted fault), the
-model misses by 7.90 % at typ, 7.77 % at slow_cold and 7.27 % at fast_hot
-(model run's fault check).
+curvature that the equation's two parameters cannot follow. At fast_hot
+the 0.093 % left to the limit is about what remains of the rings' pull in
+the bench's twelve-period reading of the fit points. With trim bits 3 and 4
+exchanged where cdc_core wires the array (a planted fault), the model misses
+by 7.90 % at typ, 7.77 % at slow_cold and 7.28 % at fast_hot (model run's
+fault check).
 
 ``model/params_typ.svh`` is the bench's typical set, which the logic bench
 includes. For another corner, take the include that the bench writes in its

@@ -1846,7 +1846,7 @@ frequency     572 s, typ, 10 pF, one stall    build/ring_before_typ        30
 power         5.6 min                         whole run of commit 7dc5486  20
 trim_period   16.0 min, fast_hot              build/p_tp3_fh               45
 convert       2,851 s, 10 pF, at 0.64         clean-clone run of 86d5faf   60
-model         1,268 s, fast_hot, one stall    build/m3_fast_hot            60
+model         1,368 s, fast_hot, one stall    clean-clone run of c368083   60
 ============  ==============================  ===========================  ========
 
 In the whole run of commit 7dc5486 the longest start-up run took 12.6
@@ -2027,7 +2027,7 @@ Model bench): R_EFF and C_OFFSET_SNS from the sensor ring, C_CELL from one
 cell by charge, C_OFFSET_REF from C_OFFSET_SNS less the sensor lead's share,
 and five wiring parameters of the reference ring from the extracted netlist.
 model/params_typ.svh is the include that the bench wrote at typ in run
-build/model_typ3, and the logic bench includes it.
+build/m3_typ, and the logic bench includes it.
 
 The first cut had four parameters and took them by hand from the linearity
 and trim_period benches of the clean-clone run of commit 600e54b: R_EFF
@@ -2211,8 +2211,10 @@ corner, at fast_hot with 0.093 % to spare (attempts, Model agreement at
 fast_hot). Each corner took about 9 minutes of wall time at typ and
 slow_cold and 12 at fast_hot, with its stall, where one session took 18 to 23
 in the clean-clone run of 86d5faf.
-model/params_typ.svh is the include of run build/model_typ3, and the logic
-bench passed all 1,758 checks with it (run build/logic_model3).
+model/params_typ.svh is the include of run build/m3_typ, and the logic
+bench passed all 1,758 checks with it, the worst mean of 16 back-to-back
+conversions 0.0431 count (``make logic`` in the working copy, build/logic;
+with the include of run build/model_typ3 before it, 0.042 count).
 
 The planted fault tests/faults/trim_bits.patch exchanges trim pins 3 and 4
 where cdc_core wires the array. The layout's trim pins now follow cdc_core's
@@ -2359,7 +2361,9 @@ Fix
    cores for most of its length, one more than signoff gives it. The
    trim-bits fault reruns the bench at three corners on the two cores that
    signoff gives each fault, which took 42 minutes with one session a
-   corner.
+   corner. In the clean-clone run of commit c368083 the bench took 12.1 to
+   13.7 minutes of wall time a corner in the spec check, beside the other
+   benches, and 8.8 to 9.0 in the fault, which took 17.9 minutes in all.
 
 Resolution estimate from .noise
 -------------------------------

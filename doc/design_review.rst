@@ -256,12 +256,12 @@ named here are on the schematic unless a row says extracted.
        reference ring's extracted wiring (design notes, Model bench;
        Reference ring's wiring in the model; Sensor ring fit beside the
        reference).
-     - model_agreement at every corner on the extracted core: 0.414 % (typ),
-       0.524 % (slow_cold) and 0.885 % (fast_hot) in the clean-clone run of
-       commit 86d5faf, as in the single-bench runs build/model_typ3,
-       build/model_slow_cold3 and build/model_fast_hot3. The planted fault
+     - model_agreement at every corner on the extracted core: 0.405 % (typ),
+       0.532 % (slow_cold) and 0.907 % (fast_hot) in the clean-clone run of
+       commit c368083, as in the single-bench runs build/m3_typ,
+       build/m3_slow_cold and build/m3_fast_hot. The planted fault
        trim_bits (trim bits 3 and 4 exchanged where cdc_core wires the
-       array) is caught: 7.90, 7.77 and 7.27 % at typ, slow_cold and
+       array) is caught: 7.90, 7.77 and 7.28 % at typ, slow_cold and
        fast_hot in the same run.
    * - L8
      - Counts after a fresh start repeat exactly, so their mean need not
@@ -425,8 +425,9 @@ named are described in the design notes.
      - The fit points run with the reference at code 31, and each point
        reads six periods (design notes, Sensor ring fit beside the
        reference).
-     - fast_hot 0.885 % against the 1 % limit (run build/model_fast_hot3);
-       the margin is small because of M3.
+     - fast_hot 0.885 % against the 1 % limit (run build/model_fast_hot3),
+       a reading that M5 corrects to 0.907 %; the margin is small because
+       of M3.
    * - M3
      - The sensor ring's period at 1 pF lies 0.4 to 0.6 % below the line
        through 2 and 8 pF at every corner, a curvature that the equation's
@@ -442,7 +443,7 @@ named are described in the design notes.
      - medium
      - The counter opens the next gate on the edge that closed the last
        while start is high (L8).
-     - logic bench, 0 of 1,758 checks failed, worst mean 0.042 count.
+     - logic bench, 0 of 1,758 checks failed, worst mean 0.043 count.
    * - M5
      - The 0.885 % of M2 came from an 8 pF point that had stalled and run
        again at 0.8 of the ceiling. Run through at the full ceiling with
@@ -452,8 +453,9 @@ named are described in the design notes.
      - high
      - The fit points read twelve sensor periods (design notes, Model bench
        reading length).
-     - fast_hot 0.907 % (run build/m3_fast_hot); the reading's own spread
-       at fast_hot is about the margin left.
+     - fast_hot 0.907 % (run build/m3_fast_hot and the clean-clone run of
+       commit c368083); the reading's own spread at fast_hot is about the
+       margin left.
 
 Crossed corners
 ---------------

@@ -53,17 +53,17 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Sensor frequency against the equation, 4 pF | -0.61 % (typ), -2.08 % (slow_cold), -2.78 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 86d5faf, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the runs of commits 600e54b, b75cf37 and a746e54 read the same.
+These come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/cdc_core.toml ends with SIGNOFF PASS, and the runs of commits 600e54b, b75cf37, a746e54 and 86d5faf read the same.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of commit 86d5faf, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37 and a746e54 read the same ring and conversion figures. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37, a746e54 and 86d5faf read the same ring and conversion figures, and only the model bench's figures moved from the run of 86d5faf. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Start-up, 1 and 10 pF | at most 20 cycles | 2 cycles for both rings at every corner, with the supply ramp and with a late en | extracted |
 | Sensor frequency against the equation, 1, 4 and 10 pF | within 10 % | -2.37, -0.61 and -0.01 % at typ | extracted |
-| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF, +0.42 at 4 pF and -0.04 at 10 pF (code 639); the 10 pF conversion starts at 0.64 of the step ceiling, where it runs through with no stall, and took 47.5 CPU minutes (attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
+| Code minus 128 times the ring ratio | within 2 counts | +0.24 counts at 1 pF, +0.42 at 4 pF and -0.04 at 10 pF (code 639); the 10 pF conversion starts at 0.64 of the step ceiling, where it runs through with no stall, and took 39.6 CPU minutes (47.5 in the run of 86d5faf; attempts, Conversion at 10 pF within 60 CPU minutes) | schematic |
 | Code at 4 pF against the ring ratio | within 1 % | +0.165 % (typ), +0.076 % (slow_cold), -0.253 % (fast_hot) | schematic |
 | Ratio error after one-point trim | at most 1.5 % FS | 0.23 to 0.74 % FS at the twelve corner, supply and temperature points (worst typ, 0.9 V, 70 C) | extracted |
 | Ratio error after trim, mismatch | at most 1.5 % FS | 0.24 to 0.57 % FS over ten samples at typ | extracted |
@@ -78,13 +78,13 @@ The figures below come from the clean-clone run of `.ci/run` on 2026-12-21 of co
 | Start-up at 0.6 V (stretch) | at most 20 cycles | 2 cycles at 1 and 10 pF | extracted |
 | Largest trim step over mismatch (own stretch row) | at most 1 % | 0.993 to 1.015 %, 1 of 10 samples over | schematic of the array |
 | Planted header fault (header gate on en) | fails start-up | caught: the start-up row reads 23 to 109 cycles with the fault | extracted |
-| Logic bench on the model, failed checks | 0 | 0 of 1,758 (16 back-to-back conversions at 4 pF average within 0.042 count of 128 f_ref/f_sns at all 32 codes) | model with counter, Icarus |
+| Logic bench on the model, failed checks | 0 | 0 of 1,758 (16 back-to-back conversions at 4 pF average within 0.043 count of 128 f_ref/f_sns at all 32 codes) | model with counter, Icarus |
 | Unknown outputs after reset | 0 bits | 0 | counter RTL, Icarus |
 | Setup and hold slack of the routed counter, slow and fast Liberty, 5 % derate | at least 0 ns | 1299.39 ns and 0.117 ns, 6,330 um2 of cells | routed counter |
 | Routing violations of the counter | 0 | 0 | routed counter |
 | Planted counter fault (gate held 127 sensor cycles) | fails the logic bench | caught: 34 failed checks | model with counter |
-| Model against transistors, f_ref/f_sns at 1, 4 and 10 pF | within 1 % | 0.414 % (typ), 0.524 % (slow_cold), 0.885 % (fast_hot), worst at 1 pF every time | model fitted from the extracted core, against the extracted core |
-| Planted model fault (trim bits 3 and 4 exchanged at the array) | fails model agreement | caught: 7.90 % (typ), 7.77 % (slow_cold), 7.27 % (fast_hot) | model against the extracted core |
+| Model against transistors, f_ref/f_sns at 1, 4 and 10 pF | within 1 % | 0.405 % (typ), 0.532 % (slow_cold), 0.907 % (fast_hot), worst at 1 pF every time; the fit points read twelve sensor periods, and at fast_hot what is left of the rings' pull in the reading is about the margin (design notes, Model bench reading length) | model fitted from the extracted core, against the extracted core |
+| Planted model fault (trim bits 3 and 4 exchanged at the array) | fails model agreement | caught: 7.90 % (typ), 7.77 % (slow_cold), 7.28 % (fast_hot) | model against the extracted core |
 | Resolution a conversion at 4 pF (stretch) | no limit | 4.88 fF rms, one count's quantisation; the rings' noise adds 0.15 fF | estimate from .noise at typ |
 
 The trim bench fits the sensor ring's offset c0 from its periods at 1, 4 and 10 pF: 24.5 to 33.8 fF over the twelve points on the drawn core, against the plan's 40 fF, of which the extracted wiring on sns_x is 0.52 fF and on the sensor ring's U1 gate 11.7 fF (linearity bench). The one-point trim reads mid-code and the code that the drawn unit law predicts from it, and reads one neighbour only where the law has not settled the choice (design notes, Trim search by prediction; Trim search without the neighbour's reading). 21 of the 22 trim runs read two codes. It chose code 9 at typ, 1 at slow_cold and 18 at fast_hot, as the earlier search did, so at slow_cold the 15 % range has one code left.
@@ -93,25 +93,25 @@ The reference ring's own steps are read by trim_period with the sensor ring held
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). The 10 pF conversion stalls at the full ceiling and at 0.8 of it at the same places in every run, so it starts at 0.64, where it runs through (attempts, Conversion at 10 pF within 60 CPU minutes). In the run above 7 of the 43 ring runs met a stall once and then ran through. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 121.2 minutes of wall time on 8 cores with nothing else on the machine: the build, the unit tests and signoff/cdc_core.toml about 9, the models configuration's spec check 75.7 and its three faults 41.9. That is over the specification's aim of 30 minutes and, by 1.2 minutes, the plan's limit of 120 (signoff/pending, ci_time). The ring benches on the extracted core took 398.2 CPU minutes, 60.7 of them the model bench, against the plan's 250; without the model bench they took 337.5, where the run of commit b75cf37 took 264.1 (signoff/pending, run_time; attempts, Run time). The host's load alone moves a bench's CPU by up to 30 %. The conversions took 137.2 CPU minutes, 47.5 of them the 10 pF conversion. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 84.0 minutes of wall time on 8 cores with nothing else on the machine: the build, the unit tests and signoff/cdc_core.toml about 3, the models configuration's spec check 63.3, and its three faults 17.9. That is within the plan's aim of 90 minutes and over the specification's aim of 30 (signoff/pending, ci_time; attempts, Whole CI run). The run of commit 86d5faf took 121.2 minutes, over the plan's limit of 120, mostly because the trim-bits fault reran the model bench at three corners in one ngspice session a corner, 41.9 minutes; the model bench now runs its five points two at a time in processes of their own (design notes, Model bench reading length), and the fault took 17.9. The ring benches on the extracted core took 336.2 CPU minutes, 59.9 of them the model bench, against the plan's 250 (signoff/pending, run_time; attempts, Run time). The host's load alone moves a bench's CPU by up to 30 %: the benches that did not change took 10 to 21 % less CPU than in the run of 86d5faf, trim_array aside. The conversions took 118.8 CPU minutes, 39.6 of them the 10 pF conversion. Each bench's time-out is its minutes in the configuration, at most 60.
 
-| Bench | Runs | CPU minutes, 86d5faf | CPU minutes, a746e54 | Longest run, 86d5faf |
+| Bench | Runs | CPU minutes, c368083 | CPU minutes, 86d5faf | Longest run, c368083 |
 |---|---|---|---|---|
-| trim | 22 | 174.1 | 183.9 | 10.8 |
-| convert | 5 | 137.2 | 151.2 | 47.5 (10 pF; 60, its time-out, in a746e54) |
-| startup | 8 | 71.2 | 59.7 | 14.7 (typ, 10 pF, one stall) |
-| model | 3 | 60.7 | | 22.4 (fast_hot, one stall) |
-| trim_period | 3 | 39.7 | 39.1 | 14.9 |
-| linearity | 3 | 29.4 | 31.7 | 10.1 |
-| frequency | 3 | 11.8 | 8.6 | 7.9 (10 pF, one stall) |
-| power | 1 | 6.7 | 7.4 | 6.7 (one stall) |
-| trim_array | 13 | 4.3 | 4.0 | 0.4 |
-| flow | 1 | 3.9 | 4.0 | 3.9 |
-| logic | 1 | 0.1 | 0.2 | 0.1 |
+| trim | 22 | 137.1 | 174.1 | 8.5 |
+| convert | 5 | 118.8 | 137.2 | 39.6 (10 pF) |
+| startup | 8 | 60.1 | 71.2 | 12.7 (typ, 10 pF, one stall) |
+| model | 3 | 59.9 | 60.7 | 22.8 (fast_hot, one stall; 13.7 of wall time on two cores) |
+| trim_period | 3 | 34.2 | 39.7 | 12.8 |
+| linearity | 3 | 24.5 | 29.4 | 8.5 |
+| frequency | 3 | 9.7 | 11.8 | 7.0 (10 pF, one stall) |
+| power | 1 | 5.6 | 6.7 | 5.6 (one stall) |
+| trim_array | 13 | 4.5 | 4.3 | 0.4 |
+| flow | 1 | 3.5 | 3.9 | 3.5 |
+| logic | 1 | 0.1 | 0.1 | 0.1 |
 
-Earlier clean-clone runs: commit a746e54 took 90.2 minutes with two ngspice runs of our own beside it, and its 10 pF conversion ended at its time-out; commit 795bea7, on an idle machine, took 67.1 minutes, and its 10 pF conversion finished after two stalls and reruns in 52 minutes. The clean-clone run of commit dc2d8dc, the first with the model bench, was stopped during its last fault run once its 10 pF conversion had timed out at 2.69 of its 2.70 ms, which the deck's new starting ceiling addresses (attempts, Conversion at 10 pF within 60 CPU minutes, attempt 4); its model bench and the trim-bits fault at typ and slow_cold read as in the run above.
+Earlier clean-clone runs: commit 86d5faf took 121.2 minutes (spec check 75.7, faults 41.9) on an idle machine; commit a746e54 took 90.2 minutes with two ngspice runs of our own beside it, and its 10 pF conversion ended at its time-out; commit 795bea7, on an idle machine, took 67.1 minutes before the model bench and its fault existed, and its 10 pF conversion finished after two stalls and reruns in 52 minutes. The clean-clone run of commit dc2d8dc, the first with the model bench, was stopped during its last fault run once its 10 pF conversion had timed out at 2.69 of its 2.70 ms, which the deck's new starting ceiling addresses (attempts, Conversion at 10 pF within 60 CPU minutes, attempt 4).
 
-Conversions alone, in the run of commit 86d5faf: 14.1 CPU minutes at 1 pF and 24.4 at 4 pF at typ, 24.1 at slow_cold and 27.0 at fast_hot, and 47.5 at 10 pF.
+Conversions alone, in the run of commit c368083: 13.8 CPU minutes at 1 pF and 22.3 at 4 pF at typ, 20.7 at slow_cold and 22.4 at fast_hot, and 39.6 at 10 pF (in the run of 86d5faf 14.1, 24.4, 24.1, 27.0 and 47.5).
 
 Outside CI the sensor ring's frequency deck ran at 1 pF on the extracted core at eight crossed corners (slow and cold, fast and hot at 0.9 V, the passives against the MOS corners, and sf and fs), with a copy of the deck at trtol 0.5. It stayed within -2.4 to -4.5 % of the equation at all of them, and x spanned -0.67 to 1.60 V at the widest (fs, 1.3 V, 70 C). The start-up bench at 1 pF ran at the same eight crossings: both rings started in 2 cycles in both cases at every one, with no stall. trim_array ran at the same crossings on the schematic of the array: range 15.17 to 15.20 % and largest step 0.993 to 0.995 %. The design review lists each crossing.
 
