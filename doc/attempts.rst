@@ -323,7 +323,10 @@ Attempt 3
    signoff/cdc_core.toml 2.8, the spec check 63.3 and the faults 17.9, of
    which the trim-bits fault's model runs took 9.0, 9.0 and 8.8 minutes a
    corner. Within the plan's aim of 90 minutes. The benches that did not
-   change took 10 to 21 % less CPU than in attempt 2, from the host.
+   change took 10 to 21 % less CPU than in attempt 2, from the host. The
+   clean-clone run of commit 83adbaa, with only the logic bench's typical
+   set and the docs changed, took 84.3 minutes: spec check 65.4, faults
+   15.7.
 
 Analysis
    The spec check is bounded by CPU. Its benches took about 460 CPU minutes

@@ -93,7 +93,7 @@ The reference ring's own steps are read by trim_period with the sensor ring held
 
 Every ring bench runs gear with the default trtol and chgtol = 1e-16, with KLU as the linear solver (design notes, Linear solver). Conversions run gear with chgtol = 3e-15 and a 160 ns ceiling between flips, chosen from a comparison at 4 pF, and at trtol = 1, which ngspice sets for a deck with XSPICE devices (design notes, trtol in the conversion deck; Conversions on the schematic). Every bench runs a point that stalls in ngspice ("timestep too small") again from its start with the step ceiling scaled by 0.8 and then 0.64 (design notes, Stalls on the drawn core; Why a stalled step never recovers). The 10 pF conversion stalls at the full ceiling and at 0.8 of it at the same places in every run, so it starts at 0.64, where it runs through (attempts, Conversion at 10 pF within 60 CPU minutes). In the run above 7 of the 43 ring runs met a stall once and then ran through. A trim-bench ratio may be off by 0.1 to 0.2 % from the bench's short windows, up to about 0.2 % FS at 10 pF (design notes, Ring-period windows of the trim bench).
 
-The whole `.ci/run` took 84.0 minutes of wall time on 8 cores with nothing else on the machine: the build, the unit tests and signoff/cdc_core.toml about 3, the models configuration's spec check 63.3, and its three faults 17.9. That is within the plan's aim of 90 minutes and over the specification's aim of 30 (signoff/pending, ci_time; attempts, Whole CI run). The run of commit 86d5faf took 121.2 minutes, over the plan's limit of 120, mostly because the trim-bits fault reran the model bench at three corners in one ngspice session a corner, 41.9 minutes; the model bench now runs its five points two at a time in processes of their own (design notes, Model bench reading length), and the fault took 17.9. The ring benches on the extracted core took 336.2 CPU minutes, 59.9 of them the model bench, against the plan's 250 (signoff/pending, run_time; attempts, Run time). The host's load alone moves a bench's CPU by up to 30 %: the benches that did not change took 10 to 21 % less CPU than in the run of 86d5faf, trim_array aside. The conversions took 118.8 CPU minutes, 39.6 of them the 10 pF conversion. Each bench's time-out is its minutes in the configuration, at most 60.
+The whole `.ci/run` took 84.0 minutes of wall time on 8 cores with nothing else on the machine: the build, the unit tests and signoff/cdc_core.toml about 3, the models configuration's spec check 63.3, and its three faults 17.9. That is within the plan's aim of 90 minutes and over the specification's aim of 30 (signoff/pending, ci_time; attempts, Whole CI run). The clean-clone run of commit 83adbaa, which changed only the logic bench's typical set and the docs, took 84.3 minutes (spec check 65.4, faults 15.7), read the same row figures, and its logic bench's worst mean of 16 back-to-back conversions was 0.043 count. The run of commit 86d5faf took 121.2 minutes, over the plan's limit of 120, mostly because the trim-bits fault reran the model bench at three corners in one ngspice session a corner, 41.9 minutes; the model bench now runs its five points two at a time in processes of their own (design notes, Model bench reading length), and the fault took 17.9. The ring benches on the extracted core took 336.2 CPU minutes, 59.9 of them the model bench, against the plan's 250 (signoff/pending, run_time; attempts, Run time). The host's load alone moves a bench's CPU by up to 30 %: the benches that did not change took 10 to 21 % less CPU than in the run of 86d5faf, trim_array aside. The conversions took 118.8 CPU minutes, 39.6 of them the 10 pF conversion. Each bench's time-out is its minutes in the configuration, at most 60.
 
 | Bench | Runs | CPU minutes, c368083 | CPU minutes, 86d5faf | Longest run, c368083 |
 |---|---|---|---|---|
