@@ -68,9 +68,8 @@ def longest_first(points):
     """Points by their cost, the periods of both rings in the record from the supply ramp, longest first."""
     def cost(point):
         sensor, code = point
-        periods = ringsim.ring_periods(point_periods(sensor, code))
-        record = max((periods["sensor"] + 2) * sensor, (periods["reference"] + 2) * ringsim.C_REFERENCE)
-        return record * (1 / sensor + 1 / ringsim.C_REFERENCE)
+        record = ringsim.first_record(sensor, ringsim.ring_periods(point_periods(sensor, code)))
+        return record * (1 / ringsim.nominal_period(sensor) + 1 / ringsim.nominal_period(ringsim.C_REFERENCE))
     return sorted(points, key=cost, reverse=True)
 
 

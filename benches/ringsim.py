@@ -215,10 +215,7 @@ class CodeWalk:
         self.trials += 1
         if self.sensor is None:
             slower = nominal_period(max(self.csens, C_REFERENCE))
-            # the record that the ring needing the longer one asks for
-            record = max((SETTLE_PERIODS + self.periods[name] + 1) * nominal_period(capacitance)
-                         for name, capacitance in (("sensor", self.csens), ("reference", C_REFERENCE)))
-            self.time = RAMP + record
+            self.time = RAMP + first_record(self.csens, self.periods)
             self.session.transient(self.time, self.csens, limit=self.time + LIMIT_PERIODS * slower)
             self.sensor, reference = self.advance(RAMP, self.periods, SETTLE_PERIODS, nominal_period(self.csens))
             self.reference_period = 1 / reference
@@ -243,6 +240,14 @@ def ring_periods(periods):
     if not all(type(count) is int and count >= 1 for count in (sensor, reference)):
         raise MeasurementError(f"periods must be whole numbers of at least one, got {periods!r}")
     return {"sensor": sensor, "reference": reference}
+
+
+def first_record(csens, counts):
+    """Time after the supply ramp that a point's first code asks for: one settling period,
+    the counted periods and one more, of the ring whose record is the longer. counts is
+    ring_periods' map."""
+    return max((SETTLE_PERIODS + counts[name] + 1) * nominal_period(capacitance)
+               for name, capacitance in (("sensor", csens), ("reference", C_REFERENCE)))
 
 
 def with_reruns(run, folder, name):
