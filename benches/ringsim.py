@@ -234,6 +234,8 @@ class CodeWalk:
 def ring_periods(periods):
     """Periods read at a point's first code: one count for both rings, or (sensor, reference)."""
     if isinstance(periods, tuple):
+        if len(periods) != 2:
+            raise MeasurementError(f"periods must be one count or a (sensor, reference) pair, got {periods!r}")
         sensor, reference = periods
     else:
         sensor = reference = periods

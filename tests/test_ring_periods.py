@@ -16,7 +16,7 @@ def test_a_pair_is_sensor_then_reference():
     assert ring_periods((3, 6)) == {"sensor": 3, "reference": 6}
 
 
-@pytest.mark.parametrize("periods", [0, -1, 2.5, (3, 0), (3.0, 6), "6", True])
+@pytest.mark.parametrize("periods", [0, -1, 2.5, (3, 0), (3.0, 6), "6", True, (3,), (3, 6, 6)])
 def test_counts_are_whole_and_positive(periods):
     with pytest.raises(MeasurementError):
         ring_periods(periods)
