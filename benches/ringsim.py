@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from corcdc import MeasurementError
+from corcdc import stress
 from corcdc.edges import edge_times, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,11 @@ WALK_PERIODS = 2
 LIMIT_PERIODS = 200  # transient stop, never reached while the walk pauses it
 MAX_CHUNKS = 40
 SENTINEL = "@@corcdc_done@@"
+EN_AT = 2e-6  # en rises for a settled reading, the trim pins already set
+EN_EDGE = 1e-9
+SETTLED_REFERENCE = 16  # reference periods after en before a settled reading
+AVERAGED_SENSOR = 8  # sensor periods of a settled reading
+CORE_NODES = "vdd 0 en trim0 trim1 trim2 trim3 trim4 sdrv sx clk_sns clk_ref".split()  # xdut in deck()
 
 
 def nominal_period(capacitance):
@@ -91,10 +97,11 @@ xldr clk_ref {loads} 0 clock_load
 class Session:
     """One interactive ngspice process, driven line by line through its pipe mode."""
 
-    def __init__(self, folder, text, saves=("v(clk_sns)", "v(clk_ref)", "v(vdd)"), scale=1.0):
+    def __init__(self, folder, text, saves=("v(clk_sns)", "v(clk_ref)", "v(vdd)"), scale=1.0, probe=None):
         self.folder = Path(folder)
         self.scale = scale  # of the step ceiling
         self.saves = " ".join(saves)
+        self.probe = probe  # a StressProbe, whose nodes are saved too
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "run.sp").write_text(text)
         self.log = open(self.folder / "run.log", "w")
@@ -103,7 +110,6 @@ class Session:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
         )
         self.command("set num_threads=1")
-        self.command(f"save {self.saves}")
 
     def command(self, line):
         self.process.stdin.write(f"{line}\necho {SENTINEL}\n")
@@ -134,6 +140,11 @@ class Session:
 
     def transient(self, pause, csens, limit):
         step = ceiling(csens) * self.scale
+        # 'delete all' between runs drops the saves too, so each run names its own
+        self.command(f"save {self.saves}")
+        extra = self.probe.saves if self.probe else []
+        for first in range(0, len(extra), stress.PRINT_LINE):
+            self.command("save " + " ".join(extra[first:first + stress.PRINT_LINE]))
         self.command(f"stop when time > {pause:.6g}")
         self.command(f"tran {step:.6g} {limit:.6g} 0 {step:.6g}")
 
@@ -155,12 +166,37 @@ class Session:
         sensor, reference, supply = values[:3]
         return time, sensor, reference, supply
 
+    def read_stress(self):
+        """Worst terminal voltages of every MOS over the record so far, kept by the probe."""
+        self.probe.read(self.command("\n".join(stress.commands(self.probe.pairs))))
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
         self.process.wait()
         self.log.close()
+
+
+class StressProbe:
+    """Every MOS of the netlist under test, with its terminals as the deck's nodes."""
+
+    def __init__(self, netlist=None):
+        text = Path(netlist or os.environ["SIGNOFF_NETLIST"]).read_text()
+        devices, ports = stress.mos_devices(text, "cdc_core")
+        self.devices = stress.deck_nodes(devices, ports, CORE_NODES, "xdut")
+        self.pairs = stress.node_pairs(self.devices)
+        self.saves = [f"v({node})" for node in stress.saved_nodes(self.devices)]
+        self.readings = []
+
+    def read(self, output):
+        self.readings.append(stress.read_printed(output, self.pairs))
+
+    def report(self, prefix="oxide_stress"):
+        found = stress.worst(self.devices, self.readings)
+        print(f"{prefix}_v = {found.volts:.4f}")
+        print(f"{prefix}: worst at {found.device}, v{found.terminals} between {found.nodes[0]} and {found.nodes[1]}")
+        print(f"{prefix}_records = {len(self.readings)}")
 
 
 def settled_edges(time, clock, level, start, periods, settle):
@@ -231,6 +267,46 @@ class CodeWalk:
         return self.sensor, reference
 
 
+class SettledReading:
+    """Trim codes read as the datasheet's procedure reads them.
+
+    Each code is set with en low, en rises EN_AT after the supply ramp starts, the rings
+    run SETTLED_REFERENCE reference periods, and both are then read over AVERAGED_SENSOR
+    sensor periods, the reference over the same stretch. Each code is a run of its own.
+    """
+
+    def __init__(self, session, csens, vdd, label="settled"):
+        self.session = session
+        self.csens = csens
+        self.vdd = vdd
+        self.label = label
+        self.runs = 0
+
+    def measure(self, code):
+        if self.runs:
+            self.session.command("delete all")
+            self.session.command("reset")
+        self.session.set_code(code, self.vdd)
+        self.runs += 1
+        pause = (EN_AT + SETTLED_REFERENCE * nominal_period(C_REFERENCE)
+                 + (AVERAGED_SENSOR + 1.5) * nominal_period(self.csens))
+        self.session.transient(pause, self.csens, limit=3 * pause)
+        for chunk in range(MAX_CHUNKS):
+            time, sensor, reference, supply = self.session.rings(f"{self.label}{self.runs}_{chunk}")
+            level = 0.5 * supply[-1]
+            references = edge_times(time, reference, level)
+            references = references[references > EN_AT]
+            if references.size > SETTLED_REFERENCE:
+                sensors = edge_times(time, sensor, level)
+                window = sensors[sensors >= references[SETTLED_REFERENCE]][:AVERAGED_SENSOR + 1]
+                if window.size == AVERAGED_SENSOR + 1:
+                    inside = references[(references >= window[0]) & (references <= window[-1])]
+                    return frequency(window), frequency(inside)
+            pause = time[-1] + nominal_period(self.csens)
+            self.session.resume(pause)
+        raise MeasurementError(f"rings not read after {MAX_CHUNKS} extensions in {self.session.folder}")
+
+
 def ring_periods(periods):
     """Periods read at a point's first code: one count for both rings, or (sensor, reference)."""
     if isinstance(periods, tuple):
@@ -272,7 +348,7 @@ def with_reruns(run, folder, name):
     raise AssertionError("unreachable")
 
 
-def frequencies(folder, points, vdd=None, temp=None, periods=MEASURE_PERIODS):
+def frequencies(folder, points, vdd=None, temp=None, periods=MEASURE_PERIODS, probe=None):
     """Ring frequencies at (csens, codes) points, all in one ngspice process.
 
     periods is the count read at each point's first code, one for both rings or a
@@ -281,26 +357,27 @@ def frequencies(folder, points, vdd=None, temp=None, periods=MEASURE_PERIODS):
     Each point is one transient from the supply ramp. Where a point lists more than one
     code, the trim pins step to the next code while the rings run. The result maps
     (csens, code) to (f_sensor, f_reference). A stalled run goes through with_reruns, and
-    the new run takes only the points that the stalled one had not finished.
+    the new run takes only the points that the stalled one had not finished. With a
+    StressProbe, each finished point's record is read for its terminal voltages.
     """
     results = {}
     folder = Path(folder)
 
     def run(where, scale):
         left = [(csens, codes) for csens, codes in points if any((csens, code) not in results for code in codes)]
-        _run_points(where, left, vdd, temp, scale, results, periods)
+        _run_points(where, left, vdd, temp, scale, results, periods, probe)
 
     with_reruns(run, folder.parent, folder.name)
     return results
 
 
-def _run_points(folder, points, vdd, temp, scale, results, periods=MEASURE_PERIODS):
+def _run_points(folder, points, vdd, temp, scale, results, periods=MEASURE_PERIODS, probe=None):
     session = None
     level = vdd_level(vdd)
     try:
         for csens, codes in points:
             if session is None:
-                session = Session(folder, deck(csens, codes[0], vdd, temp), scale=scale)
+                session = Session(folder, deck(csens, codes[0], vdd, temp), scale=scale, probe=probe)
             else:
                 session.command("delete all")
                 session.command(f"alterparam csens={csens:g}")
@@ -310,6 +387,8 @@ def _run_points(folder, points, vdd, temp, scale, results, periods=MEASURE_PERIO
             found = {}
             for code in codes:
                 found[(csens, code)] = walk.measure(code)
+            if probe is not None:
+                session.read_stress()
             results.update(found)
     finally:
         if session is not None:

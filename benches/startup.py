@@ -9,7 +9,7 @@ from corcdc import MeasurementError
 from corcdc.edges import edge_times, startup_cycles
 from corcdc.netlist import inner_node
 import ringsim
-from ringsim import C_REFERENCE, RAMP, Session, cpu_seconds, deck, nominal_period, with_reruns
+from ringsim import C_REFERENCE, RAMP, Session, StressProbe, cpu_seconds, deck, nominal_period, with_reruns
 
 CODE = 16
 LATE_EN = 2e-6  # en rises this long after the ramp starts, in the second case
@@ -89,9 +89,10 @@ def run_case(session, case, start_column, pause):
 
 def both_cases(where, scale):
     """Supply-ramp case and late-en case in one ngspice process."""
-    session = Session(where, deck(csens, CODE, enable=(0.0, RAMP)), saves=SAVES, scale=scale)
+    session = Session(where, deck(csens, CODE, enable=(0.0, RAMP)), saves=SAVES, scale=scale, probe=probe)
     try:
         ramp, time, values = run_case(session, "startup_ramp", 2, RAMP + FIRST_LOOK * slower)
+        session.read_stress()
 
         # PEAKS ON THE TIMING NODE AND THE U1 GATE
         late = time >= PEAK_FROM
@@ -104,6 +105,7 @@ def both_cases(where, scale):
         session.command(f"alterparam ten1={LATE_EN + EN_EDGE:g}")
         session.command("reset")
         late_en, _, _ = run_case(session, "startup_en", 3, LATE_EN + FIRST_LOOK * slower)
+        session.read_stress()
     finally:
         session.close()
     return ramp, late_en, peaks
@@ -111,7 +113,10 @@ def both_cases(where, scale):
 
 # A stalled run is run again from the start with a smaller step ceiling (ringsim.with_reruns)
 try:
+    # every MOS of the netlist under test, over the first cycles after the ramp and after en
+    probe = StressProbe()
     ramp, late_en, peaks = with_reruns(both_cases, folder, "startup")
+    probe.report()
 except MeasurementError as error:
     print(f"startup: {error}", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.1f}")

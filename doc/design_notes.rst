@@ -1080,9 +1080,9 @@ Fix
    a conversion takes about 300 to 420 points a microsecond. A whole
    conversion is 132 sensor periods, 0.23 ms at 1 pF, 0.93 ms at 4 pF and
    2.3 ms at 10 pF, so about 1, 2 and 5 hours of CPU. The convert bench
-   therefore ends at its time-out in the sign-off (10 minutes; signoff's
-   message speaks of a patience of 3, but the patience is 1 here, see Ring
-   bench time-outs), and its rows are listed. ``make
+   therefore ends at its time-out in the sign-off (10 minutes, since the
+   top-level patience is 1 here, see Ring bench time-outs), and its rows are
+   listed. ``make
    short`` needs 2047 reference periods, about 7.2 ms, and is not run on
    this design. The counter's testbench runs the watchdog on the RTL alone
    (clk_sns held, and stopped mid-gate), not with the transistor rings.
@@ -1669,8 +1669,7 @@ points), as a conversion from a fresh start does.
 signoff multiplies a bench's minutes by the configuration's top-level
 patience, which neither configuration sets, so the convert bench's 60 minutes
 are its time-out in CI (a bench of 0.05 minutes ended after 3 s in run
-build/exp/patience, although the message says "patience = 3 triples every
-time-out"). ``make short`` runs the same deck with a 1 Ohm sensor and needs
+build/exp/patience). ``make short`` runs the same deck with a 1 Ohm sensor and needs
 2,047 reference periods, about 7.2 ms and 12,000 flips, so at the rates above
 it would take about two CPU hours and end at the time-out. It was not run.
 
@@ -1830,9 +1829,9 @@ Ring bench time-outs
 A bench's minutes are its time-out, and a time-out is a failure. signoff
 multiplies them by the configuration's top-level patience, which neither of
 our configurations sets, so it is 1 (a 0.05-minute bench ended after 3 s in
-run build/exp/patience); its time-out message says "patience = 3 triples
-every time-out" whatever the setting, and signoff/pending lists that as a
-tool fault. The ring benches had 60 to 90 minutes. Each now has about three
+run build/exp/patience). The time-out message's "(patience = 3 triples every
+time-out)" is a hint at that key, not the value in force, as ``signoff help``
+says, so it is no fault of signoff. The ring benches had 60 to 90 minutes. Each now has about three
 times its longest measured run, which covers a stall and a full rerun at 0.8
 of the ceiling on a host a third busier, and none has more than 60 minutes:
 
