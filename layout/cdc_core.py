@@ -268,6 +268,10 @@ def rail_to_track(cell, channel, net, x, rail, polarity):
         channel.reach(net, x, rail[1], True)
 
 
+# the PMOS rows' wells stand 1.9 apart, over the 1.8 that NW.b1 asks between nets
+WELL_GAP = 2.6
+
+
 class Block:
     """An NMOS row on a vss rail, a channel of tracks, and PMOS wells each on its own rail."""
 
@@ -300,14 +304,14 @@ class Block:
         for row in rows:
             starts.append(x)
             row.draw(x, tallest_p)
-            x += row.x + 2.0
+            x += row.x + WELL_GAP
         for row in [nmos] + rows:
             for net, tx, ty in row.terminals:
                 channel.reach(net, tx, ty, row.polarity == "n")
 
         # RAILS AND TAPS
         self.x0 = x0
-        self.right = max(x0 + nmos.x, x - 2.0)
+        self.right = max(x0 + nmos.x, x - WELL_GAP)
         low, high = nmos.rail_y(tallest_n)
         self.vss_rail = (x0 - 0.5, low, self.right, high)
         rect(cell, METAL[1], *self.vss_rail)
@@ -354,88 +358,125 @@ R1_UNITS = sum(1 for name in RING[0] if name.startswith("xr1u"))
 R1_LENGTH = microns(RING[0]["xr1u1"][1]["l"], RING[1])
 R2_LENGTH = microns(RING[0]["xr2"][1]["l"], RING[1])
 RES_WIDTH = microns(RING[0]["xr1u1"][1]["w"], RING[1])
-RES_PITCH = 2.0
-# the last R1 unit's free end, where x and R2 join, is its top for an odd unit count
-R2_AT_TOP = (R1_UNITS - 1) % 2 == 0
-# each R1 unit lies on an n-well of its own, tied to its ring's n3 (the sensor ring's
-# through a tap above the row, the reference ring's below), so R1's own capacitance
-# hangs on the driven end rather than on x
+RES_PITCH = 2.0      # dummy to the first and last unit
+GROUP_PITCH = 1.4    # units of one ring side by side on one well
+WELL_EDGE = 0.65     # well beyond a unit's centre line
+# NW.b1 asks 1.8 of p-well between wells on different nets, and each ring's R2 sits
+# in the middle of one such gap
+SPLIT_PITCH = 2 * WELL_EDGE + 1.8
+# Every R1 unit lies on an n-well tied to its ring's n3 (the sensor ring's through taps
+# above the row, the reference ring's below), so R1's own capacitance hangs on the
+# driven end rather than on x.
 WELL_TAP = 1.6
 TAP_LINE = 2.6
 
 
+def row_order():
+    """Items of the resistor row from left to right, each with its x offset.
+
+    The units run A BB AA ... BB A, A the sensor ring and B the reference ring, so both
+    rings have their centroid at the row's centre. Neighbours of one ring share a well.
+    Each ring's R2 stands in the gap left of its x unit.
+    """
+    if R1_UNITS % 2:
+        raise SystemExit("the row's A BB AA ... BB A pattern needs an even R1 unit count")
+    letters = ["sns" if position % 4 in (0, 3) else "ref" for position in range(2 * R1_UNITS)]
+    chains = {"sns": [p for p, ring in enumerate(letters) if ring == "sns"],
+              "ref": [p for p, ring in enumerate(letters) if ring == "ref"][::-1]}
+    unit_at = {p: (ring, index) for ring, chain in chains.items() for index, p in enumerate(chain)}
+    x_unit = {"sns": chains["sns"][-1], "ref": chains["ref"][-1]}
+
+    items, x = [("dummy", 0.0)], RES_PITCH
+    for p in range(2 * R1_UNITS):
+        if p > 0:
+            x += GROUP_PITCH if letters[p] == letters[p - 1] else SPLIT_PITCH
+        ring = letters[p]
+        if p == x_unit[ring]:
+            items.append(((ring, "r2"), x - SPLIT_PITCH / 2))
+        items.append((unit_at[p], x))
+    items.append(("dummy", x + RES_PITCH))
+    return items, letters, chains
+
+
 def resistor_row(cell, devices, x0, y0):
-    """R1 and R2 of both rings in one row: dummy, r_R2, rN s1 ... r1 sN, s_R2, dummy.
+    """R1 and R2 of both rings in one row, with a dummy at each end.
 
-    The reference chain runs the other way, so each ring's x and R2 sit at the end under its
-    own ring and both rings carry the same long n3 wire.
-
-    The sensor chain is joined by M1 jumpers above and below the contacts, the reference chain
-    by M2 jumpers at the contacts, so the two chains cross without touching. Returns the
-    M1 contact centres of the chain ends: n3 and x of each ring, and g1 of each ring.
+    Each chain runs its units in order of position, the reference chain from the right, so
+    each ring's x and R2 sit at the end under its own ring. Joints between a well's two
+    units are Metal1 bars at the contacts, joints over the other ring's well Metal2 bars
+    above them: the sensor's long joints on top and the reference's below, so the two
+    chains cross without touching. Returns the contact centres of the chain ends (n3, x
+    and g1 of each ring), the dummies' and the well tap lines.
     """
     unit = devices.name("rppd", w=f"{RES_WIDTH}u", l=f"{R1_LENGTH}u")
     short = devices.name("rppd", w=f"{RES_WIDTH}u", l=f"{R2_LENGTH}u")
     if not devices.cells:
         return {}
-    order = ["dummy", ("ref", "r2")]
-    for index in range(R1_UNITS):
-        order += [("ref", R1_UNITS - 1 - index), ("sns", index)]
-    order += [("sns", "r2"), "dummy"]
+    items, letters, chains = row_order()
 
     bottom = y0 - 0.28
     top = {True: y0 + R1_LENGTH + 0.28, False: y0 + R2_LENGTH + 0.28}
     contacts = {}
     lines = {}
-    for position, item in enumerate(order):
-        x = x0 + position * RES_PITCH
+    for position, (item, offset) in enumerate(items):
+        x = x0 + offset
         long = item == "dummy" or item[1] != "r2"
         cell.add(gdstk.Reference(devices.cells[unit if long else short], (snap(x), snap(y0))))
         centre = x + RES_WIDTH / 2
-        contacts[item] = (centre, bottom, top[long])
-        if item != "dummy" and item[1] != "r2":
-            ring = item[0]
-            if ring == "sns":
-                tap_y = top[True] + WELL_TAP
-                rect(cell, NWELL, centre - 0.65, bottom - 0.35, centre + 0.65, tap_y + 0.65)
-            else:
-                tap_y = bottom - WELL_TAP
-                rect(cell, NWELL, centre - 0.65, tap_y - 0.65, centre + 0.65, top[True] + 0.35)
-            well_tie(cell, centre, tap_y, "n")
-            line_y = top[True] + TAP_LINE if ring == "sns" else bottom - TAP_LINE
-            rect(cell, METAL[1], centre - 0.105, min(tap_y, line_y) - 0.15, centre + 0.105, max(tap_y, line_y) + 0.15)
-            rect(cell, VIA[1], centre - CUT / 2, line_y - CUT / 2, centre + CUT / 2, line_y + CUT / 2)
-            lines.setdefault(ring, [line_y, centre, centre])
-            lines[ring][1] = min(lines[ring][1], centre)
-            lines[ring][2] = max(lines[ring][2], centre)
         if item == "dummy":
             # both ends on vss, so LVS drops it as a shorted dummy
             rect(cell, METAL[1], centre - 0.23, bottom - 2.4, centre + 0.23, top[long])
             contacts[("dummy", position)] = (centre, bottom - 2.2, top[long])
             continue
+        contacts[item] = (centre, bottom, top[long])
+        if item[1] == "r2":
+            continue
+        ring = item[0]
+        tap_y = top[True] + WELL_TAP if ring == "sns" else bottom - WELL_TAP
+        well_tie(cell, centre, tap_y, "n")
+        line_y = top[True] + TAP_LINE if ring == "sns" else bottom - TAP_LINE
+        rect(cell, METAL[1], centre - 0.105, min(tap_y, line_y) - 0.15, centre + 0.105, max(tap_y, line_y) + 0.15)
+        rect(cell, VIA[1], centre - CUT / 2, line_y - CUT / 2, centre + CUT / 2, line_y + CUT / 2)
+        lines.setdefault(ring, [line_y, centre, centre])
+        lines[ring][1] = min(lines[ring][1], centre)
+        lines[ring][2] = max(lines[ring][2], centre)
 
-    def joint(ring, a, b, at_top):
-        xa, ya_bottom, ya_top = contacts[(ring, a)]
-        xb, yb_bottom, yb_top = contacts[(ring, b)]
+    # WELLS
+    # one well a group of neighbours of one ring, reaching out to its taps
+    centres = {p: contacts[(ring, chains[ring].index(p))][0] for p, ring in enumerate(letters)}
+    first = 0
+    for p in range(1, 2 * R1_UNITS + 1):
+        if p < 2 * R1_UNITS and letters[p] == letters[first]:
+            continue
+        if letters[first] == "sns":
+            low, high = bottom - 0.35, top[True] + WELL_TAP + 0.65
+        else:
+            low, high = bottom - WELL_TAP - 0.65, top[True] + 0.35
+        rect(cell, NWELL, centres[first] - WELL_EDGE, low, centres[p - 1] + WELL_EDGE, high)
+        first = p
+
+    # CHAINS
+    def joint(a, b, at_top):
+        xa, ya_bottom, ya_top = contacts[a]
+        xb, yb_bottom, yb_top = contacts[b]
         ya = ya_top if at_top else ya_bottom
         yb = yb_top if at_top else yb_bottom
-        if ring == "sns":
-            lane = (max(ya, yb) + 0.9) if at_top else (min(ya, yb) - 0.9)
-            for xc, yc in ((xa, ya), (xb, yb)):
-                rect(cell, METAL[1], xc - 0.105, min(yc, lane) - 0.105, xc + 0.105, max(yc, lane) + 0.105)
-            rect(cell, METAL[1], xa - 0.105, lane - 0.105, xb + 0.105, lane + 0.105)
-        else:
-            for xc, yc in ((xa, ya), (xb, yb)):
-                via(cell, xc, yc, 1, 2)
-            if abs(ya - yb) > 1e-6:
-                # the R2 unit is shorter, so its top is reached with a vertical leg
-                rect(cell, METAL[2], xb - 0.1, min(ya, yb), xb + 0.1, max(ya, yb))
-            rect(cell, METAL[2], xa, ya - 0.1, xb, ya + 0.1)
+        if b[1] == "r2" or abs(xa - xb) < SPLIT_PITCH - 1e-6:
+            rect(cell, METAL[1], min(xa, xb), ya - 0.105, max(xa, xb), ya + 0.105)
+            return
+        for xc, yc in ((xa, ya), (xb, yb)):
+            via(cell, xc, yc, 1, 2)
+        rect(cell, METAL[2], min(xa, xb), ya - 0.1, max(xa, xb), ya + 0.1)
 
-    for ring in ("sns", "ref"):
+    for ring, chain in chains.items():
         for index in range(R1_UNITS - 1):
-            joint(ring, index, index + 1, at_top=(index % 2 == 0))
-        joint(ring, R1_UNITS - 1, "r2", at_top=R2_AT_TOP)
+            long = abs(chain[index] - chain[index + 1]) > 1
+            at_top = index % 2 == 0
+            if at_top != (long == (ring == "sns")):
+                raise SystemExit(f"joint {index} of the {ring} chain would cross the other chain")
+            joint((ring, index), (ring, index + 1), at_top)
+        # x and R2 join at the bottom, beside each other
+        joint((ring, "r2"), (ring, R1_UNITS - 1), at_top=False)
 
     for ring, (line_y, low, high) in lines.items():
         rect(cell, METAL[2], low - 0.2, line_y - 0.1, high + 0.2, line_y + 0.1)
@@ -446,10 +487,9 @@ def resistor_row(cell, devices, x0, y0):
         last = contacts[(ring, R1_UNITS - 1)]
         r2 = contacts[(ring, "r2")]
         ends[f"n3_{ring}"] = (first[0], first[1])
-        ends[f"x_{ring}"] = (last[0], last[2] if R2_AT_TOP else last[1])
-        ends[f"g1_{ring}"] = (r2[0], r2[1] if R2_AT_TOP else r2[2])
+        ends[f"x_{ring}"] = (last[0], last[1])
+        ends[f"g1_{ring}"] = (r2[0], r2[2])
     return ends
-
 
 
 # MIM ARRAY
@@ -798,9 +838,10 @@ def core(cell, devices):
             ports.append((2, TRIM_PINS[net], (0.0, y - 0.1, 0.6, y + 0.1)))
 
     # RESISTOR ROW ABOVE THE ARRAY
-    # the reference chain's x end (position 2) sits over the array's opening
+    # the reference chain's x unit sits over the array's opening
     res_y = array_top + 7.5
-    res_x = opening_x - 2 * RES_PITCH - RES_WIDTH / 2
+    x_unit = dict(row_order()[0])[("ref", R1_UNITS - 1)]
+    res_x = opening_x - x_unit - RES_WIDTH / 2
     ends = resistor_row(cell, devices, res_x, res_y)
 
     # RINGS ABOVE THE ROW
@@ -829,6 +870,8 @@ def core(cell, devices):
     # n3 of each ring: from the far end of the row, under it on Metal5, up in the gap between rings
     lanes = {"n3_sns": array_top + 1.0, "n3_ref": array_top + 1.6, "drv": array_top + 2.2}
     gap_x = {"n3_ref": reference.right + 1.0, "drv": reference.right + 2.0, "n3_sns": sensor.x0 - 1.0}
+    # the shorter lane runs on past its chain end, so both n3 nets carry equal Metal5
+    reach = {key: abs(ends[key][0] - gap_x[key]) for key in ("n3_sns", "n3_ref")}
     for key, ring in (("n3_sns", sensor), ("n3_ref", reference)):
         x, y = ends[key]
         via(cell, x, y, 1, 5)
@@ -836,7 +879,8 @@ def core(cell, devices):
         path(cell, 4, [(x, y), (x, lanes[key])])
         up = gap_x[key]
         via(cell, up, lanes[key], 4, 5)
-        path(cell, 5, [(x, lanes[key]), (up, lanes[key])])
+        outward = math.copysign(max(reach.values()) - reach[key], x - up)
+        path(cell, 5, [(x + outward, lanes[key]), (up, lanes[key])])
         tx, ty = track_end(cell, ring.channel, "n3", up)
         path(cell, 4, [(up, lanes[key]), (tx, ty)])
         line_y, low, high = ends["wells"][key[3:]]
@@ -873,7 +917,8 @@ def core(cell, devices):
     path(cell, 4, [(tx, ty), (tx, top_y + 1.0)])
     ports.append((4, "sns_drv", (tx - 0.1, top_y + 0.5, tx + 0.1, top_y + 1.1)))
     x, y = ends["x_sns"]
-    ports.append((1, "sns_x", (x - 0.105, y - 1.0, x + 0.105, y - 0.8)))
+    mid = x - SPLIT_PITCH / 4
+    ports.append((1, "sns_x", (mid - 0.1, y - 0.1, mid + 0.1, y + 0.1)))
 
     # SUPPLIES
     # one vss and one vdd spine on Metal4 at the left edge, Metal5 branches to every rail
