@@ -35,7 +35,7 @@ rt4    vs trim4 1k
 
 * CORE BLOCKS
 * wired as cdc_core wires them, with trim0 to trim3 at vss and trim4 high (mid-code)
-xdecv 0 vdd 0 0 sg13_lv_nmos w=20u l=8u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
+xdecv vdd 0 cap_cmim w=57u l=14u
 xsns vdd 0 en sdrv sx clk_sns cdc_ring
 xref vdd 0 en ref_drv ref_x clk_ref cdc_ring
 xtrim ref_drv ref_x 0 0 0 0 trim4 vdd 0 cdc_ref_trim

@@ -5,8 +5,11 @@
 .subckt cdc_core vdd vss en trim0 trim1 trim2 trim3 trim4 sns_drv sns_x clk_sns clk_ref
 
 * SUPPLY DECOUPLING
-* 1.2 pF of gate holds vdd through each ring edge, which the 10 Ohm supply path cannot
-xdecv vss vdd vss vss sg13_lv_nmos w=20u l=8u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
+* 1.2 pF holds vdd through each ring edge, which the 10 Ohm supply path cannot.
+* A MIM, because a thin-oxide gate of this size leaked 0.5 uA at ff, 1.3 V and 70 C,
+* nearly all of the standby current. Top plate on vdd, so the bottom plate's own
+* capacitance to the substrate sits between vss and vss.
+xdecv vdd vss cap_cmim w=57u l=14u
 
 * SENSOR RING
 * the sensor sits off chip between sns_drv and sns_x

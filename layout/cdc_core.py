@@ -772,15 +772,47 @@ def dummy_ring(cell, devices, array, opening_x):
     return x_left - PLATE, y_bottom - PLATE
 
 
-# BIT INVERTERS AND SUPPLY DECOUPLING
-# (name, drain, gate, source, w, l, ng), as in circuits/cdc_ref_trim.spice and cdc_core.spice
-SWITCH_NMOS = mos_row(ARRAY, [f"xin{bit}" for bit in range(BITS)]) + mos_row(CORE, ["xdecv"])
+# BIT INVERTERS
+# (name, drain, gate, source, w, l, ng), as in circuits/cdc_ref_trim.spice
+SWITCH_NMOS = mos_row(ARRAY, [f"xin{bit}" for bit in range(BITS)])
 SWITCH_PMOS = mos_row(ARRAY, [f"xip{bit}" for bit in range(BITS)])
 SWITCH_TRACKS = ["vdd"] + [f"trim{bit}" for bit in range(BITS)] + [f"trim{bit}_b" for bit in range(BITS)]
 
 
 def switch_block(devices):
     return Block(devices, SWITCH_NMOS, [("vdd", SWITCH_PMOS)], SWITCH_TRACKS)
+
+
+# SUPPLY DECOUPLING
+DECAP_NETS = CORE[0]["xdecv"][0][:2]   # top plate, bottom plate
+DECAP_SIZE = {key: microns(CORE[0]["xdecv"][1][key], CORE[1]) for key in ("w", "l")}
+
+
+def decoupling(cell, devices, x, top, rail, plate_y):
+    """The vdd MIM with its lower left corner at x and its top edge at top.
+
+    Its top plate reaches the vdd rail's right end on TopMetal1, its bottom plate joins
+    the array's dummy ring, which is on vss, on Metal5 at plate_y.
+    """
+    if DECAP_NETS != ["vdd", "vss"]:
+        raise SystemExit(f"xdecv is drawn from vdd to vss, not {DECAP_NETS}")
+    name = devices.name("cmim", w=f"{DECAP_SIZE['w']}u", l=f"{DECAP_SIZE['l']}u")
+    if not devices.cells:
+        return
+    mim = [p for p in devices.cells[name].get_polygons() if (p.layer, p.datatype) == (36, 0)]
+    (_, _), (width, height) = gdstk.boolean(mim, [], "or")[0].bounding_box()
+    y = snap(top - height)
+    cell.add(gdstk.Reference(devices.cells[name], (snap(x), y)))
+    rect(cell, METAL[5], x - PLATE, top, x + width + PLATE, plate_y)
+
+    x0, low, x1, high = rail
+    mid = (low + high) / 2
+    stack = x1 + 1.2
+    rect(cell, METAL[1], x1 - 0.4, low, stack + 0.3, high)
+    via(cell, stack, mid, 1, 6)
+    if not y + 1.0 < mid < top - 1.0:
+        raise SystemExit("the vdd rail does not meet the decoupling MIM's side")
+    rect(cell, METAL[6], stack - 0.82, mid - 0.82, x + 1.0, mid + 0.82)
 
 
 # WIRES BETWEEN BLOCKS
@@ -807,6 +839,7 @@ def core(cell, devices):
     sensor, reference = ring_block(devices), ring_block(devices)
     if not devices.cells:
         switches.draw(cell, 0, 0)
+        decoupling(cell, devices, 0, 0, None, 0)
         sensor.draw(cell, 0, 0)
         resistor_row(cell, devices, 0, 0)
         return []
@@ -817,10 +850,18 @@ def core(cell, devices):
     # bit inverters tucked under the array
     vss_x, vdd_x = 2.0, 3.0
     array_x = 6.0
-    switches.draw(cell, array_x + 10.0, -22.0)
     array.draw(cell, array_x, 0.0)
+    # the inverters' top well edge 2.5 under the array's lowest plates
+    probe = switch_block(devices)
+    probe.draw(gdstk.Cell("probe"), 0.0, 0.0)
+    switches.draw(cell, array_x + 10.0, snap(-0.5 - probe.top))
     opening_x = snap(array.first + 2 * PITCH + MIM_SIDE / 2)
     ring_corner = dummy_ring(cell, devices, array, opening_x)
+
+    # DECOUPLING BESIDE THE BIT INVERTERS
+    # 1.0 under the dummy ring's cells keeps the two rings' TopMetal1 1.64 apart
+    decoupling(cell, devices, switches.right + 3.0, array.row0 - ROW_PITCH - 1.6,
+               switches.rails["vdd"], ring_corner[1] + 0.3)
     array_top = array.row0 + len(ROW_TILES) * ROW_PITCH + MIM_SIDE + PLATE
 
     # inverter tracks to the array's spines, trim pins at the left edge

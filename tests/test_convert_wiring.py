@@ -62,14 +62,14 @@ def test_deck_wires_the_blocks_as_the_core():
 
 
 def test_deck_holds_every_block_of_the_core():
-    assert {subckt for subckt, _, _ in instances(DECK).values()} >= {"cdc_ring", "cdc_ref_trim", "sg13_lv_nmos"}
+    assert {subckt for subckt, _, _ in instances(DECK).values()} >= {"cdc_ring", "cdc_ref_trim", "cap_cmim"}
 
 
 @pytest.mark.parametrize("line, swapped", [
     ("xsns vdd 0 en sdrv sx clk_sns cdc_ring", "xsns vdd 0 en sx sdrv clk_sns cdc_ring"),
     ("xref vdd 0 en ref_drv ref_x clk_ref cdc_ring", "xref vdd 0 en ref_x ref_drv clk_ref cdc_ring"),
     ("xtrim ref_drv ref_x 0 0 0 0 trim4 vdd 0 cdc_ref_trim", "xtrim ref_drv ref_x 0 0 0 trim4 0 vdd 0 cdc_ref_trim"),
-    ("xdecv 0 vdd 0 0 sg13_lv_nmos", "xdecv vdd 0 0 0 sg13_lv_nmos"),
+    ("xdecv vdd 0 cap_cmim", "xdecv 0 vdd cap_cmim"),
     ("xsns vdd 0 en sdrv sx clk_sns cdc_ring", "xsns vdd 0 en sdrv sx clk_ref cdc_ring"),
 ])
 def test_a_swapped_node_is_found(line, swapped):
@@ -78,6 +78,6 @@ def test_a_swapped_node_is_found(line, swapped):
 
 
 def test_a_changed_size_or_an_extra_ring_is_found():
-    assert wiring_differences(CORE, DECK.replace("w=20u l=8u ng=4", "w=20u l=4u ng=4")) != []
+    assert wiring_differences(CORE, DECK.replace("w=57u l=14u", "w=57u l=7u")) != []
     extra = DECK.replace("xsns vdd", "xspare vdd 0 en a b c cdc_ring\nxsns vdd")
     assert wiring_differences(CORE, extra) != []
