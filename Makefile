@@ -9,7 +9,7 @@ CONFIG := signoff/corcdc.toml
 COSIM  := build/rtl/cdc_counter_cosim.vvp
 RTL    := rtl/cdc_counter.sv rtl/cdc_counter_cosim.sv
 
-.PHONY: all setup rtl gds layout-png plots test logic convert short flow signoff check bench clean
+.PHONY: all setup rtl gds wells layout-png plots test logic convert short flow signoff check bench clean
 
 all: rtl
 
@@ -30,6 +30,11 @@ $(COSIM): $(RTL)
 # KLayout makes the kit's PCells, gdstk places and wires them; the GDS is never committed
 gds: setup
 	python3 layout/cdc_core.py cdc_core
+
+# n-wells on different nets at least 1.8 um apart (NW.b1), with nets formed through
+# taps, contacts and metals only; the kit's DRC deck joins every source to its drain
+wells: gds
+	$(PYTHON) layout/wells.py --min 1.8 build/gds/cdc_core.gds cdc_core
 
 # the README's picture of the drawn core, from a Python with the klayout module
 PYTHON_EXE ?= python3
@@ -91,6 +96,7 @@ signoff: setup rtl gds
 # everything CI runs: build, unit tests, then sign-off on every configuration
 check: setup rtl gds
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/wells.py --min 1.8 build/gds/cdc_core.gds cdc_core
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,7 +1,8 @@
-# Run as: python layout/wells.py build/gds/cdc_core.gds [CELL]
+# Run as: python layout/wells.py [--min 1.8] build/gds/cdc_core.gds [CELL]
 # Wells reach their nets through n-taps, contacts and metals only, never through a
 # channel. The kit's DRC deck joins every source to its drain, so its different-net
 # rules such as NW.b1 see one net, and this check stands in for them.
+import argparse
 import sys
 from pathlib import Path
 
@@ -186,9 +187,12 @@ def closest(wells):
 
 
 def main(arguments):
-    if not 1 <= len(arguments) <= 2:
-        raise SystemExit("usage: wells.py LAYOUT.gds [CELL]")
-    wells = well_nets(*arguments)
+    parser = argparse.ArgumentParser(description="closest approach of two n-wells on different nets")
+    parser.add_argument("layout")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--min", type=float, help="fail under this spacing, in um")
+    options = parser.parse_args(arguments)
+    wells = well_nets(options.layout, options.cell)
     print(f"wells = {len(wells)}")
     print(f"well_nets = {len({root for _, root, _ in wells})}")
     best = closest(wells)
@@ -198,6 +202,9 @@ def main(arguments):
     distance, net_a, net_b = best
     print(f"closest_um = {distance:.3f}")
     print(f"between {net_a} and {net_b}")
+    if options.min is not None and round(distance, 3) < options.min:
+        print(f"wells: under {options.min} um", file=sys.stderr)
+        return 1
     return 0
 
 
