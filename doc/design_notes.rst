@@ -2429,3 +2429,112 @@ correlated over many periods, beyond what the 1 kHz lower bound takes, the
 noise of U2, U3 and the supply, and the pulling between the rings. A
 quieter count needs more sensor cycles a conversion or the back-to-back
 averaging of the trim.
+
+Wells on different nets
+-----------------------
+
+Failure
+   The resistor row broke the kit's rule NW.b1, which asks 1.8 um of p-well
+   between n-wells on different nets. Each of the 40 R1 units had a well of
+   its own, 1.3 um wide, tied to its ring's n3, and the units alternated
+   between the rings at 0.70 um of well spacing. The two PMOS wells of each
+   ring block (vdd and vring) stood 1.3 um apart. The own well check
+   (layout/wells.py) read closest_um = 0.700 between the two n3 nets on the
+   GDS of commit 7ffe6f8, with 41 places under 1.8 um, while the kit's DRC
+   deck passed the core.
+
+Cause
+   The kit's DRC deck forms its nets from n- and p-diffusion without taking
+   out the gate channel, so every transistor joins its source to its drain
+   and every net that reaches a MOS merges into one. Its different-net rules
+   therefore pass whatever the layout does. The well check joins wells to
+   their nets through n-taps, contacts and metals only, names nets from the
+   pin labels and prints the closest approach of two wells on different
+   nets. It runs in ``make check`` with a limit of 1.8 um. signoff refuses it
+   as a bench of the analog configuration, because a command bench there
+   must read its cell's extracted netlist, and this check reads the GDS. Both
+   limits stand in signoff/pending.
+
+Fix
+   The row now runs A BB AA ... BB A between its dummies, A the sensor ring
+   and B the reference ring, so both rings keep their centroid at the row's
+   centre. Neighbours of one ring sit 1.4 um apart on one well, and the
+   wells of the two rings stand 1.8 um apart. Each ring's R2 needs no well
+   and stands in the gap left of its x unit, so x and R2 join alike in both
+   rings. Joints inside a well are Metal1 bars at the contacts, and joints
+   over the other ring's well are Metal2, the sensor's on top and the
+   reference's below. The PMOS wells of each ring block moved to 1.9 um
+   apart. The sensor n3 lane on Metal5 was 3.1 um longer than the
+   reference's, so the reference lane runs on past its chain end to the same
+   length. The well check then read closest_um = 1.800 (between the two n3
+   nets in the row), and the sign-off run of signoff/cdc_core.toml at
+   commit a7cdd21 (build/signoff/cdc_core) ended with SIGNOFF PASS: DRC
+   clean, LVS matched, the layout fault caught, and the sensor frequency
+   -0.59, -2.07 and -2.87 % from the equation at 4 pF (typ, slow_cold,
+   fast_hot, extracted), against -0.61, -2.08 and -2.78 % before. Extracted
+   wiring on n3 is 181.7 fF (sensor) and 183.2 fF (reference), against 176.3
+   and 173.8 fF on the GDS of commit 7ffe6f8 (``signoff extract``). ref_x
+   keeps 219.5 fF, 72.5 fF of it to ground. The frequency bench of the
+   specification's configuration at typ on the new extracted core (run
+   build/bench/frequency_typ) read -2.29, -0.59 and -0.08 % from the equation
+   at 1, 4 and 10 pF, against -2.37, -0.61 and -0.01 % in the README's run
+   of commit c368083, so the sensor ring's offset fitted through 1 and 10 pF
+   is 25.2 fF against about 26.9 fF. Trim codes, ratio error and the other
+   rows on the extracted core have not been read again.
+
+   The row grew from 86 to 92.6 um between the dummies' centres, inside the
+   array's width, so the core's outline did not move.
+
+The wells' junction to the substrate hangs on n3 and is charged on every
+edge. It is not in the extracted netlist (design review, Review of the
+release candidate), so it is estimated here from the drawn wells' area and
+perimeter and the kit's zero-bias figures for an n-well to the substrate,
+70.1 aF/um2 and 471 aF/um (the outer junction of the isolation box, model
+ddnwpsub in the kit's diode models). Reverse bias lowers both, so the figures
+are upper estimates.
+
+======================  ========  ========  =========  ========
+Well on n3              Wells     Area      Perimeter  Junction
+======================  ========  ========  =========  ========
+Before, either ring     20        2123 um2  3318 um    1.71 pF
+After, sensor ring      11        2197 um2  1850 um    1.03 pF
+After, reference ring   10        2205 um2  1687 um    0.95 pF
+======================  ========  ========  =========  ========
+
+The edge dominates, so sharing a well between neighbours cuts the junction
+by 40 to 45 %. The sensor ring has one well more (the two single units at the
+row's ends), so its n3 carries about 76 fF more than the reference's. By
+hand, with U3 at about 400 Ohm (slow_cold), the junction delays n3 by 0.41 ns
+(sensor) and 0.38 ns (reference), against 0.68 ns before, which is 0.47 and
+0.43 fF of offset at 800 kOhm, against 0.78 fF. The difference between the
+rings, 0.04 fF, is far below the offset budget. At 1.0 V each period costs
+C VDD^2 in the junction, 1.03 and 0.95 pJ against 1.71 pJ, so a 4 pF
+conversion (128 sensor and about 256 reference periods) spends about 0.37 nJ
+there against about 0.66 nJ. These are hand estimates, not yet compared with
+a simulation that carries the junction.
+
+Decoupling on vdd
+-----------------
+
+Failure
+   With en low the core drew 549 nA at fast_hot on the schematic, 94 % of it
+   the gate leakage of the supply decoupling, a 160 um2 thin-oxide NMOS gate
+   of about 1.2 pF on vdd (design review, Review of the release candidate).
+
+Cause
+   A thin-oxide gate leaks about 3 nA/um2 at ff, 1.3 V and 70 C.
+
+Fix
+   The decoupling is one cap_cmim of 57 by 14 um (798 um2), 1.20 pF at the
+   kit's nominal 1.5 fF/um2 and 40 aF/um of edge, with its top plate on vdd
+   and its bottom plate joined on Metal5 to the array's dummy ring, which is
+   on vss. A MIM does not leak. It is drawn beside the bit inverters, which
+   moved up under the array into the room the gate left, so the core's area
+   fell from 37,503 um2 (the GDS of commit 7ffe6f8) to 35,984 um2 (the
+   sign-off run at commit a7cdd21). The conversion deck carries the same
+   device.
+   The rings' own decoupling on vring stays an NMOS gate, because it sits
+   behind the header and draws nothing from vdd while en is low. In the
+   sign-off run the frequency deck ran at all three corners with no stalled
+   run. The standby current with the MIM, start-up, power and the
+   conversions have not been run again.
