@@ -2537,3 +2537,52 @@ Fix
    sign-off run the frequency deck ran at all three corners with no stalled
    run. The standby current with the MIM, start-up, power and the
    conversions have not been run again.
+
+Oxide stress over every MOS
+---------------------------
+
+sg13_lv devices allow 1.6 V between any two of their terminals (VGS, VGD,
+VGB, VDS, VDB and VSB maxima in the kit's MOS parameter file), and x swings
+beyond both rails. The trim and start-up benches therefore read every MOS of
+the netlist under test. ``corcdc/stress.py`` flattens the netlist below
+cdc_core, extracted or schematic, names each device's four nets as the deck
+names them, and fails on a sub-circuit that is neither defined, a MOS nor a
+known passive of the kit, so a new device is covered as soon as it is drawn.
+Each session saves those nodes (65 on the drawn core for 204 MOS), and at the
+end of each record ngspice itself prints the largest |V(a) - V(b)| of every
+distinct terminal pair (262 pairs), so no waveform is written. The trim bench
+reads the trim search at 1.0 V and 27 C, where the pins change with en high,
+and each point at the row's supply and temperature from the supply ramp; the
+start-up bench reads the ramp case and the late-en case.
+
+The sessions name their saves again before each transient, because ngspice's
+``delete all`` between points also drops the saves, after which every node
+was kept for the rest of the session.
+
+In run exp/me/trim_fh (extracted core of commit 7ffe6f8, fast_hot, 1.3 V,
+70 C) the worst pair read 2.077 V, gate to drain of the sensor ring's U1 input
+NMOS (xsns.xu1an), and the start-up bench read the same 2.077 V at fast_hot
+with 10 pF (run exp/me/startup_fh). At typ, 0.9 V and 70 C it read 1.459 V
+(run exp/me/trim_settled). The rows oxide_stress and oxide_stress_startup are
+pending (attempts, Oxide stress).
+
+Trim read as the datasheet's procedure reads it
+-----------------------------------------------
+
+The trim bench walks the codes in one running transient, each read one
+reference period after the change and over two periods, while the datasheet
+tells an integrator to change the trim with en low and average conversions
+after the first. With the parameter ``settled = 1`` the trim bench instead
+sets each code with en low, raises en 2 us after the ramp, lets the rings run
+16 reference periods and reads both over the next 8 sensor periods, the
+reference over the same stretch. Everything else, the search and the points
+at the row's supply and temperature, is the bench's own. Sixteen conversions
+are beyond the transistors' budget, so this is the procedure in ring
+frequencies, not in counts.
+
+At the worst ratio_error point, typ at 0.9 V and 70 C, on the extracted core
+of commit 7ffe6f8 (run exp/me/trim_settled, 857 s of CPU) it read mid-code at
+1.8651 and code 9 at 2.0017, chose code 9 as the bench did, and the ratio
+error read 0.7429 % FS, against 0.74 % FS from the bench's walked reading in
+the clean-clone run of commit c368083. The walked reading therefore chose the
+same code at that point, and the row's figure stands.
