@@ -41,11 +41,13 @@ xref vdd 0 en ref_drv ref_x clk_ref cdc_ring
 xtrim ref_drv ref_x 0 0 0 0 trim4 vdd 0 cdc_ref_trim
 
 * SENSOR AND CLOCK LOADS
-* rshort across the sensor stands for a shorted sensor when set to 1 Ohm
+* rshort across the sensor stands for a shorted sensor when set to 1 Ohm.
+* The clock loads have their own supply, so vsup carries the core's current alone.
 xsen sdrv sx 0 sensor_model cs={csens}
 rsh  sdrv sx {rshort}
-xlds clk_sns vdd 0 clock_load
-xldr clk_ref vdd 0 clock_load
+vld  vld 0 {vdd}
+xlds clk_sns vld 0 clock_load
+xldr clk_ref vld 0 clock_load
 
 * BRIDGES AND COUNTER
 * d_cosim maps the first node of each list to the most significant bit
@@ -78,7 +80,7 @@ aout [d_overflow d_done d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
 * ngspice lowers trtol to 1 for a deck with XSPICE devices (the bridges and the
 * counter) unless xtrtol says otherwise; the ring benches' 7 stalled here within 71 us
 set xtrtol=1
-save vdd clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
+save vdd en i(vsup) clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 
 * RUN TO DONE IN CHUNKS
 * The run pauses every 5 us of simulated time to print the time and the count. A run
@@ -125,5 +127,15 @@ echo "code = $&code"
 echo "done = $&done_bit"
 echo "overflow = $&overflow_bit"
 echo "t_done = $&t_done"
+
+* ENERGY
+* the core's supply current from en rising to done; left unprinted without done
+let core_power = -v(vdd) * i(vsup)
+meas tran t_en when v(en)=$&high rise=1
+if done_bit
+  meas tran energy integ core_power from=$&t_en to=$&t_done
+  let energy_nj = energy * 1e9
+  print energy_nj
+end
 .endc
 .end
