@@ -21,6 +21,12 @@ corcdc conversion, both transistor rings with the counter through d_cosim
 .param tmax={first_scale*ceiling_scale*r1_nominal*2p/10}
 .csparam tstop={tstop}
 
+* EXPECTED LENGTH
+* for the progress lines only: the start, 24 warm-up periods and the 128-period gate,
+* with about 30 fF of the core's own beside the sensor
+.param t_expected={3u + (24 + 128)*2*ln(3)*r1_nominal*(csens + 0.03p)}
+.csparam t_expected={t_expected}
+
 * SUPPLY AND HOST
 * start is already high when en rises, so the conversion begins with a ring start-up
 vsup   vs 0 pwl(0 0 1u {vdd})
@@ -83,24 +89,36 @@ set xtrtol=1
 save vdd en i(vsup) clk_sns clk_ref done overflow code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 
 * RUN TO DONE IN CHUNKS
-* The run pauses every 5 us of simulated time to print the time and the count. A run
-* that ends short of its pause (a stall) or at tstop leaves the loop.
+* The run pauses every 5 us of simulated time to print the time and the gate's phase.
+* A run that ends short of its pause (a stall) or at tstop leaves the loop.
 let chunk = 5u
 let pause = chunk
+let expected = floor(t_expected * 1e6 + 0.5)
+let seen = 0
+let sensor_cycles = 0
+let reference_cycles = 0
 stop when v(done) > 0.5
 stop when time > $&pause
 run
 let last = length(time) - 1
 while (v(done)[last] < 0.5) and (time[last] > pause) and (time[last] < tstop)
+  * rising clock edges since the last pause
   let high = v(vdd)[last] / 2
-  let count = 0
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    let count = count + weight * (v(code$bit)[last] gt high)
-    let weight = 2 * weight
-  end
+  let level = v(clk_sns)[seen,last] gt high
+  let rises = level[1,length(level)-1] - level[0,length(level)-2]
+  let sensor_cycles = sensor_cycles + floor(mean(rises gt 0) * length(rises) + 0.5)
+  let level = v(clk_ref)[seen,last] gt high
+  let rises = level[1,length(level)-1] - level[0,length(level)-2]
+  let reference_cycles = reference_cycles + floor(mean(rises gt 0) * length(rises) + 0.5)
+  let seen = last
+
+  * the counter leaves its clear after two edges and warms up for 20 in each domain
   let micro = floor(time[last] * 1e6)
-  echo "progress: $&micro us, count $&count"
+  if (sensor_cycles < 22) or (reference_cycles < 22)
+    echo "progress: $&micro of about $&expected us, warming up, sensor cycle $&sensor_cycles"
+  else
+    echo "progress: $&micro of about $&expected us, counting, sensor cycle $&sensor_cycles"
+  end
   delete all
   let pause = pause + chunk
   stop when v(done) > 0.5
@@ -127,6 +145,10 @@ echo "code = $&code"
 echo "done = $&done_bit"
 echo "overflow = $&overflow_bit"
 echo "t_done = $&t_done"
+if done_bit
+  let micro = floor(t_done * 1e6)
+  echo "progress: $&micro of about $&expected us, done"
+end
 
 * ENERGY
 * the core's supply current from en rising to done; left unprinted without done
