@@ -2429,3 +2429,35 @@ correlated over many periods, beyond what the 1 kHz lower bound takes, the
 noise of U2, U3 and the supply, and the pulling between the rings. A
 quieter count needs more sensor cycles a conversion or the back-to-back
 averaging of the trim.
+
+Standby current
+---------------
+
+The standby bench (benches/standby.sp) holds en and every trim pin low through
+1 kOhm, ramps the supply of {vdd} behind 10 Ohm in 1 us, and runs a 100 us
+transient on the extracted cdc_core. Every node starts at 0 V with the supply,
+so the latches and the floating trim plates start from a stated level and no
+operating point with the supply up is ever solved. The figure is the mean core
+current over the last 25 us. The clock loads have their own supply, and the
+sensor model has no DC path, so the current is the core's. The mean over the
+25 us before it is printed beside it and agrees within 0.04 %.
+
+=========  =========  =================================  =====
+Corner     Current    Run                                CPU s
+=========  =========  =================================  =====
+typ        23.35 nA   /work/exp/bench/standby_typ        6.9
+slow_cold  2.67 nA    /work/exp/bench/standby_slow_cold  7.9
+fast_hot   547.06 nA  /work/exp/bench/standby_fast_hot   7.8
+=========  =========  =================================  =====
+
+A first run of the same deck took 9.8 CPU seconds at typ, so the bench's
+time-out is 0.5 minutes. The current had settled by the end of the record. A
+400 us record at typ read 23.33 nA, 0.1 % below the 100 us figure.
+
+The fast_hot figure misses the 50 nA limit, and nearly all of it is the gate
+leakage of the 160 um2 thin-oxide MOS decoupling on vdd (xdecv). On the
+schematic at fast_hot the core drew 549.02 nA with it and 34.77 nA with the
+device removed from a copy of circuits/cdc_core.spice (runs
+/work/exp/bench/standby_fh_schematic and standby_fh_schematic_nodecap), so the
+device takes 514 nA, 94 % of the total. The fix is decoupling on vdd that does
+not leak (MIM). The 35 nA left would meet the limit, not the 10 nA goal.
