@@ -112,9 +112,10 @@ while (v(done)[last] < 0.5) and (time[last] > pause) and (time[last] < tstop)
   let reference_cycles = reference_cycles + floor(mean(rises gt 0) * length(rises) + 0.5)
   let seen = last
 
-  * the counter leaves its clear after two edges and warms up for 20 in each domain
+  * Each domain leaves its clear after two edges and warms up for 20. The sensor domain
+  * then takes the request and skips four cycles before its gate opens.
   let micro = floor(time[last] * 1e6)
-  if (sensor_cycles < 22) or (reference_cycles < 22)
+  if (sensor_cycles < 27) or (reference_cycles < 22)
     echo "progress: $&micro of about $&expected us, warming up, sensor cycle $&sensor_cycles"
   else
     echo "progress: $&micro of about $&expected us, counting, sensor cycle $&sensor_cycles"
