@@ -58,7 +58,7 @@ logic: setup
 
 # CONVERSIONS
 # one 4 pF conversion at typical on the schematic of the rings and the array, with the
-# counter; the simulated time and the count are printed every 20 s while it runs
+# counter; the simulated time and the gate's phase are printed every 20 s while it runs
 convert: setup rtl
 	$(PYTHON) benches/follow.py build/convert signoff sim $(CONFIG) convert --corner typ --at csens=4e-12 -j 1 --out build/convert
 

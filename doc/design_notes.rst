@@ -1599,7 +1599,8 @@ cannot drift from the core.
 The convert bench runs through benches/deckrun.py, which takes the blocks
 from $SIGNOFF_NETLIST in place of the deck's includes and runs a stalled
 conversion again from its start at 0.8 and then 0.64 of the step ceiling. The
-deck pauses every 5 us of simulated time and prints the time and the count,
+deck pauses every 5 us of simulated time and prints the time against the
+conversion's expected length, the gate's phase and the sensor cycles since en,
 and it ends at done.
 
 We compared settings on the 4 pF conversion at typ. Every run is gear with
