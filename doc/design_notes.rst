@@ -2462,3 +2462,44 @@ device removed from a copy of circuits/cdc_core.spice (runs
 /work/exp/bench/standby_fh_schematic and standby_fh_schematic_nodecap), so the
 device takes 514 nA, 94 % of the total. The fix is decoupling on vdd that does
 not leak (MIM). The 35 nA left would meet the limit, not the 10 nA goal.
+
+Energy of a conversion
+----------------------
+
+The convert deck integrates the core's supply power, v(vdd) times the current
+of the 10 Ohm supply path, from en crossing half the supply to done, and
+prints it as energy_nj. The clock loads sit on a supply of their own, as in
+the power bench, so the figure is the core's. The deck saves en and the supply
+current beside its other nodes for this, and prints no energy when done has
+not risen.
+
+We ran the 4 pF conversion once at typ on the schematic with the counter
+(run /work/exp/bench/convert4), with the clock loads moved off vdd:
+
+==========================  ============================  =================
+Figure                      Clock loads on their supply   Before, on vdd
+==========================  ============================  =================
+Energy, en to done          25.08 nJ                      ..
+en to done                  1088.6 us                     ..
+Mean core power             23.04 uW                      ..
+Code                        257                           257
+Ratio over the gate         2.004505                      2.004505
+Code error                  +0.423 counts                 +0.423 counts
+Time points                 290,004                       291,002
+CPU s                       1,249.2                       1,545.5
+==========================  ============================  =================
+
+The earlier column is run build/convert of ``make convert`` in the note
+Conversions on the schematic. The conversion did not move with the loads. CPU
+seconds move with the machine's load, so the drop to 1,249.2 s is not read as
+the deck's.
+
+The energy is 25.08 nJ against the 5 nJ limit, so the row is unmet. The power
+is static current. The power bench on the extracted core at typ read
+23.29 uW at 1 pF and 23.17 uW at 10 pF (run /work/exp/bench/power_typ, the
+10 pF run after one stall), which is within 0.6 % over a tenfold sensor, and
+the conversion's mean power matches it. The energy therefore grows with the
+conversion's length, R1 times the sensor. The budget puts the current in U1's
+ratioed stages, one of whose two devices always conducts, so their load current
+is what must be cut, with the offset drift held. We have not split the core's
+current by device.
