@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 PERIOD = 20  # seconds between looks at the logs
-_FIGURE = re.compile(r"^(code|done|overflow|t_done|ratio|code_error_counts|code_error_pct|stalled_runs|cpu_seconds) = ")
+_FIGURE = re.compile(r"^(code|done|overflow|t_done|ratio|code_error_counts|code_error_pct|energy_nj|stalled_runs|cpu_seconds) = ")
 
 
 def newest_progress(folder, since):

@@ -121,7 +121,7 @@ Two commands set up a fresh machine and run the IP. The first converts a 4 pF se
 
     make convert
 
-The conversion runs on the transistor schematic of both rings and the array, the view that the specification names for conversions, with the counter in Icarus through d_cosim. Every 20 s it prints the simulated time against the conversion's expected length, the gate's phase (warming up, counting, done) and the sensor cycles since en, and it ends with code, done, overflow, the ring ratio over the gate and the code's error against 128 times that ratio. On a fresh clone it read code 257 against a ratio of 2.004505 (+0.42 counts) in 29 minutes of wall time on one core, 25.8 CPU minutes (run build/clone/build/convert of a fresh clone, design notes, Conversions on the schematic). It needs no `make gds`. `make short` runs the same conversion with a shorted sensor, which must end with overflow and done after 2047 reference edges; it read done = 1 and overflow = 1 at 7.246 ms after 110 CPU minutes (run build/lead/short, schematic), so it is a make target with its own configuration and not a CI row.
+The conversion runs on the transistor schematic of both rings and the array, the view that the specification names for conversions, with the counter in Icarus through d_cosim. Every 20 s it prints the simulated time against the conversion's expected length, the gate's phase (warming up, counting, done) and the sensor cycles since en, and it ends with code, done, overflow, the ring ratio over the gate, the code's error against 128 times that ratio and the conversion's energy. On a fresh clone it read code 257 against a ratio of 2.004505 (+0.42 counts) in 29 minutes of wall time on one core, 25.8 CPU minutes (run build/clone/build/convert of a fresh clone, design notes, Conversions on the schematic). It needs no `make gds`. `make short` runs the same conversion with a shorted sensor, which must end with overflow and done after 2047 reference edges; it read done = 1 and overflow = 1 at 7.246 ms after 110 CPU minutes (run build/lead/short, schematic), so it is a make target with its own configuration and not a CI row.
 
 The second builds everything from source, runs the unit tests and then the whole sign-off:
 
