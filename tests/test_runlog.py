@@ -69,3 +69,25 @@ def test_measurements_of_an_empty_log():
     assert measurements("") == {}
     with pytest.raises(MeasurementError):
         measurements(None)
+
+
+# ENERGY OF A CONVERSION
+CONVERSION = """t_en                =  2.000504e-06
+energy              =  2.50833e-08 from=  2.00050e-06 to=  1.09057e-03
+energy_nj = 2.5083340000e+01
+"""
+
+
+def test_conversion_energy_lines():
+    found = measurements(CONVERSION)
+    assert found["energy_nj"] == "2.5083340000e+01"
+    assert found["energy"] == "2.50833e-08"
+
+
+@pytest.mark.parametrize("text", [
+    "energy_nj = 2.5O8334e+01\n",
+    "energy_nj =\n",
+    " meas tran energy_nj integ core_power from=2e-06 to=1.09e-03 failed!\nenergy_nj = 0\n",
+])
+def test_garbled_or_failed_energy_is_left_out(text):
+    assert "energy_nj" not in measurements(text)
