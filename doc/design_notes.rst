@@ -1599,7 +1599,8 @@ cannot drift from the core.
 The convert bench runs through benches/deckrun.py, which takes the blocks
 from $SIGNOFF_NETLIST in place of the deck's includes and runs a stalled
 conversion again from its start at 0.8 and then 0.64 of the step ceiling. The
-deck pauses every 5 us of simulated time and prints the time and the count,
+deck pauses every 5 us of simulated time and prints the time against the
+conversion's expected length, the gate's phase and the sensor cycles since en,
 and it ends at done.
 
 We compared settings on the 4 pF conversion at typ. Every run is gear with
@@ -2586,3 +2587,76 @@ of commit 7ffe6f8 (run exp/me/trim_settled, 857 s of CPU) it read mid-code at
 error read 0.7429 % FS, against 0.74 % FS from the bench's walked reading in
 the clean-clone run of commit c368083. The walked reading therefore chose the
 same code at that point, and the row's figure stands.
+
+Standby current
+---------------
+
+The standby bench (benches/standby.sp) holds en and every trim pin low through
+1 kOhm, ramps the supply of {vdd} behind 10 Ohm in 1 us, and runs a 100 us
+transient on the extracted cdc_core. Every node starts at 0 V with the supply,
+so the latches and the floating trim plates start from a stated level and no
+operating point with the supply up is ever solved. The figure is the mean core
+current over the last 25 us. The clock loads have their own supply, and the
+sensor model has no DC path, so the current is the core's. The mean over the
+25 us before it is printed beside it and agrees within 0.04 %.
+
+=========  =========  =================================  =====
+Corner     Current    Run                                CPU s
+=========  =========  =================================  =====
+typ        23.35 nA   /work/exp/bench/standby_typ        6.9
+slow_cold  2.67 nA    /work/exp/bench/standby_slow_cold  7.9
+fast_hot   547.06 nA  /work/exp/bench/standby_fast_hot   7.8
+=========  =========  =================================  =====
+
+A first run of the same deck took 9.8 CPU seconds at typ, so the bench's
+time-out is 0.5 minutes. The current had settled by the end of the record. A
+400 us record at typ read 23.33 nA, 0.1 % below the 100 us figure.
+
+The fast_hot figure misses the 50 nA limit, and nearly all of it is the gate
+leakage of the 160 um2 thin-oxide MOS decoupling on vdd (xdecv). On the
+schematic at fast_hot the core drew 549.02 nA with it and 34.77 nA with the
+device removed from a copy of circuits/cdc_core.spice (runs
+/work/exp/bench/standby_fh_schematic and standby_fh_schematic_nodecap), so the
+device takes 514 nA, 94 % of the total. The fix is decoupling on vdd that does
+not leak (MIM). The 35 nA left would meet the limit, not the 10 nA goal.
+
+Energy of a conversion
+----------------------
+
+The convert deck integrates the core's supply power, v(vdd) times the current
+of the 10 Ohm supply path, from en crossing half the supply to done, and
+prints it as energy_nj. The clock loads sit on a supply of their own, as in
+the power bench, so the figure is the core's. The deck saves en and the supply
+current beside its other nodes for this, and prints no energy when done has
+not risen.
+
+We ran the 4 pF conversion once at typ on the schematic with the counter
+(run /work/exp/bench/convert4), with the clock loads moved off vdd:
+
+==========================  ============================  =================
+Figure                      Clock loads on their supply   Before, on vdd
+==========================  ============================  =================
+Energy, en to done          25.08 nJ                      ..
+en to done                  1088.6 us                     ..
+Mean core power             23.04 uW                      ..
+Code                        257                           257
+Ratio over the gate         2.004505                      2.004505
+Code error                  +0.423 counts                 +0.423 counts
+Time points                 290,004                       291,002
+CPU s                       1,249.2                       1,545.5
+==========================  ============================  =================
+
+The earlier column is run build/convert of ``make convert`` in the note
+Conversions on the schematic. The conversion did not move with the loads. CPU
+seconds move with the machine's load, so the drop to 1,249.2 s is not read as
+the deck's.
+
+The energy is 25.08 nJ against the 5 nJ limit, so the row is unmet. The power
+is static current. The power bench on the extracted core at typ read
+23.29 uW at 1 pF and 23.17 uW at 10 pF (run /work/exp/bench/power_typ, the
+10 pF run after one stall), which is within 0.6 % over a tenfold sensor, and
+the conversion's mean power matches it. The energy therefore grows with the
+conversion's length, R1 times the sensor. The budget puts the current in U1's
+ratioed stages, one of whose two devices always conducts, so their load current
+is what must be cut, with the offset drift held. We have not split the core's
+current by device.
