@@ -2608,8 +2608,8 @@ slow_cold  2.67 nA    /work/exp/bench/standby_slow_cold  7.9
 fast_hot   547.06 nA  /work/exp/bench/standby_fast_hot   7.8
 =========  =========  =================================  =====
 
-A first run of the same deck took 9.8 CPU seconds at typ, so the bench's
-time-out is 0.5 minutes. The current had settled by the end of the record. A
+A first run of the same deck took 9.8 CPU seconds at typ. The bench's
+time-out is 2 minutes, which leaves room for a rerun on a busy host. The current had settled by the end of the record. A
 400 us record at typ read 23.33 nA, 0.1 % below the 100 us figure.
 
 The fast_hot figure misses the 50 nA limit, and nearly all of it is the gate
@@ -2619,6 +2619,12 @@ device removed from a copy of circuits/cdc_core.spice (runs
 /work/exp/bench/standby_fh_schematic and standby_fh_schematic_nodecap), so the
 device takes 514 nA, 94 % of the total. The fix is decoupling on vdd that does
 not leak (MIM). The 35 nA left would meet the limit, not the 10 nA goal.
+
+With the MIM decoupling drawn (Decoupling on vdd), the extracted core drew
+0.618 nA at typ, 0.021 nA at slow_cold and 34.55 nA at fast_hot (run
+exp/me/standby, 10 CPU seconds a corner), so the row is met. What is left at
+fast_hot is the off current of the headers and the clock buffers, against
+the 10 nA goal.
 
 Energy of a conversion
 ----------------------
