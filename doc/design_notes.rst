@@ -2623,8 +2623,7 @@ not leak (MIM). The 35 nA left would meet the limit, not the 10 nA goal.
 With the MIM decoupling drawn (Decoupling on vdd), the extracted core drew
 0.618 nA at typ, 0.021 nA at slow_cold and 34.55 nA at fast_hot (run
 exp/me/standby, 10 CPU seconds a corner), so the row is met. What is left at
-fast_hot is the off current of the headers and the clock buffers, against
-the 10 nA goal.
+fast_hot, not yet split by device, is over the 10 nA goal.
 
 Energy of a conversion
 ----------------------
