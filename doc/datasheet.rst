@@ -122,6 +122,13 @@ Counter area (cells)                                  6330                um2   
 Counter power                               2.97                4.23      uW      routed counter, CI run (flow), see below
 ==========================================  ========  ========  ========  ======  ==========================================
 
+At the top of the supply range U1's input NMOS of each ring is over the
+kit's 1.6 V between any two terminals of a sg13_lv MOS: the sensor ring's
+reads 2.077 V gate to drain at fast_hot, 1.3 V, 70 C, while the worst MOS
+reads 1.459 V at typ, 0.9 V, 70 C (extracted core of commit 7ffe6f8, runs
+exp/me/trim_fh and exp/me/trim_settled of the trim bench). The row
+oxide_stress is open.
+
 The ring power hardly follows the sensor: 23.1, 23.0 and 22.96 uW at 1, 4
 and 10 pF on the schematic (design notes), so it is U1's quiescent current
 while its input ramps and not C V^2 f. A conversion's energy is that power

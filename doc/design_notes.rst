@@ -2565,7 +2565,7 @@ In run exp/me/trim_fh (extracted core of commit 7ffe6f8, fast_hot, 1.3 V,
 NMOS (xsns.xu1an), and the start-up bench read the same 2.077 V at fast_hot
 with 10 pF (run exp/me/startup_fh). At typ, 0.9 V and 70 C it read 1.459 V
 (run exp/me/trim_settled). The rows oxide_stress and oxide_stress_startup are
-pending (attempts, Oxide stress).
+pending, and no fix has been tried yet.
 
 Trim read as the datasheet's procedure reads it
 -----------------------------------------------

@@ -457,6 +457,25 @@ named are described in the design notes.
        commit c368083); the reading's own spread at fast_hot is about the
        margin left.
 
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S1
+     - Datasheet and README gave 0.9 to 1.3 V without U1's 2.077 V gate to
+       drain at 1.3 V; two pending rows cited a missing attempts section.
+     - high
+     - Stated beside the supply; rows say no fix tried.
+     - Reading, done.
+
 Crossed corners
 ---------------
 
