@@ -123,11 +123,13 @@ Counter power                               2.97                4.23      uW    
 ==========================================  ========  ========  ========  ======  ==========================================
 
 At the top of the supply range U1's input NMOS of each ring is over the
-kit's 1.6 V between any two terminals of a sg13_lv MOS: the sensor ring's
-reads 2.077 V gate to drain at fast_hot, 1.3 V, 70 C, while the worst MOS
-reads 1.459 V at typ, 0.9 V, 70 C (extracted core of commit 7ffe6f8, runs
-exp/me/trim_fh and exp/me/trim_settled of the trim bench). The row
-oxide_stress is open.
+kit's 1.6 V between any two terminals of a sg13_lv MOS. In the trim bench of
+the clean-clone run of commit 161a02b on 2026-12-23 (extracted), the sensor
+ring's reads 2.077 V gate to drain at fast_hot, 1.3 V, 70 C, and the worst
+MOS reads 1.459 V at typ, 0.9 V, 70 C. That run shows every MOS within 1.6 V
+at 0.9 V over 0 to 70 C at every corner with 1, 4 and 10 pF (at most
+1.502 V, fast_hot), and at 1.0 V only at 27 C with 4 pF; it read no other
+supply below 1.3 V. The row oxide_stress is open.
 
 The ring power hardly follows the sensor: 23.1, 23.0 and 22.96 uW at 1, 4
 and 10 pF on the schematic (design notes), so it is U1's quiescent current

@@ -21,7 +21,7 @@ Each ring's U1 is two equal ratioed stages (an NMOS at L = 0.2 um against an alw
 
 The datasheet (`doc/datasheet.rst`) gives the IP's parameters, curves, trim and calibration procedure for an integrator.
 
-The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold for its sg13_lv devices, so corcdc runs from 0.9 V and up. The higher supply keeps the gain of U1 and the drive of U2 and U3 large enough that the delays which do not scale with the sensor stay a small part of the RC period, because those delays act as an offset that the one-point trim cannot remove. The timing node x swings beyond both rails: at fast_hot (1.3 V, 70 C) with an 8 pF sensor it spans -0.79 V to 1.74 V (schematic, ring run F3_fast_hot_1.3_70_8p of the offset study in the design notes), and at the top of the supply range the swing puts U1's input NMOS of each ring over the kit's 1.6 V between any two terminals (2.077 V gate to drain on the sensor ring at fast_hot, 1.3 V, 70 C, extracted, run exp/me/trim_fh, against 1.459 V for the worst MOS at typ, 0.9 V, 70 C, extracted, run exp/me/trim_settled; row oxide_stress, open). The host must allow for this at the `sns_x` pad, which must not conduct from -0.8 V to 1.5 VDD, and should keep en low between bursts of conversions. A trim change is made with en low, because a plate that is switched off while running keeps the level it had and is pushed past the rails (trim_period). After en rises the off plates still take time to reach their periodic levels: at fast_hot with every unit off the reference period moves by 0.7 % over its first 15 periods (extracted, run exp/tp6_fh of the trim_period deck), so a trim that averages counts takes them from conversions back to back with en held high, and the first conversion after en may read differently.
+The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold for its sg13_lv devices, so corcdc runs from 0.9 V and up. The higher supply keeps the gain of U1 and the drive of U2 and U3 large enough that the delays which do not scale with the sensor stay a small part of the RC period, because those delays act as an offset that the one-point trim cannot remove. The timing node x swings beyond both rails: at fast_hot (1.3 V, 70 C) with an 8 pF sensor it spans -0.79 V to 1.74 V (schematic, ring run F3_fast_hot_1.3_70_8p of the offset study in the design notes), and at the top of the supply range the swing puts U1's input NMOS of each ring over the kit's 1.6 V between any two terminals (2.077 V gate to drain on the sensor ring at fast_hot, 1.3 V, 70 C, against at most 1.502 V for every MOS at 0.9 V over 0 to 70 C at every corner, extracted, trim bench in the clean-clone run of commit 161a02b; row oxide_stress, open). The host must allow for this at the `sns_x` pad, which must not conduct from -0.8 V to 1.5 VDD, and should keep en low between bursts of conversions. A trim change is made with en low, because a plate that is switched off while running keeps the level it had and is pushed past the rails (trim_period). After en rises the off plates still take time to reach their periodic levels: at fast_hot with every unit off the reference period moves by 0.7 % over its first 15 periods (extracted, run exp/tp6_fh of the trim_period deck), so a trim that averages counts takes them from conversions back to back with en held high, and the first conversion after en may read differently.
 
 ## Interface
 
