@@ -24,6 +24,7 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126,
 # RULES USED BY THE ROUTING
 CUT = 0.19           # Via1 to Via4
 TOPCUT = 0.42        # TopVia1
+TOPCUT_M5 = 0.10     # Metal5 round a TopVia1 (TV1.c)
 WIRE = {1: 0.21, 2: 0.20, 3: 0.20, 4: 0.20, 5: 0.20, 6: 1.64}
 TRACK_PITCH = 0.50   # M2 tracks, 0.30 apart
 STRIP_OFFSET = 0.07  # source and drain M1 inside a finger pitch
@@ -53,6 +54,8 @@ def via(cell, x, y, bottom, top):
         half = 0.19 if level < 6 else 0.82  # 0.38 square meets the M2 to M5 area rule
         if level == 1:
             half = 0.15
+        if level == 5 and top == 6:
+            half = TOPCUT / 2 + TOPCUT_M5  # the TopVia1 lies 0.10 inside its Metal5 pad
         rect(cell, METAL[level], x - half, y - half, x + half, y + half)
 
 
@@ -498,7 +501,8 @@ CORE = read_netlist("cdc_core.spice")
 MIM_SIDE = microns(ARRAY[1]["side"], ARRAY[1])  # one cap_cmim cell
 PLATE = 0.6          # Metal5 bottom plate beyond the MIM on every side
 PITCH = 4.485        # cell to cell along a row
-SHUNT_STEP = 6.0     # B to S: room for S's top plate to reach down onto B's plate
+SHUNT_STEP = 6.02    # B to S: room for S's top plate to reach down onto B's plate,
+                     # with 0.24 of Metal5 between that plate and S's (M5.e, both wide)
 TOP_PLATE = (0.08, 2.6)  # the cell's own TopMetal1, from its lower left corner
 TILE = PITCH + SHUNT_STEP + PITCH
 FIXED_CELLS = sum(1 for name in ARRAY[0] if name.startswith("xf"))
