@@ -934,8 +934,11 @@ Cause
 
 Fix
    The layout script takes the top plate's extent from one constant read off
-   the PCell (0.08 to 2.6 um), the shunt cell sits 6.0 um after cell B, and the
-   row's x bar starts 1.64 um above the cells' top plates.
+   the PCell (0.08 to 2.6 um), the shunt cell sits 6.02 um after cell B, and the
+   row's x bar starts 1.64 um above the cells' top plates. The 6.02 um keeps
+   1.64 um of TopMetal1 from B's top plate, 0.42 um of TopMetal1 and 0.10 um of
+   Metal5 round the TopVia1, and 0.24 um of Metal5 between the unit's plate and
+   the shunt cell's, since both are wider than 0.39 um (M5.e).
 
 Supply lines crossing on one metal
 ----------------------------------
@@ -971,8 +974,9 @@ Fix
    Two more fixed cells, 143 in all. The same bench then read range_pct
    15.189, 15.195 and 15.176 % and step_pct 0.9942, 0.9945 and 0.9929 % at typ,
    slow_cold and fast_hot, with mid-code at 2.001 pF at typ (runs
-   ``build/lead/ta2_*``, schematic). The drawn array carries 5.3 to 5.5 fF of
-   extracted wiring on each plate node instead. The ring-period cross-check
+   ``build/lead/ta2_*``, schematic). The drawn array carries 5.2 to 5.4 fF of
+   extracted wiring on each plate node instead (the sign-off run of
+   signoff/cdc_core.toml of commit 3bf904b). The ring-period cross-check
    on the extracted core (below) measures what that does to the trim law.
 
 Cross-check stalls on the drawn core

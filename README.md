@@ -42,7 +42,7 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 
 ![cdc_core layout](doc/cdc_core_layout.png)
 
-`layout/cdc_core.py` draws cdc_core with gdstk from the kit's PCells, which KLayout makes one at a time (`make gds`, and `make layout-png` for the picture above). Each device's nets and sizes are read from the netlists, and LVS checks the result. The two ring blocks sit above one row of resistors, in which the R1 units of the two rings run as A BB AA ... BB A between dummies (A the sensor ring, B the reference ring), so both rings have their centroid at the row's centre. Neighbouring units of one ring share an n-well tied to that ring's n3, and the two rings' wells stand 1.8 um apart, as the kit's rule NW.b1 asks between nets. The kit's DRC deck cannot see that rule, so `make wells` measures it (design notes, Wells on different nets). Each ring's R2 stands in the gap beside its x unit. The reference chain runs the other way, so each ring's x and R2 sit under its own block, and both n3 nets carry equal wire. The reference array is a common-centroid array of unit tiles inside a dummy ring. Every trim unit has the same wiring and its own switch pair under its cells, so each floating plate node carries 5.3 to 5.5 fF of extracted wiring. The supply's 1.2 pF decoupling is a MIM beside the bit inverters under the array (design notes, Decoupling on vdd).
+`layout/cdc_core.py` draws cdc_core with gdstk from the kit's PCells, which KLayout makes one at a time (`make gds`, and `make layout-png` for the picture above). Each device's nets and sizes are read from the netlists, and LVS checks the result. The two ring blocks sit above one row of resistors, in which the R1 units of the two rings run as A BB AA ... BB A between dummies (A the sensor ring, B the reference ring), so both rings have their centroid at the row's centre. Neighbouring units of one ring share an n-well tied to that ring's n3, and the two rings' wells stand 1.8 um apart, as the kit's rule NW.b1 asks between nets. The kit's DRC deck cannot see that rule, so `make wells` measures it (design notes, Wells on different nets). Each ring's R2 stands in the gap beside its x unit. The reference chain runs the other way, so each ring's x and R2 sit under its own block, and both n3 nets carry equal wire. The reference array is a common-centroid array of unit tiles inside a dummy ring. Every trim unit has the same wiring and its own switch pair under its cells, so each floating plate node carries 5.2 to 5.4 fF of extracted wiring (the run of signoff/cdc_core.toml below). The supply's 1.2 pF decoupling is a MIM beside the bit inverters under the array (design notes, Decoupling on vdd).
 
 | Figure | Value | Source |
 |---|---|---|
@@ -51,14 +51,14 @@ The published rings used 0.5 V low-threshold devices. SG13G2 has one threshold f
 | Closest n-wells on different nets (NW.b1) | 1.800 um, at least 1.8 um | `make wells` |
 | LVS | 391 devices and 12 ports match | signoff/cdc_core.toml |
 | Extracted wiring, C only | 4.16 pF in all, 0.36 fF on sns_x, 11.9 fF on the sensor ring's g1 | signoff/cdc_core.toml |
-| Sensor frequency against the equation, 4 pF | -0.59 % (typ), -2.07 % (slow_cold), -2.87 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
+| Sensor frequency against the equation, 4 pF | -0.59 % (typ), -2.07 % (slow_cold), -2.75 % (fast_hot), limit 10 % | extracted, signoff/cdc_core.toml |
 | Planted layout fault (a trim unit on the wrong bit) | caught by LVS | signoff/cdc_core.toml |
 
-These come from the run of signoff/cdc_core.toml of commit a7cdd21 (run build/signoff/cdc_core), which ends with SIGNOFF PASS, and the well spacing from `make wells` on the same GDS. The LVS device count is the schematic's, flat.
+These come from the run of signoff/cdc_core.toml of commit 3bf904b (run build/signoff/cdc_core), which ends with SIGNOFF PASS, and the well spacing from `make wells` on the same GDS. The LVS device count is the schematic's, flat.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37, a746e54 and 86d5faf read the same ring and conversion figures, and only the model bench's figures moved from the run of 86d5faf. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`. The drawn core has changed since that run (the resistor row's wells and the MIM decoupling on vdd, design notes, Wells on different nets and Decoupling on vdd), and the rows on its extracted netlist have not been run again on the new layout.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37, a746e54 and 86d5faf read the same ring and conversion figures, and only the model bench's figures moved from the run of 86d5faf. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`. The drawn core has changed since that run (the resistor row's wells, the MIM decoupling on vdd, and each trim unit's shunt cell 0.02 um further from its unit's plate; design notes, Wells on different nets and Decoupling on vdd), and the rows on its extracted netlist in this table come from the earlier layout.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
