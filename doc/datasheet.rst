@@ -301,7 +301,11 @@ and the points in % of the transistors' ratio, against a limit of 1 %. The
 1 pF lies 0.4 to 0.6 % below the straight line through 2 and 8 pF, a
 curvature that the equation's two parameters cannot follow. At fast_hot
 the 0.093 % left to the limit is about what remains of the rings' pull in
-the bench's twelve-period reading of the fit points. With trim bits 3 and 4
+the bench's twelve-period reading of the fit points. On the present drawn
+core, whose trim units' shunt cells sit 0.02 um further out, the same bench
+read +1.040 % at 1 pF at fast_hot, over the limit, with +0.441 % at typ
+and +0.555 % at slow_cold (clean-clone run of commit b4de874); the row is
+open. With trim bits 3 and 4
 exchanged where cdc_core wires the array (a planted fault), the model misses
 by 7.90 % at typ, 7.77 % at slow_cold and 7.28 % at fast_hot (model run's
 fault check).

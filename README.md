@@ -58,7 +58,7 @@ These come from the run of signoff/cdc_core.toml of commit 3bf904b (run build/si
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37, a746e54 and 86d5faf read the same ring and conversion figures, and only the model bench's figures moved from the run of 86d5faf. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`. The drawn core has changed since that run (the resistor row's wells, the MIM decoupling on vdd, and each trim unit's shunt cell 0.02 um further from its unit's plate; design notes, Wells on different nets and Decoupling on vdd), and the rows on its extracted netlist in this table come from the earlier layout.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-22 of commit c368083, in which signoff/corcdc.toml ends with SIGNOFF OPEN, and every failed item is on signoff/pending; the runs of commits b75cf37, a746e54 and 86d5faf read the same ring and conversion figures, and only the model bench's figures moved from the run of 86d5faf. Conversions run on the transistor schematic of both rings and the array with the counter, the view that the specification names for them, and every other ring row on the extracted netlist of the drawn core. Figures from single bench runs outside CI are named in the design notes and `doc/attempts.rst`. The drawn core has changed since that run (the resistor row's wells, the MIM decoupling on vdd, and each trim unit's shunt cell 0.02 um further from its unit's plate; design notes, Wells on different nets and Decoupling on vdd), and the rows on its extracted netlist in this table come from the earlier layout. On the present layout the model bench reads 1.040 % at fast_hot, over the row's 1 % (0.441 % at typ, 0.555 % at slow_cold), and the planted model fault, which that row judges, cannot count as caught, though with it the row read 7.33 to 7.91 % (extracted, clean-clone run of commit b4de874; signoff/pending, model_agreement).
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
