@@ -25,6 +25,9 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126,
 CUT = 0.19           # Via1 to Via4
 TOPCUT = 0.42        # TopVia1
 TOPCUT_M5 = 0.10     # Metal5 round a TopVia1 (TV1.c)
+TOPCUT_TM1 = 0.42    # TopMetal1 round a TopVia1 (TV1.d)
+TM1_SPACE = 1.64     # TopMetal1 to TopMetal1 (TM1.b)
+M5_WIDE_SPACE = 0.24 # Metal5 beside a line wider than 0.39 over more than 1.0 (M5.e)
 WIRE = {1: 0.21, 2: 0.20, 3: 0.20, 4: 0.20, 5: 0.20, 6: 1.64}
 TRACK_PITCH = 0.50   # M2 tracks, 0.30 apart
 STRIP_OFFSET = 0.07  # source and drain M1 inside a finger pitch
@@ -501,9 +504,11 @@ CORE = read_netlist("cdc_core.spice")
 MIM_SIDE = microns(ARRAY[1]["side"], ARRAY[1])  # one cap_cmim cell
 PLATE = 0.6          # Metal5 bottom plate beyond the MIM on every side
 PITCH = 4.485        # cell to cell along a row
-SHUNT_STEP = 6.02    # B to S: room for S's top plate to reach down onto B's plate,
-                     # with 0.24 of Metal5 between that plate and S's (M5.e, both wide)
 TOP_PLATE = (0.08, 2.6)  # the cell's own TopMetal1, from its lower left corner
+# B to S: B's top plate, TopMetal1 space, the TopVia1 onto B's plate with its TopMetal1
+# and Metal5 round it, then Metal5 space to S's plate, both plates wide: 6.02 um
+SHUNT_STEP = round(TOP_PLATE[1] + TM1_SPACE + TOPCUT_TM1 + TOPCUT + TOPCUT_M5
+                   + M5_WIDE_SPACE + PLATE, 3)
 TILE = PITCH + SHUNT_STEP + PITCH
 FIXED_CELLS = sum(1 for name in ARRAY[0] if name.startswith("xf"))
 BITS = 5
@@ -693,11 +698,12 @@ class TileArray:
         for cx in (a, b, s):
             self.place(cell, cx, y_m)
         # A and B share one plate, which reaches towards S for the TopVia1 of S's top plate
-        # TopMetal1 keeps 1.64 from B's top plate, and 0.42 round the TopVia1
-        reach = b + TOP_PLATE[1] + 1.64
-        rect(cell, METAL[5], a - PLATE, y_m - PLATE, reach + 0.94, y_m + MIM_SIDE + PLATE)
+        # TopMetal1 keeps TM1_SPACE from B's top plate, and TOPCUT_TM1 round the TopVia1
+        reach = b + TOP_PLATE[1] + TM1_SPACE
+        cut = reach + TOPCUT_TM1
+        rect(cell, METAL[5], a - PLATE, y_m - PLATE, cut + TOPCUT + TOPCUT_M5, y_m + MIM_SIDE + PLATE)
         mid = snap(y_m + MIM_SIDE / 2)
-        rect(cell, VIA[5], reach + 0.42, mid - 0.21, reach + 0.84, mid + 0.21)
+        rect(cell, VIA[5], cut, mid - TOPCUT / 2, cut + TOPCUT, mid + TOPCUT / 2)
         rect(cell, METAL[6], reach, mid - 0.82, s + TOP_PLATE[1], mid + 0.82)
         self.drop(cell, channel, s, y_m, "vss")
 
